@@ -1,0 +1,83 @@
+Power-up calibration with the logic in the loop, then a 1 Pa tone
+.param cpar=1.0 code=16 pa=1
+.param vm_peak={0.01*pa} vm_ac=0 ftone=1k
+.param tone_start=600u
+
+* Power-up order: avdd, then dvdd, then reset release
+Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})
+Vdvdd dvdd_src 0 pwl(0 0 150u 0 200u {dvdd})
+Vrst rst_src 0 pwl(0 0 250u 0 250.01u {dvdd})
+Vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
+Rrst rst_src rst_n 1k
+Rclk clk_src clk 100
+
+* Front end and sensor, tone after calibration
+.include $ROOT/circuit/micpreamp.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/fixture.spice
+
+* Calibration logic through the co-simulation bridges
+abridge_in [cmp rst_n clk] [cmp_d rst_d clk_d] logic_in
+adut [cmp_d rst_d clk_d] [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d strobe_d] mic_cal
+abridge_out [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d strobe_d]
++ [done_a code4_a code3_a code2_a code1_a code0_a preset_a az_a inj_a strobe_a] logic_out
+.model logic_in adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd})
+.model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+.model mic_cal d_cosim simulation="$ROOT/build/cosim/mic_cal_cosim.so"
+
+* Drive the front end from logic buffers on dvdd
+XBpreset preset preset_a dvdd 0 sg13g2_buf_1
+XBaz az az_a dvdd 0 sg13g2_buf_1
+XBinj inj inj_a dvdd 0 sg13g2_buf_1
+XBstrobe strobe strobe_a dvdd 0 sg13g2_buf_1
+XBcode4 code4 code4_a dvdd 0 sg13g2_buf_1
+XBcode3 code3 code3_a dvdd 0 sg13g2_buf_1
+XBcode2 code2 code2_a dvdd 0 sg13g2_buf_1
+XBcode1 code1 code1_a dvdd 0 sg13g2_buf_1
+XBcode0 code0 code0_a dvdd 0 sg13g2_buf_1
+XBdone cal_done done_a dvdd 0 sg13g2_buf_1
+
+* Constants for the measurement
+Vpa pa_level 0 {pa}
+Vcpara cpara_level 0 {cap_cpara}
+Vdvdd_level dvdd_level 0 {dvdd}
+
+.option gmin=1e-15
+.save v(outp) v(outn) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)
++ i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
+
+.control
+tran 0.5u 2.1m
+
+* Check that calibration finished before the tone
+let high = v(dvdd_level)[0]
+meas tran done_at when v(cal_done)=0.6 rise=1
+
+* Read the code that the search kept
+meas tran code4_level find v(code4) at=2.1m
+meas tran code3_level find v(code3) at=2.1m
+meas tran code2_level find v(code2) at=2.1m
+meas tran code1_level find v(code1) at=2.1m
+meas tran code0_level find v(code0) at=2.1m
+let code = 16 * (code4_level > high / 2) + 8 * (code3_level > high / 2) + 4 * (code2_level > high / 2) + 2 * (code1_level > high / 2) + (code0_level > high / 2)
+
+* Average supply current with the clock gated, before the tone
+let supply = -(i(vavdd) + i(vdvdd))
+meas tran supply_avg avg supply from=560u to=600u
+let supply_ua = supply_avg * 1e6
+
+* Tone amplitude over the last whole millisecond
+let vdiff = v(outp) - v(outn)
+meas tran vdiff_max max vdiff from=1.1m to=2.1m
+meas tran vdiff_min min vdiff from=1.1m to=2.1m
+let vout_mvp = (vdiff_max - vdiff_min) / 2 * 1000
+let target_mvp = v(pa_level)[0] * 100 / v(cpara_level)[0]
+let gain_error_db = 20 * log10(vout_mvp / target_mvp)
+let done_us = done_at * 1e6
+echo "done_us = $&done_us"
+echo "code = $&code"
+echo "supply_ua = $&supply_ua"
+echo "vout_mvp = $&vout_mvp"
+echo "gain_error_db = $&gain_error_db"
+.endc
+.end

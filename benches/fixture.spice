@@ -1,0 +1,19 @@
+* Front-end bench fixture
+
+* Supplies through their source resistance
+Ravdd avdd_src avdd 1
+Rdvdd dvdd_src dvdd 1
+Iref avdd iref 1u
+
+* Sensor and its signal
+* V_M carries the tone in transient and unit magnitude in .ac and .noise.
+Xsensor bp vmem mic_in mic_sub mic_guard sensor
+Vm vmem bp dc 0 ac {vm_ac} sin(0 {vm_peak} {ftone} {tone_start})
+
+* Front end
+Xdut avdd dvdd 0 iref mic_in mic_sub mic_guard outp outn
++ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp
+
+* Modulator sampling load, 2 pF a side
+XCloadp outp 0 cap_cmim w=36.5u l=36.5u
+XCloadn outn 0 cap_cmim w=36.5u l=36.5u

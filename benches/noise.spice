@@ -1,0 +1,23 @@
+Noise at 1 Pa with the clock stopped
+.param cpar=1.0 code=16 pa=1
+.param vm_peak=0 vm_ac=1 ftone=1k tone_start=0
+
+* Supplies
+Vavdd avdd_src 0 {vdd}
+Vdvdd dvdd_src 0 {dvdd}
+
+* Front end, sensor and static logic
+.include $ROOT/circuit/micpreamp.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/fixed_code.spice
+
+* ngspice has no periodic noise analysis, so the clocked parts are taken as idle and the result is an estimate.
+.option gmin=1e-15
+
+.control
+noise v(outp, outn) vm dec 20 10 100k 1
+setplot noise1
+write noise.raw all
+.endc
+.end

@@ -1,0 +1,28 @@
+Frequency response at a fixed code
+.param cpar=1.0 code=16 pa=1
+.param vm_peak=0 vm_ac=1 ftone=1k tone_start=0
+
+* Supplies
+Vavdd avdd_src 0 {vdd}
+Vdvdd dvdd_src 0 {dvdd}
+
+* Front end, sensor and static logic
+.include $ROOT/circuit/micpreamp.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/fixed_code.spice
+
+.option gmin=1e-15
+
+.control
+ac dec 10 1m 100k
+
+* Find the low -3 dB point below the 1 kHz gain
+let gain_db = vdb(outp, outn)
+meas ac band_db find gain_db at=1k
+let corner_db = band_db - 3
+meas ac f_low_hz when gain_db=corner_db rise=1
+meas ac f_high_hz when gain_db=corner_db fall=last
+echo "band_db = $&band_db"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on ngspice raw files for the microphone front end."""

@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""gm/ID sizing of the front end's analog path."""
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+LENGTHS = ["0.5u", "1u", "2u", "4u", "8u"]
+SWEEP_WIDTH = 10e-6
+DRAIN_VOLTS = 0.8
+FIELDS = ["vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "ft_hz", "sid_per_id", "sfl_wl_per_id2"]
+
+# First-cut sizing targets: block, role, device, L, gm/ID, ID
+PATH_TARGETS = [
+    ("fe_core", "follower input", "pmos", "2u", 22, 30e-6),
+    ("fe_core", "follower current source", "pmos", "8u", 6, 30e-6),
+    ("pga", "input pair", "pmos", "2u", 20, 10e-6),
+    ("pga", "folding sink", "nmos", "4u", 6, 20e-6),
+    ("pga", "top source", "pmos", "4u", 6, 10e-6),
+    ("pga", "NMOS cascode", "nmos", "1u", 14, 10e-6),
+    ("pga", "PMOS cascode", "pmos", "1u", 14, 10e-6),
+]
+
+
+SUFFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def length_metres(text):
+    return float(text.rstrip("u")) * 1e-6
+
+
+def amps(text):
+    """Read a current such as 10u or 1e-5."""
+    if text and text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def sweep_deck(device, length):
+    sign = 1 if device == "nmos" else -1
+    name = f"n.xm1.nsg13_hv_{device}"
+    vectors = " ".join(f"@{name}[{p}]" for p in ("ids", "gm", "gds", "cgg", "sid", "sfl"))
+    return f"""gm/ID sweep {device} {length}
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.temp 27
+Vd d 0 {sign * DRAIN_VOLTS}
+Vg g 0 0
+XM1 d g 0 0 sg13_hv_{device} w={SWEEP_WIDTH} l={length}
+.control
+save {vectors}
+dc vg 0 {sign * 1.8} {sign * 0.01}
+wrdata table.txt {vectors}
+.endc
+.end
+"""
+
+
+def run_sweep(device, length):
+    with tempfile.TemporaryDirectory() as work:
+        Path(work, "sweep.sp").write_text(sweep_deck(device, length))
+        init = Path(SPICEINIT).read_text() + "\nset num_threads=1\n"
+        Path(work, ".spiceinit").write_text(init)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, env=env,
+                                capture_output=True, text=True, timeout=300)
+        table = Path(work, "table.txt")
+        if result.returncode != 0 or not table.exists():
+            sys.exit(f"gmid: ngspice failed for {device} {length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        data = np.loadtxt(table)
+
+    # Keep columns: sweep value, then ids gm gds cgg sid sfl
+    vgs = np.abs(data[:, 0])
+    ids, gm, gds, cgg, sid, sfl = (np.abs(data[:, k]) for k in (1, 3, 5, 7, 9, 11))
+    keep = ids > 1e-12
+    area = SWEEP_WIDTH * length_metres(length)
+    rows = np.column_stack([
+        vgs, ids / SWEEP_WIDTH, gm / ids, gm / np.maximum(gds, 1e-30), cgg / SWEEP_WIDTH,
+        gm / (2 * np.pi * np.maximum(cgg, 1e-30)), sid / ids, sfl * area / ids**2,
+    ])[keep]
+    return rows
+
+
+def table_path(device, length):
+    return TABLES / f"{device}_{length}.csv"
+
+
+def command_sweep(_args):
+    TABLES.mkdir(parents=True, exist_ok=True)
+    for device in ("nmos", "pmos"):
+        for length in LENGTHS:
+            print(f"sweeping sg13_hv_{device} L={length}", file=sys.stderr)
+            rows = run_sweep(device, length)
+            with open(table_path(device, length), "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(FIELDS)
+                writer.writerows(rows.tolist())
+
+
+def load(device, length):
+    path = table_path(device, length)
+    if not path.exists():
+        sys.exit(f"gmid: no table {path}; run 'python3 scripts/gmid.py sweep' first")
+    data = np.loadtxt(path, delimiter=",", skiprows=1)
+    return {name: data[:, k] for k, name in enumerate(FIELDS)}
+
+
+def at_gmid(device, length, gmid):
+    """Interpolate every column of the table at one gm/ID."""
+    table = load(device, length)
+
+    # Use the branch above threshold down to weak inversion, where gm/ID falls monotonically
+    peak = int(np.argmax(table["gm_id"]))
+    branch = {name: column[peak:] for name, column in table.items()}
+    if not branch["gm_id"].min() <= gmid <= branch["gm_id"].max():
+        sys.exit(f"gmid: gm/ID {gmid} is outside {branch['gm_id'].min():.1f} to "
+                 f"{branch['gm_id'].max():.1f} for {device} L={length}")
+    order = np.argsort(branch["gm_id"])
+    return {name: float(np.interp(gmid, branch["gm_id"][order], column[order]))
+            for name, column in branch.items()}
+
+
+def size(device, length, gmid, current):
+    point = at_gmid(device, length, gmid)
+    width = current / point["id_per_w"]
+    return width, point
+
+
+def command_width(args):
+    width, point = size(args.device, args.length, args.gmid, args.current)
+    print(f"w = {width * 1e6:.2f}u")
+    print(f"vgs = {point['vgs']:.3f}")
+    print(f"gm_gds = {point['gm_gds']:.0f}")
+    print(f"ft_mhz = {point['ft_hz'] / 1e6:.1f}")
+
+
+def command_path(_args):
+    print(f"{'block':8} {'role':26} {'dev':5} {'L':5} {'gm/ID':>5} {'ID uA':>6} {'W um':>8} "
+          f"{'|VGS|':>6} {'gm/gds':>7} {'nV/rtHz':>8} {'fknee Hz':>9}")
+    for block, role, device, length, gmid, current in PATH_TARGETS:
+        width, point = size(device, length, gmid, current)
+        gm = gmid * current
+
+        # Refer drain noise to the gate: thermal, then flicker corner
+        thermal = np.sqrt(point["sid_per_id"] * current) / gm
+        flicker_at_1hz = point["sfl_wl_per_id2"] * current**2 / (width * length_metres(length))
+        corner = flicker_at_1hz / (point["sid_per_id"] * current)
+        print(f"{block:8} {role:26} {device:5} {length:5} {gmid:5.0f} {current * 1e6:6.1f} "
+              f"{width * 1e6:8.2f} {point['vgs']:6.3f} {point['gm_gds']:7.0f} "
+              f"{thermal * 1e9:8.2f} {corner:9.0f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("sweep", help="sweep sg13_hv devices at typical into build/gmid")
+    width = commands.add_parser("width", help="width for a device, L, gm/ID and current")
+    width.add_argument("--device", choices=["nmos", "pmos"], required=True)
+    width.add_argument("--length", choices=LENGTHS, required=True)
+    width.add_argument("--gmid", type=float, required=True)
+    width.add_argument("--current", type=amps, required=True)
+    commands.add_parser("path", help="first-cut sizes of the path")
+    args = parser.parse_args()
+    {"sweep": command_sweep, "width": command_width, "path": command_path}[args.command](args)
+
+
+if __name__ == "__main__":
+    main()

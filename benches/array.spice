@@ -16,7 +16,9 @@ Vdvdd_level dvdd_level 0 {dvdd}
 .option gmin=1e-15
 
 .control
+* Open preset from its operating point
 op
+alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 set opname = $curplot
 setplot const
 let high = {$opname}.v(dvdd_level)

@@ -12,22 +12,31 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/fixed_code.spice
 
-* Reference with guard and substrate of the sensor grounded
-Iref_ref avdd iref_ref 1u
-Xsensor_ref bp_ref vmem_ref mic_in_ref 0 0 sensor
-Vm_ref vmem_ref bp_ref dc 0 ac 1
-Xref avdd dvdd 0 iref_ref mic_in_ref mic_sub_ref mic_guard_ref outp_ref outn_ref
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp_ref micpreamp
-XCloadp_ref outp_ref 0 cap_cmim w=36.5u l=36.5u
-XCloadn_ref outn_ref 0 cap_cmim w=36.5u l=36.5u
+* Unbootstrapped reference: sensor guard and substrate to ground
+Rground_sub sensor_sub 0 1e15
+Rground_guard sensor_guard 0 1e15
 
 .option gmin=1e-15
 
 .control
+* Open preset from its operating point
+op
+alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 ac lin 1 1k 1k
-let boost_db = vdb(mic_sub)[0] - vdb(mic_sub_ref)[0]
-let follower_gain = mag(v(mic_sub)[0] / v(mic_in)[0])
-let frontend_gain = mag(v(mic_sub)[0])
+set boot = $curplot
+
+* Rewire the sensor for the reference
+alter rsensor_sub r = 1e15
+alter rsensor_guard r = 1e15
+alter rground_sub r = 1m
+alter rground_guard r = 1m
+ac lin 1 1k 1k
+set reference = $curplot
+
+setplot const
+let boost_db = db({$boot}.v(mic_sub)) - db({$reference}.v(mic_sub))
+let follower_gain = mag({$boot}.v(mic_sub) / {$boot}.v(mic_in))
+let frontend_gain = mag({$boot}.v(mic_sub))
 echo "boost_db = $&boost_db"
 echo "follower_gain = $&follower_gain"
 echo "frontend_gain = $&frontend_gain"

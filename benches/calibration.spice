@@ -7,9 +7,7 @@ Power-up calibration with the logic in the loop, then a 1 Pa tone
 Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})
 Vdvdd dvdd_src 0 pwl(0 0 150u 0 200u {dvdd})
 Vrst rst_src 0 pwl(0 0 250u 0 250.01u {dvdd})
-Vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
 Rrst rst_src rst_n 1k
-Rclk clk_src clk 100
 
 * Front end and sensor, tone after calibration
 .include $ROOT/circuit/micpreamp.spice
@@ -17,7 +15,13 @@ Rclk clk_src clk 100
 .include $ROOT/benches/fixture.spice
 
 * Calibration logic through the co-simulation bridges
-abridge_in [cmp rst_n clk] [cmp_d rst_d clk_d] logic_in
+* The clock reaches only the logic, so it is generated on the digital side with 5 ns edges.
+* An analog clock source cost eight times the run time and loads no analog block.
+abridge_in [cmp rst_n] [cmp_d rst_d] logic_in
+Vclock_control clock_control 0 1
+aclock clock_control clk_d clock_source
+.model clock_source d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
++ rise_delay=5n fall_delay=5n)
 adut [cmp_d rst_d clk_d] [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d strobe_d] mic_cal
 abridge_out [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d strobe_d]
 + [done_a code4_a code3_a code2_a code1_a code0_a preset_a az_a inj_a strobe_a] logic_out
@@ -59,7 +63,7 @@ meas tran code3_level find v(code3) at=2.1m
 meas tran code2_level find v(code2) at=2.1m
 meas tran code1_level find v(code1) at=2.1m
 meas tran code0_level find v(code0) at=2.1m
-let code = 16 * (code4_level > high / 2) + 8 * (code3_level > high / 2) + 4 * (code2_level > high / 2) + 2 * (code1_level > high / 2) + (code0_level > high / 2)
+let code = 16 * (code4_level gt high / 2) + 8 * (code3_level gt high / 2) + 4 * (code2_level gt high / 2) + 2 * (code1_level gt high / 2) + (code0_level gt high / 2)
 
 * Average supply current with the clock gated, before the tone
 let supply = -(i(vavdd) + i(vdvdd))

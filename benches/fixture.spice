@@ -7,7 +7,9 @@ Iref avdd iref 1u
 
 * Sensor and its signal
 * V_M carries the tone in transient and unit magnitude in .ac and .noise.
-Xsensor bp vmem mic_in mic_sub mic_guard sensor
+Xsensor bp vmem mic_in sensor_sub sensor_guard sensor
+Rsensor_sub sensor_sub mic_sub 1m
+Rsensor_guard sensor_guard mic_guard 1m
 Vm vmem bp dc 0 ac {vm_ac} sin(0 {vm_peak} {ftone} {tone_start})
 
 * Front end

@@ -1,6 +1,6 @@
 Path at a fixed code, 1 Pa at 1 kHz
 .param cpar=1.0 code=16 pa=1
-.param vm_peak={0.01*pa} vm_ac=0 ftone=1k tone_start=0
+.param vm_peak={0.01*pa} vm_ac=0 ftone=1k tone_start=50u
 
 * Supplies
 Vavdd avdd_src 0 {vdd}

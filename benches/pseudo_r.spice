@@ -20,6 +20,9 @@ Csub mic_sub 0 1p
 .option gmin=1e-15
 
 .control
+* Open preset from its operating point
+op
+alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 op
 set opname = $curplot
 setplot const

@@ -15,6 +15,9 @@ Vdvdd dvdd_src 0 {dvdd}
 .option gmin=1e-15
 
 .control
+* Open preset from its operating point
+op
+alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 ac dec 10 1m 100k
 
 * Find the low -3 dB point below the 1 kHz gain
@@ -22,7 +25,6 @@ let gain_db = vdb(outp, outn)
 meas ac band_db find gain_db at=1k
 let corner_db = band_db - 3
 meas ac f_low_hz when gain_db=corner_db rise=1
-meas ac f_high_hz when gain_db=corner_db fall=last
 echo "band_db = $&band_db"
 .endc
 .end

@@ -1,6 +1,6 @@
 Harmonic distortion at code 16 and at code 0
 .param cpar=1.0 code=16 pa=10
-.param vm_peak={0.01*pa} vm_ac=0 ftone=1k tone_start=0
+.param vm_peak={0.01*pa} vm_ac=0 ftone=1k tone_start=50u
 
 * Supplies
 Vavdd avdd_src 0 {vdd}

@@ -21,15 +21,23 @@ XRb13 rb12 rb13 avdd rppd w=1u l=64u
 XRb14 rb13 rb14 avdd rppd w=1u l=64u
 XRb15 rb14 sdeg_bias avdd rppd w=1u l=64u
 
+* Filter the source bias
+* Bootstrapping raises the active source's noise by the same factor as the follower's, so the mirror noise is filtered far below the band.
+* The preset switch charges the filter at power-up, because the pseudo-resistor alone would take seconds.
+XMbfa bfm bfm ib_fe ib_fe sg13_hv_pmos w=0.3u l=10u ; TOhm pair, same as the sensing node
+XMbfb bfm bfm pbias pbias sg13_hv_pmos w=0.3u l=10u
+XMbfs pbias preset_h ib_fe vss sg13_hv_nmos w=1u l=0.45u ; bypass while preset is high
+XCbf avdd pbias cap_cmim w=36.5u l=36.5u ; 2 pF, corner far below 1 Hz
+
 * Active follower
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
 XMsf vss mm sub sub sg13_hv_pmos w=940u l=2u ng=47 ; gm/ID 18 at 30 uA (gmid.py), L=2u for flicker
-XMsrc sub ib_fe sdeg avdd sg13_hv_pmos w=180u l=4u ng=15 ; gm/ID 10 at 30 uA (gmid.py)
+XMsrc sub pbias sdeg avdd sg13_hv_pmos w=180u l=4u ng=15 ; gm/ID 10 at 30 uA (gmid.py)
 XRdeg avdd sdeg avdd rppd w=1u l=64u ; 0.5 V drop keeps the source's own noise 6x down
 
 * Dummy follower
 XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=940u l=2u ng=47 ; matches the active follower
-XMsrcd sf_d ib_fe sdegd avdd sg13_hv_pmos w=180u l=4u ng=15 ; matches the active source
+XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=180u l=4u ng=15 ; matches the active source
 XRdegd avdd sdegd avdd rppd w=1u l=64u
 
 * Sensing-node pseudo-resistors

@@ -24,7 +24,7 @@ gmid:
 
 # Calibrate the front end at typical and print its figures
 sim: cosim
-	signoff sim $(CONFIG) calibration --corner typical
+	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0
 
 # Run the measurement tests, then the whole sign-off
 test: cosim

@@ -16,9 +16,10 @@ Vdvdd_level dvdd_level 0 {dvdd}
 .option gmin=1e-15
 
 .control
-* Open preset from its operating point
+* Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 set opname = $curplot
 setplot const
 let high = {$opname}.v(dvdd_level)

@@ -19,9 +19,10 @@ Rground_guard sensor_guard 0 1e15
 .option gmin=1e-15
 
 .control
-* Open preset from its operating point
+* Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 ac lin 1 1k 1k
 set boot = $curplot
 

@@ -1,12 +1,13 @@
 * Static logic drive at a fixed code
 
-* Release preset after power-up
-* The sensing node, the guard and the bias filter start from their preset levels, as after a calibration.
+* Release preset, then autozero, after power-up
+* The high-impedance nodes start from their preset and autozero levels, as after a calibration.
 Vpreset_drive preset_drive 0 pwl(0 {dvdd} 20u {dvdd} 20.1u 0)
+Vaz_drive az_drive 0 pwl(0 {dvdd} 30u {dvdd} 30.1u 0)
 XBpreset preset preset_drive dvdd 0 sg13g2_buf_1
+XBaz az az_drive dvdd 0 sg13g2_buf_1
 
 * Hold the other calibration controls low
-XTaz az dvdd 0 sg13g2_tielo
 XTinj inj dvdd 0 sg13g2_tielo
 XTstrobe strobe dvdd 0 sg13g2_tielo
 

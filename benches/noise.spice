@@ -16,9 +16,10 @@ Vdvdd dvdd_src 0 {dvdd}
 .option gmin=1e-15
 
 .control
-* Open preset from its operating point
+* Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 noise v(outp, outn) vm dec 20 10 100k 1
 setplot noise1
 write noise.raw all

@@ -20,9 +20,10 @@ Csub mic_sub 0 1p
 .option gmin=1e-15
 
 .control
-* Open preset from its operating point
+* Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 op
 set opname = $curplot
 setplot const

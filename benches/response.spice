@@ -15,9 +15,10 @@ Vdvdd dvdd_src 0 {dvdd}
 .option gmin=1e-15
 
 .control
-* Open preset from its operating point
+* Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 ac dec 10 1m 100k
 
 * Find the low -3 dB point below the 1 kHz gain

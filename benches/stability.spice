@@ -19,18 +19,15 @@ Rsensor_sub sensor_sub mic_sub 1m
 Rsensor_guard sensor_guard mic_guard 1m
 Vm vmem bp 0
 
-* Static logic, with autozero on its own buffer
+* Static logic
+* Preset keeps the level that its drive has at the start, so the sensing nodes are held. The PGA loops do not depend on it.
 .include $ROOT/benches/fixed_code.spice
-Vaz_bit az_bit 0 0
-XBaz az_sel az_bit dvdd 0 sg13g2_buf_1
-Vdvdd_level dvdd_level 0 {dvdd}
 
 * Front end around the PGA
 Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
 Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
-Xcmp avdd 0 outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
-Xshift avdd dvdd 0 preset az_sel inj strobe code4 code3 code2 code1 code0
+Xshift avdd dvdd 0 preset az inj strobe code4 code3 code2 code1 code0
 + preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
 
 * PGA rebuilt from its parts
@@ -56,6 +53,14 @@ Vprobep outp drvp dc 0 ac 0
 Vproben outn drvn dc 0 ac 0
 Iprobep 0 drvp dc 0 ac 0
 Iproben 0 drvn dc 0 ac 0
+
+* Comparator input capacitors, 392 fF a side
+* The comparator cell is left out, because its floating input nodes stop every slow_cold operating point. Its input capacitors go to ground instead of to its input devices, and its decision is held low.
+XCcmpp1 outp 0 cap_cmim w=11.4u l=11.4u
+XCcmpp2 outp 0 cap_cmim w=11.4u l=11.4u
+XCcmpn1 outn 0 cap_cmim w=11.4u l=11.4u
+XCcmpn2 outn 0 cap_cmim w=11.4u l=11.4u
+Vcmp_hold cmp_h 0 0
 
 * Modulator sampling load, 2 pF a side
 XCloadp outp 0 cap_cmim w=36.5u l=36.5u
@@ -87,19 +92,15 @@ XWcmp cmp 0 cparasitic c=10f
 .option gmin=1e-15
 
 .control
-op
-set opname = $curplot
-setplot const
-let high = {$opname}.v(dvdd_level)
 
 * Measure each loop in two runs, voltage then current injection
-* Loop 1 drives the sides in antiphase, loop 2 in phase, and loop 3 repeats loop 1 with the autozero switches closed.
+* Loop 1 has the autozero switches closed, as the drive starts. Loops 2 and 3 open them and drive the sides in antiphase and in phase.
 foreach mode 1 2 3
   echo "measuring loop $mode"
-  if $mode = 3
-    alter vaz_bit dc = $&high
-  end
   if $mode = 2
+    alter @vaz_drive[pwl] = [ 0 0 1 0 ]
+  end
+  if $mode = 3
     let sign = 1
   else
     let sign = -1
@@ -141,9 +142,9 @@ foreach mode 1 2 3
 end
 
 * Report the margins
-let pm_deg = {$margin_plot_1}.margin_1
-let cmfb_pm_deg = {$margin_plot_2}.margin_2
-let az_pm_deg = {$margin_plot_3}.margin_3
+let az_pm_deg = {$margin_plot_1}.margin_1
+let pm_deg = {$margin_plot_2}.margin_2
+let cmfb_pm_deg = {$margin_plot_3}.margin_3
 echo "pm_deg = $&pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 echo "az_pm_deg = $&az_pm_deg"

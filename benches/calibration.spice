@@ -51,7 +51,8 @@ Vdvdd_level dvdd_level 0 {dvdd}
 + i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
 
 .control
-tran 0.5u 2.1m
+* Limit the step to 0.2 us, because the avdd ramp near 0.64 V stopped 0.5 us runs with "timestep too small".
+tran 0.2u 2.1m
 
 * Check that calibration finished before the tone
 let high = v(dvdd_level)[0]

@@ -1,7 +1,10 @@
 Power-up calibration with the logic in the loop, then a 1 Pa tone
-.param cpar=1.0 code=16 pa=1
-.param vm_peak={0.01*pa} vm_ac=0 ftone=1k
-.param tone_start=600u
+.param cpar=1.0 code=16 pa=1 sound=0
+
+* Tone after calibration, or a louder tone present from power-up on
+.param level={max(pa, sound)}
+.param vm_peak={0.01*level} vm_ac=0 ftone=1k
+.param tone_start={sound > 0 ? 0 : 600u}
 
 * Power-up order: avdd, then dvdd, then reset release
 Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})
@@ -42,7 +45,7 @@ XBcode0 code0 code0_a dvdd 0 sg13g2_buf_1
 XBdone cal_done done_a dvdd 0 sg13g2_buf_1
 
 * Constants for the measurement
-Vpa pa_level 0 {pa}
+Vpa pa_level 0 {level}
 Vcpara cpara_level 0 {cap_cpara}
 Vdvdd_level dvdd_level 0 {dvdd}
 
@@ -51,8 +54,7 @@ Vdvdd_level dvdd_level 0 {dvdd}
 + i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
 
 .control
-* Limit the step to 0.2 us, because the avdd ramp near 0.64 V stopped 0.5 us runs with "timestep too small".
-tran 0.2u 2.1m
+tran 0.5u 2.1m
 
 * Check that calibration finished before the tone
 let high = v(dvdd_level)[0]
@@ -76,6 +78,7 @@ let vdiff = v(outp) - v(outn)
 meas tran vdiff_max max vdiff from=1.1m to=2.1m
 meas tran vdiff_min min vdiff from=1.1m to=2.1m
 let vout_mvp = (vdiff_max - vdiff_min) / 2 * 1000
+let offset_mv = (vdiff_max + vdiff_min) / 2 * 1000
 let target_mvp = v(pa_level)[0] * 100 / v(cpara_level)[0]
 let gain_error_db = 20 * log10(vout_mvp / target_mvp)
 let done_us = done_at * 1e6
@@ -83,6 +86,7 @@ echo "done_us = $&done_us"
 echo "code = $&code"
 echo "supply_ua = $&supply_ua"
 echo "vout_mvp = $&vout_mvp"
+echo "offset_mv = $&offset_mv"
 echo "gain_error_db = $&gain_error_db"
 .endc
 .end

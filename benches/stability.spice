@@ -21,13 +21,17 @@ Vm vmem bp 0
 
 * Static logic
 * Preset keeps the level that its drive has at the start, so the sensing nodes are held. The PGA loops do not depend on it.
+* The shifters take autozero from a buffer of their own, because operating points with the switches closed from the start failed to converge.
 .include $ROOT/benches/fixed_code.spice
+Vaz_loop az_loop_bit 0 0
+XBaz_loop az_loop az_loop_bit dvdd 0 sg13g2_buf_1
+Vdvdd_level dvdd_level 0 {dvdd}
 
 * Front end around the PGA
 Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
 Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
-Xshift avdd dvdd 0 preset az inj strobe code4 code3 code2 code1 code0
+Xshift avdd dvdd 0 preset az_loop inj strobe code4 code3 code2 code1 code0
 + preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
 
 * PGA rebuilt from its parts
@@ -92,15 +96,19 @@ XWcmp cmp 0 cparasitic c=10f
 .option gmin=1e-15
 
 .control
+op
+set opname = $curplot
+setplot const
+let high = {$opname}.v(dvdd_level)
 
 * Measure each loop in two runs, voltage then current injection
-* Loop 1 has the autozero switches closed, as the drive starts. Loops 2 and 3 open them and drive the sides in antiphase and in phase.
+* Loop 1 drives the sides in antiphase, loop 2 in phase, and loop 3 repeats loop 1 with the autozero switches closed.
 foreach mode 1 2 3
   echo "measuring loop $mode"
-  if $mode = 2
-    alter @vaz_drive[pwl] = [ 0 0 1 0 ]
-  end
   if $mode = 3
+    alter vaz_loop dc = $&high
+  end
+  if $mode = 2
     let sign = 1
   else
     let sign = -1
@@ -142,9 +150,9 @@ foreach mode 1 2 3
 end
 
 * Report the margins
-let az_pm_deg = {$margin_plot_1}.margin_1
-let pm_deg = {$margin_plot_2}.margin_2
-let cmfb_pm_deg = {$margin_plot_3}.margin_3
+let pm_deg = {$margin_plot_1}.margin_1
+let cmfb_pm_deg = {$margin_plot_2}.margin_2
+let az_pm_deg = {$margin_plot_3}.margin_3
 echo "pm_deg = $&pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 echo "az_pm_deg = $&az_pm_deg"

@@ -4,7 +4,7 @@
 
 * Bias replica for the follower current sources
 * The bias leg carries 2 uA through fifteen series copies of the follower's degeneration unit, so each follower source mirrors 15 times that at equal drop.
-XMbias ib_fe ib_fe sdeg_bias avdd sg13_hv_pmos w=12u l=4u ng=1 ; 1/15 of a source device, gm/ID 10
+XMbias ib_fe ib_fe sdeg_bias avdd sg13_hv_pmos w=20u l=4u ng=1 ; 1/15 of a source device, gm/ID 10
 XRb1 avdd rb1 avdd rppd w=1u l=64u ; 16.7 kOhm unit
 XRb2 rb1 rb2 avdd rppd w=1u l=64u
 XRb3 rb2 rb3 avdd rppd w=1u l=64u
@@ -31,13 +31,13 @@ XCbf avdd pbias cap_cmim w=36.5u l=36.5u ; 2 pF, corner far below 1 Hz
 
 * Active follower
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
-XMsf vss mm sub sub sg13_hv_pmos w=940u l=2u ng=47 ; gm/ID 18 at 30 uA (gmid.py), L=2u for flicker
-XMsrc sub pbias sdeg avdd sg13_hv_pmos w=180u l=4u ng=15 ; gm/ID 10 at 30 uA (gmid.py)
+XMsf vss mm sub sub sg13_hv_pmos w=1000u l=1u ng=50 ; gm/ID 21 at 30 uA (gmid.py), L=1u had the lowest A-weighted noise of 0.5u to 4u
+XMsrc sub pbias sdeg avdd sg13_hv_pmos w=300u l=4u ng=15 ; gm/ID 10 at 30 uA (gmid.py)
 XRdeg avdd sdeg avdd rppd w=1u l=64u ; 0.5 V drop keeps the source's own noise 6x down
 
 * Dummy follower
-XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=940u l=2u ng=47 ; matches the active follower
-XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=180u l=4u ng=15 ; matches the active source
+XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=1000u l=1u ng=50 ; matches the active follower
+XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; matches the active source
 XRdegd avdd sdegd avdd rppd w=1u l=64u
 
 * Sensing-node pseudo-resistors

@@ -20,17 +20,19 @@ SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 LENGTHS = ["0.5u", "1u", "2u", "4u", "8u"]
 SWEEP_WIDTH = 10e-6
 DRAIN_VOLTS = 0.8
-FIELDS = ["vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "ft_hz", "sid_per_id", "sfl_wl_per_id2"]
+FIELDS = ["vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "ft_hz", "sid_per_id"]
 
 # First-cut sizing targets: block, role, device, L, gm/ID, ID
 PATH_TARGETS = [
-    ("fe_core", "follower input", "pmos", "2u", 22, 30e-6),
-    ("fe_core", "follower current source", "pmos", "8u", 6, 30e-6),
-    ("pga", "input pair", "pmos", "2u", 20, 10e-6),
-    ("pga", "folding sink", "nmos", "4u", 6, 20e-6),
-    ("pga", "top source", "pmos", "4u", 6, 10e-6),
-    ("pga", "NMOS cascode", "nmos", "1u", 14, 10e-6),
-    ("pga", "PMOS cascode", "pmos", "1u", 14, 10e-6),
+    ("fe_core", "follower input", "pmos", "1u", 21, 30e-6),
+    ("fe_core", "follower current source", "pmos", "4u", 10, 30e-6),
+    ("pga", "bias unit", "pmos", "4u", 8, 2e-6),
+    ("pga", "input pair", "pmos", "1u", 23, 20e-6),
+    ("pga", "folding sink", "nmos", "8u", 8, 17e-6),
+    ("pga", "NMOS cascode", "nmos", "1u", 19, 3e-6),
+    ("pga", "top source", "pmos", "4u", 8, 3e-6),
+    ("pga", "PMOS cascode", "pmos", "1u", 15, 3e-6),
+    ("pga", "CMFB pair", "pmos", "4u", 5, 1e-6),
 ]
 
 
@@ -51,7 +53,7 @@ def amps(text):
 def sweep_deck(device, length):
     sign = 1 if device == "nmos" else -1
     name = f"n.xm1.nsg13_hv_{device}"
-    vectors = " ".join(f"@{name}[{p}]" for p in ("ids", "gm", "gds", "cgg", "sid", "sfl"))
+    vectors = " ".join(f"@{name}[{p}]" for p in ("ids", "gm", "gds", "cgg", "sid"))
     return f"""gm/ID sweep {device} {length}
 .lib {MODELS}/cornerMOShv.lib mos_tt
 .temp 27
@@ -80,14 +82,13 @@ def run_sweep(device, length):
             sys.exit(f"gmid: ngspice failed for {device} {length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         data = np.loadtxt(table)
 
-    # Keep columns: sweep value, then ids gm gds cgg sid sfl
+    # Keep columns: sweep value, then ids gm gds cgg sid
     vgs = np.abs(data[:, 0])
-    ids, gm, gds, cgg, sid, sfl = (np.abs(data[:, k]) for k in (1, 3, 5, 7, 9, 11))
+    ids, gm, gds, cgg, sid = (np.abs(data[:, k]) for k in (1, 3, 5, 7, 9))
     keep = ids > 1e-12
-    area = SWEEP_WIDTH * length_metres(length)
     rows = np.column_stack([
         vgs, ids / SWEEP_WIDTH, gm / ids, gm / np.maximum(gds, 1e-30), cgg / SWEEP_WIDTH,
-        gm / (2 * np.pi * np.maximum(cgg, 1e-30)), sid / ids, sfl * area / ids**2,
+        gm / (2 * np.pi * np.maximum(cgg, 1e-30)), sid / ids,
     ])[keep]
     return rows
 
@@ -147,18 +148,16 @@ def command_width(args):
 
 def command_path(_args):
     print(f"{'block':8} {'role':26} {'dev':5} {'L':5} {'gm/ID':>5} {'ID uA':>6} {'W um':>8} "
-          f"{'|VGS|':>6} {'gm/gds':>7} {'nV/rtHz':>8} {'fknee Hz':>9}")
+          f"{'|VGS|':>6} {'gm/gds':>7} {'nV/rtHz':>8}")
     for block, role, device, length, gmid, current in PATH_TARGETS:
         width, point = size(device, length, gmid, current)
         gm = gmid * current
 
-        # Refer drain noise to the gate: thermal, then flicker corner
+        # Refer the thermal drain noise to the gate
         thermal = np.sqrt(point["sid_per_id"] * current) / gm
-        flicker_at_1hz = point["sfl_wl_per_id2"] * current**2 / (width * length_metres(length))
-        corner = flicker_at_1hz / (point["sid_per_id"] * current)
         print(f"{block:8} {role:26} {device:5} {length:5} {gmid:5.0f} {current * 1e6:6.1f} "
               f"{width * 1e6:8.2f} {point['vgs']:6.3f} {point['gm_gds']:7.0f} "
-              f"{thermal * 1e9:8.2f} {corner:9.0f}")
+              f"{thermal * 1e9:8.2f}")
 
 
 def main():

@@ -1,23 +1,29 @@
 Pseudo-resistor of the sensing node
-.param cpar=1.0 code=16 pa=1
-.param vm_peak=0 vm_ac=0 ftone=1k tone_start=0
 
 * Supplies
 Vavdd avdd_src 0 {vdd}
-Vdvdd dvdd_src 0 {dvdd}
 Ravdd avdd_src avdd 1
-Rdvdd dvdd_src dvdd 1
 Iref avdd iref 1u
 
-* Front end with the sensing node driven
-.include $ROOT/circuit/micpreamp.spice
-.include $ROOT/benches/fixed_code.spice
-Vtest mic_in 0 1
-Xdut avdd dvdd 0 iref mic_in mic_sub mic_guard outp outn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp
+* Follower block with its bias and ladder, sensing node driven
+* The mirror outputs of the other blocks end in resistors, because only their DC level matters here.
+Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
+Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
+Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
+Rota avdd ib_ota 100k
+Rcmp avdd ib_cmp 100k
 Csub mic_sub 0 1p
+Vtest mic_in 0 1
 
-* PGA feedback elements alone: 0.75 V either way, and 10 mV for the small-signal value
+* Preset held, then released, through the shifter's output resistance
+Vpreset_drive preset_drive 0 {vdd}
+Rpreset preset_drive preset_h 1k
+Vinj_drive inj_drive 0 0
+Rinj inj_drive inj_h 1k
+
+* PGA feedback elements alone, 0.75 V either way and 10 mV for the small-signal value
+* The file is included because no pga instance makes the tool supply it.
+.include $ROOT/circuit/pga.spice
 Vfeedback_low feedback_low 0 {0.5*vdd}
 Vfeedback_up feedback_up 0 {0.5*vdd+0.75}
 Vfeedback_down feedback_down 0 {0.5*vdd-0.75}
@@ -29,14 +35,13 @@ Xfeedback_small feedback_low feedback_small pga_pseudo_r
 .option gmin=1e-15
 
 .control
-* Open preset and autozero from their operating point
+* Open preset from its operating point
 op
-alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
-alter @vaz_drive[pwl] = [ 0 0 1 0 ]
+alter vpreset_drive dc = 0
 op
 set opname = $curplot
 setplot const
-let vbias = {$opname}.v(xdut.vb_in)
+let vbias = {$opname}.v(vb_in)
 let vhigh = vbias + 0.005
 let vlow = vbias - 0.005
 

@@ -83,14 +83,27 @@ XIB1 reset outb vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; matches XIA1
 XIB2 reset outb avdd avdd sg13_hv_pmos w=1.2e-6 l=0.45e-6 ; matches XIA2
 
 * Hold decision in NOR latch
+* Autozero clears q, so the latch has a defined state while avdd ramps and never resolves from noise.
 XQ1 q reset vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ2 q qb vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
-XQ3 q reset q3 avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair, four times N
-XQ4 q3 qb avdd avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair
+XQ9 q az_h vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; clear during autozero
+XQ3 q reset q3 avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series stack, four times N
+XQ4 q3 qb q4 avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series stack
+XQ10 q4 az_h avdd avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series stack, opens during autozero
 XQ5 qb set vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ6 qb q vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ7 qb set q7 avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair, four times N
 XQ8 q7 q avdd avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair
+
+* Estimated wire loads on the latch nodes
+XWxa xa vss cparasitic c=2f
+XWxb xb vss cparasitic c=2f
+XWouta outa vss cparasitic c=3f
+XWoutb outb vss cparasitic c=3f
+XWset set vss cparasitic c=2f
+XWreset reset vss cparasitic c=2f
+XWq q vss cparasitic c=2f
+XWqb qb vss cparasitic c=2f
 
 * Drive output
 XO1 cmp_h qb vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ; drives the down-shifter and wiring

@@ -1,7 +1,6 @@
 """A-weighting and noise integration tests"""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from scipy.integrate import quad
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "cases")]
 
-from casetools import run_deck, write_raw  # noqa: E402
+from casetools import run_deck, run_figures, write_raw  # noqa: E402
 from measure.cli import MeasureError  # noqa: E402
 from measure.snr import band_power, parent_of  # noqa: E402
 from measure.weighting import a_weight, a_weight_db  # noqa: E402
@@ -41,13 +40,7 @@ def reference_power(density, f_low=20.0, f_high=20e3):
 
 
 def run_snr(raw, *extra):
-    command = [sys.executable, "-m", "measure.snr", str(raw), "--signal-vp", "0.01", *extra]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_figures("measure.snr", raw, "--signal-vp", "0.01", *extra)
 
 
 # IEC 61672-1 Table 3, nominal A-weighting at the exact base-ten frequencies

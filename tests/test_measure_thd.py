@@ -1,7 +1,6 @@
 """THD measurement tests"""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,20 +10,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "cases")]
 
-from casetools import run_deck, write_raw  # noqa: E402
+from casetools import run_deck, run_figures, write_raw  # noqa: E402
 from measure.cli import MeasureError  # noqa: E402
 from measure.thd import resample_periods, thd_db  # noqa: E402
 
 
 def run_thd(raw, *extra):
-    command = [sys.executable, "-m", "measure.thd", str(raw), "--plus", "v(outp)",
-               "--minus", "v(outn)", "--freq", "1000", *extra]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_figures("measure.thd", raw, "--plus", "v(outp)", "--minus", "v(outn)",
+                       "--freq", "1000", *extra)
 
 
 def planted(folder, ratio=0.01, order=3):
@@ -71,9 +64,8 @@ def test_name_option_and_swapped_outputs(tmp_path):
     assert set(figures) == {"thd_code0_db", "fund_mvp"}
 
     # Swapping plus and minus flips the sign of the signal only
-    command = [sys.executable, "-m", "measure.thd", str(raw), "--plus", "v(outn)",
-               "--minus", "v(outp)", "--freq", "1000", "--periods", "2"]
-    swapped = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    swapped, _ = run_figures("measure.thd", raw, "--plus", "v(outn)", "--minus", "v(outp)",
+                             "--freq", "1000", "--periods", "2")
     assert "thd_db = -40" in swapped.stdout
 
 

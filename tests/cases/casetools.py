@@ -4,11 +4,24 @@ from __future__ import annotations
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 CASES = Path(__file__).resolve().parent
+ROOT = CASES.parents[1]
+
+
+def run_figures(module: str, *arguments) -> tuple[subprocess.CompletedProcess, dict[str, float]]:
+    """Run a measurement command and read its name = number lines."""
+    command = [sys.executable, "-m", module, *map(str, arguments)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
 
 
 def write_raw(path: Path, plotname: str, vectors: dict[str, tuple[str, np.ndarray]],

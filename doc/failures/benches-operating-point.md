@@ -14,16 +14,19 @@ Four effects were found by removing blocks one at a time.
   same trap as on the sensing node.
 - ngspice's reltol of 1e-4 makes Newton fail to converge on nodes whose only DC path is a TOhm
   pseudo-resistor, such as the midpoint of each pseudo-resistor pair.
-- Some codes need more than the default 100 Newton iterations.
-- At slow_cold the pseudo-resistors exceed 1e16 Ohm, and the virtual grounds and the bias filter
-  have no usable DC path left.
+- At slow_cold, and at some codes at typical, the pseudo-resistors exceed 1e15 Ohm, and the
+  virtual grounds and the bias filter have no usable DC path left. Raising the Newton iteration
+  limit to 5000 solved them, but every operating point then took minutes before gmin stepping
+  took over, and the array bench needed 16 minutes a corner.
 
 ## Fix
 
 - The comparator's caps were turned so that MINUS faces the floating nodes.
-- The benches keep the default reltol of 1e-3, use itl1=1000 and itl4=100, and add rshunt=1e16.
-  rshunt puts 10 POhm from every node to ground, which is more than an order of magnitude above
-  the pseudo-resistors wherever their value matters (1.7 TOhm at fast_hot).
+- The benches keep the default reltol of 1e-3 and iteration limit, use itl4=100, and add
+  rshunt=1e15. rshunt puts 1 POhm from every node to ground, nearly three orders of magnitude
+  above the pseudo-resistors where their value matters (1.7 TOhm at fast_hot). It caps what the
+  pseudo_r bench can read at typical and slow_cold, far above the limit of 50 GOhm, and moved the
+  array's gains by 0.002 dB.
 - Every bench starts with preset and autozero asserted, as after a calibration, and releases
   them before the measurement. The .ac and .noise benches take the operating point with both
   asserted and then open them with alter, so the small-signal analysis starts from the held

@@ -23,7 +23,8 @@ Findings of the plan
      - Each follower at 15 uA has a weak-inversion noise floor of 0.68 uV at 70 C before flicker
        and its current source. Boosted by 5.35, the fast_hot total reaches 61.5 dBA.
      - Serious
-     - 30 uA in each follower, large-area input device (940 um by 2 um). The follower share is
+     - 30 uA in each follower, a 1000 um by 1 um input device (the lowest noise of the lengths
+       swept), and a filtered source bias. The follower share is
        printed by the noise bench.
      - Row snr, figure noise_follower_uv of the noise bench.
    * - R2

@@ -22,15 +22,18 @@ Vinj_drive inj_drive 0 0
 Rinj inj_drive inj_h 1k
 
 * PGA feedback elements alone, 0.75 V either way and 10 mV for the small-signal value
+* The small-signal value is taken between +5 mV and -5 mV, so the shunts on its inner nodes cancel.
 * The file is included because no pga instance makes the tool supply it.
 .include $ROOT/circuit/pga.spice
 Vfeedback_low feedback_low 0 {0.5*vdd}
 Vfeedback_up feedback_up 0 {0.5*vdd+0.75}
 Vfeedback_down feedback_down 0 {0.5*vdd-0.75}
-Vfeedback_small feedback_small 0 {0.5*vdd+0.01}
+Vfeedback_small feedback_small 0 {0.5*vdd+0.005}
+Vfeedback_small_low feedback_small_low 0 {0.5*vdd-0.005}
 Xfeedback_up feedback_low feedback_up pga_pseudo_r
 Xfeedback_down feedback_low feedback_down pga_pseudo_r
 Xfeedback_small feedback_low feedback_small pga_pseudo_r
+Xfeedback_small_low feedback_low feedback_small_low pga_pseudo_r
 
 .option gmin=1e-15
 
@@ -78,7 +81,7 @@ let feedback_pa = up_pa
 if down_pa > up_pa
   let feedback_pa = down_pa
 end
-let feedback_r_gohm = 0.01 / abs({$opname}.i(vfeedback_small)) / 1e9
+let feedback_r_gohm = 0.01 / abs({$opname}.i(vfeedback_small) - {$opname}.i(vfeedback_small_low)) / 1e9
 echo "feedback_pa = $&feedback_pa"
 echo "feedback_r_gohm = $&feedback_r_gohm"
 .endc

@@ -22,8 +22,10 @@ Four effects were found by removing blocks one at a time.
 ## Fix
 
 - The comparator's caps were turned so that MINUS faces the floating nodes.
-- The benches keep the default reltol of 1e-3 and iteration limit, use itl4=100, and add
-  rshunt=1e15. rshunt puts 1 POhm from every node to ground, nearly three orders of magnitude
+- The benches keep the default reltol of 1e-3, use itl1=1000 and itl4=100, and add
+  rshunt=1e15. With the default limit of 100 iterations, 15 of the 32 array operating points at
+  fast_hot fell back to a transient operating point and gave gains near -6 dB without any error,
+  so the limit stays at 1000. rshunt puts 1 POhm from every node to ground, nearly three orders of magnitude
   above the pseudo-resistors where their value matters (1.7 TOhm at fast_hot). It caps what the
   pseudo_r bench can read at typical and slow_cold, far above the limit of 50 GOhm, and moved the
   array's gains by 0.002 dB.

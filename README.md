@@ -28,7 +28,42 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 
 ## Results
 
-RESULTS_TABLE
+The table below is the specification table that `signoff run signoff/micpreamp.toml` wrote
+(build/signoff/micpreamp/spec/table.md) in the `.ci/run` run on a clean clone of this release.
+Every figure comes from the schematic with estimated wire loads, because no block is drawn yet.
+The rows that are not met, and the parts that are not built, are listed with their reasons in
+`signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 110.19 | mVp | typical | 110.19 | 110.19 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 110.65 | mVp | slow_cold | 109.79 | 110.65 | met on the schematic |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.81643 | dB | typical cpar=0.7 | -0.15986 | 1.7068 | measured on the schematic (stretch) |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 136.4 | uA | typical | 136.4 | 136.4 | met on the schematic |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.977 | dB | typical | 11.977 | 11.977 | met on the schematic |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710.2 | GOhm | fast_hot | 1710.2 | 49723 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 59.245 | dBA | fast_hot | 59.245 | 60.415 | missed on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 59.245 | dBA | fast_hot | 59.245 | 60.415 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 | -72.777 | dB | fast_hot pa=10 | -82.416 | -72.777 | met on the schematic |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.37 | dB | slow_cold pa=20 | -52.781 | -45.37 | met on the schematic (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.1996 | Hz | fast_hot code=0 | 0.0063428 | 1.1996 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5002 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.161 | dB | slow_cold | 3.161 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46538 | 0.46695 | met on the schematic |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 90.543 | deg | fast_hot code=0 | 90.543 | 91.189 | met on the schematic |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 66.808 | deg | typical code=0 | 66.808 | 70.963 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 93.259 | deg | fast_hot | 93.259 | 94.868 | met on the schematic |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
+| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the routed calibration logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063805 | 1.7477 | met on the schematic |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 513.73 | GOhm | fast_hot | 513.73 | 27767 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, measured on that tone | at least -0.5, at most 0.5 | 1.3694 | dB | typical sound=10 | 1.3694 | 1.3694 | missed on the schematic |
 
 ## Use
 
@@ -50,7 +85,19 @@ configuration in `signoff/`:
 make test
 ```
 
-`.ci/run` installs what the project uses and runs `make test`. CI_TIME
+`.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
+took 767 s, of which the benches at three corners take almost all.
+
+## Benches
+
+Every bench drives the front end through the bench sensor, with 1 Ohm and 1 nF on each supply,
+2 pF of cap_cmim on each output for the later modulator, and the logic inputs from kit buffers on
+dvdd. The benches at a fixed code start with preset and autozero asserted and release them before
+they measure, as after a calibration. The calibration bench ramps avdd, then dvdd, then releases
+rst_n, with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the digital side
+with 5 ns edges, because the clock reaches only the logic and an analog clock source made the run
+eight times longer. The noise figures are estimates from .noise with the clock stopped, because
+ngspice has no periodic noise analysis.
 
 ## Layout of the repository
 

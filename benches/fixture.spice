@@ -1,7 +1,6 @@
 * Front-end bench fixture
 
 * Supplies through their source resistance and decoupling
-* Without the decoupling, the calibration's avdd ramp stopped near 0.64 V with "timestep too small".
 Ravdd avdd_src avdd 1
 Rdvdd dvdd_src dvdd 1
 Cavdd avdd 0 1n

@@ -21,7 +21,6 @@ Vpeak0 peak0_level 0 {0.01*pa*18/34}
 
 .control
 tran 1u 4m
-set tranname = $curplot
 write thd_code16.raw v(outp) v(outn)
 
 * Repeat at code 0 with the scaled tone

@@ -1,10 +1,11 @@
 * Programmable gain amplifier
 
-.subckt pga avdd vss inp inn outp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
+.subckt pga avdd vss inp inn outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
 
 * OTA with its bias and CMFB
-* The CMFB sense gates have their own ports so that a testbench can break both loops at the outputs.
-XA avdd vss vgp vgn outp outn outp outn vcm ib_ota pga_ota
+* The OTA drives drvp and drvn, which the top level ties to outp and outn. A testbench can open
+* that tie to probe both loops with everything that the outputs drive in place.
+XA avdd vss vgp vgn drvp drvn outp outn vcm ib_ota pga_ota
 
 * Input capacitors
 * MINUS faces the virtual ground here and in the array. The 55 mOhm series resistor on PLUS leaves rounding currents that float a TOhm node in the operating point.

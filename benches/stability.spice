@@ -1,16 +1,15 @@
 PGA loop stability with probes at the OTA outputs
 .param cpar=1.0 code=16 pa=1
+.param vm_peak=0 vm_ac=0 ftone=1k tone_start=0
 
-* Supplies
+* Supplies through their source resistance and decoupling
 Vavdd avdd_src 0 {vdd}
 Vdvdd dvdd_src 0 {dvdd}
 Ravdd avdd_src avdd 1
 Rdvdd dvdd_src dvdd 1
+Cavdd avdd 0 1n
+Cdvdd dvdd 0 1n
 Iref avdd iref 1u
-
-* PGA parts
-* Read the pga file directly, because signoff supplies only the cells that a deck instantiates, and the pga cell is rebuilt here from its parts.
-.include $ROOT/circuit/pga.spice
 
 * Sensor, silent
 .include $ROOT/benches/sensor.spice
@@ -19,37 +18,13 @@ Rsensor_sub sensor_sub mic_sub 1m
 Rsensor_guard sensor_guard mic_guard 1m
 Vm vmem bp 0
 
-* Static logic
-* Preset keeps the level that its drive has at the start, so the sensing nodes are held. The PGA loops do not depend on it.
-* The shifters take autozero from a buffer of their own, because operating points with the switches closed from the start failed to converge.
+* Front end with the OTA outputs opened for the probes
+* Every block, wire load and the comparator stay on outp and outn as in the product.
+.include $ROOT/circuit/micpreamp.spice
+Xdut avdd dvdd 0 iref mic_in mic_sub mic_guard outp outn drvp drvn
++ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp_core
 .include $ROOT/benches/fixed_code.spice
-Vaz_loop az_loop_bit 0 0
-XBaz_loop az_loop az_loop_bit dvdd 0 sg13g2_buf_1
 Vdvdd_level dvdd_level 0 {dvdd}
-
-* Front end around the PGA
-Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
-Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
-Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
-Xshift avdd dvdd 0 preset az_loop inj strobe code4 code3 code2 code1 code0
-+ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
-
-* PGA rebuilt from its parts
-XA avdd 0 vgp vgn drvp drvn outp outn vcm ib_ota pga_ota
-XCinp mic_sub vgp cap_cmim w=73u l=73u
-XCinn sf_d vgn cap_cmim w=73u l=73u
-XMi4n code_l4 code_h4 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMi4p code_l4 code_h4 avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMi3n code_l3 code_h3 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMi3p code_l3 code_h3 avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMi2n code_l2 code_h2 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMi2p code_l2 code_h2 avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMi1n code_l1 code_h1 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMi1p code_l1 code_h1 avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMi0n code_l0 code_h0 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMi0p code_l0 code_h0 avdd avdd sg13_hv_pmos w=1u l=0.45u
-XFp vgp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd 0 pga_feedback
-XFn vgn outp vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd 0 pga_feedback
 
 * Probes between the OTA outputs and everything they drive
 * Each side has a series source for voltage injection and a shunt source for current injection (Middlebrook's double injection).
@@ -58,45 +33,17 @@ Vproben outn drvn dc 0 ac 0
 Iprobep 0 drvp dc 0 ac 0
 Iproben 0 drvn dc 0 ac 0
 
-* Comparator input capacitors, 392 fF a side
-* The comparator cell is left out, because its floating input nodes stop every slow_cold operating point. Its input capacitors go to ground instead of to its input devices, and its decision is held low.
-XCcmpp1 outp 0 cap_cmim w=11.4u l=11.4u
-XCcmpp2 outp 0 cap_cmim w=11.4u l=11.4u
-XCcmpn1 outn 0 cap_cmim w=11.4u l=11.4u
-XCcmpn2 outn 0 cap_cmim w=11.4u l=11.4u
-Vcmp_hold cmp_h 0 0
-
 * Modulator sampling load, 2 pF a side
 XCloadp outp 0 cap_cmim w=36.5u l=36.5u
 XCloadn outn 0 cap_cmim w=36.5u l=36.5u
 
-* Estimated wire loads, as in the top level
-XWsub mic_sub 0 cparasitic c=40f
-XWsfd sf_d 0 cparasitic c=40f
-XWoutp outp 0 cparasitic c=30f
-XWoutn outn 0 cparasitic c=30f
-XWvcm vcm 0 cparasitic c=30f
-XWvb vb_in 0 cparasitic c=20f
-XWvthp vth_p 0 cparasitic c=10f
-XWvthn vth_n 0 cparasitic c=10f
-XWinjlo inj_lo 0 cparasitic c=20f
-XWinjhi inj_hi 0 cparasitic c=20f
-XWpre preset_h 0 cparasitic c=15f
-XWinj inj_h 0 cparasitic c=15f
-XWaz az_h 0 cparasitic c=20f
-XWstb strobe_h 0 cparasitic c=10f
-XWc4 code_h4 0 cparasitic c=15f
-XWc3 code_h3 0 cparasitic c=15f
-XWc2 code_h2 0 cparasitic c=15f
-XWc1 code_h1 0 cparasitic c=15f
-XWc0 code_h0 0 cparasitic c=15f
-XWcmph cmp_h 0 cparasitic c=10f
-XWcmp cmp 0 cparasitic c=10f
-
 .option gmin=1e-15
 
 .control
+* Open autozero from its operating point
+* Preset stays held, so the sensing nodes sit at their preset level. The PGA loops do not depend on it.
 op
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 set opname = $curplot
 setplot const
 let high = {$opname}.v(dvdd_level)
@@ -106,7 +53,7 @@ let high = {$opname}.v(dvdd_level)
 foreach mode 1 2 3
   echo "measuring loop $mode"
   if $mode = 3
-    alter vaz_loop dc = $&high
+    alter @vaz_drive[pwl] = [ 0 $&high 1 $&high ]
   end
   if $mode = 2
     let sign = 1

@@ -2,8 +2,12 @@
 
 CONFIG := signoff/micpreamp.toml
 COSIM := build/cosim/mic_cal_cosim.so
+GDS := build/gds/fe_core.gds
 
-.PHONY: all cosim gmid sim test signoff clean
+# The layout scripts need the interpreter that has KLayout's module
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: all cosim layout picture gmid sim test signoff clean
 
 all: cosim
 
@@ -17,24 +21,32 @@ $(COSIM): rtl/mic_cal.sv cosim/mic_cal_cosim.v
 		env -u CFLAGS -u CXXFLAGS -u CPPFLAGS ngspice vlnggen ../../cosim/mic_cal_cosim.v ../../rtl/mic_cal.sv
 	test -f $(COSIM)
 
+# Draw the follower core from the kit's PCells
+layout:
+	$(LAYOUT_PYTHON) layout/fe_core.py $(GDS)
+
+# Render the drawn core for the documents
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py $(GDS) doc/fe_core_layout.png
+
 # Sweep the gm/ID tables and print the first-cut sizes
 gmid:
 	python3 scripts/gmid.py sweep
 	python3 scripts/gmid.py path
 
 # Calibrate the front end at typical and print its figures
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0
 
 # Run the measurement tests, then the whole sign-off
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 clean:

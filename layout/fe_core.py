@@ -277,17 +277,21 @@ def half(label):
 
 # Resistor string
 def resistor_group(kit, name, order):
+    """order: resistor labels left to right; a dummy takes the size of its neighbour, both ends on avdd."""
     group = Group(name)
     cell = group.cell
-    pitch = 2.5
     y0 = 2.0
     bar_x = 0.6
+    x = 1.6
     tops, bottoms = [], []
     for index, label in enumerate(order):
-        w, l, plus, minus = RES[label] if label in RES else RES["Rdeg"][:2] + ("avdd", "avdd")
+        if label in RES:
+            w, l, plus, minus = RES[label]
+        else:
+            neighbour = order[index + 1] if index == 0 else order[index - 1]
+            w, l, plus, minus = RES[neighbour][:2] + ("avdd", "avdd")
         DRAWN.add(label)
         device = kit.cell("rppd", w=w, l=l, b=0)
-        x = 1.6 + index * pitch
         cell.add(gdstk.Reference(device, (x, y0)))
         pads = shapes(device, METAL[1])
         low, high = pads[0], pads[-1]
@@ -295,38 +299,47 @@ def resistor_group(kit, name, order):
         top_net, bottom_net = (minus, plus) if flip else (plus, minus)
         tops.append((x + (high[0] + high[2]) / 2, y0 + (high[1] + high[3]) / 2, top_net, x + high[0], x + high[2]))
         bottoms.append((x + (low[0] + low[2]) / 2, y0 + (low[1] + low[3]) / 2, bottom_net, x + low[0], x + low[2]))
+        x += w + 1.5
 
-    # Join neighbours on one net, put the supply on a bar and take the rest to the channel
+    # Join neighbours of one length on an inner node
     for ends in (tops, bottoms):
         for a, b in zip(ends, ends[1:]):
-            if a[2] == b[2]:
+            if a[2] == b[2] and a[2] != "avdd":
+                if a[1] != b[1]:
+                    raise SystemExit(f"layout: the resistors on {a[2]} differ in length")
                 rect(cell, METAL[1], a[3], a[1] - 0.15, b[4], a[1] + 0.15)
-    bar_y = tops[0][1]
-    supply = [t for t in tops if t[2] == "avdd"]
-    rect(cell, METAL[2], bar_x - PAD_W / 2, bar_y - 0.25, supply[-1][0] + PAD_W / 2, bar_y + 0.25)
-    for x, y, *_ in supply:
-        via_stack(cell, x, y, 1, 2)
-    via_stack(cell, bar_x, bar_y, 2, 3)
-    group.drop("avdd", bar_x, bar_y)
-    for x, y, net, *_ in bottoms:
-        if not net.startswith("rb"):
-            via_stack(cell, x, y, 1, 3)
-            group.drop(net, x, y)
 
     # Check that every inner node of the string is one jumper
     for ends in (tops, bottoms):
         for index, (_, _, net, *_) in enumerate(ends):
             if not net.startswith("rb"):
-                if ends is tops and net != "avdd":
-                    raise SystemExit(f"layout: {net} can't leave the top of the resistor string")
                 continue
             neighbours = [other[2] for other in ends[max(0, index - 1):index] + ends[index + 1:index + 2]]
             count = sum(1 for side in (tops, bottoms) for end in side if end[2] == net)
             if count != 2 or net not in neighbours:
                 raise SystemExit(f"layout: {net} is not a jumper between neighbours")
 
+    # Put the supply ends on a bar above the longest body, and take the rest to the channel
+    bar_y = max(t[1] for t in tops) + 0.8
+    supply = [t for t in tops if t[2] == "avdd"]
+    rect(cell, METAL[2], bar_x - PAD_W / 2, bar_y - 0.25, supply[-1][0] + PAD_W / 2, bar_y + 0.25)
+    for x, y, *_ in supply:
+        via_stack(cell, x, y, 1, 2)
+        rect(cell, METAL[2], x - PAD_W / 2, y, x + PAD_W / 2, bar_y)
+    via_stack(cell, bar_x, bar_y, 2, 3)
+    group.drop("avdd", bar_x, bar_y)
+    for (x, y, net, *_), (_, top_y, top_net, *_) in zip(bottoms, tops):
+        if not net.startswith("rb"):
+            via_stack(cell, x, y, 1, 3)
+            group.drop(net, x, y)
+        if top_net != "avdd" and not top_net.startswith("rb"):
+            if not net.startswith("rb"):
+                raise SystemExit(f"layout: {top_net} and {net} can't both leave one resistor")
+            via_stack(cell, x, top_y, 1, 3)
+            group.drop(top_net, x, top_y)
+
     # Put a well tied to avdd under the bodies, which is their bn terminal in the schematic
-    tie_y = bar_y + 1.2
+    tie_y = bar_y + 1.0
     right = bottoms[-1][4]
     tap_strip(cell, bar_x - 0.4, right, tie_y, False)
     rect(cell, VIA[1], bar_x - VIA_SIZE / 2, tie_y + 0.25 - VIA_SIZE / 2,

@@ -1,0 +1,45 @@
+# Follower core layout
+
+`layout/fe_core.py` draws fe_core on IHP SG13G2 and writes `build/gds/fe_core.gds`. KLayout
+draws each kit device from its PCell, one at a time, and gdstk places and wires them. Run it with
+the interpreter that has KLayout's module:
+
+```
+make layout
+make picture
+```
+
+The second command also writes `doc/fe_core_layout.png`.
+
+## Floorplan
+
+The devices sit in two rows on either side of a routing channel, which holds one Metal4 track for
+each net. Every device terminal leaves its group as a vertical drop, in Metal3 from the upper row
+and in Metal5 from the lower row, so drops of the two rows never meet.
+
+| Row | Groups, left to right |
+|---|---|
+| Upper | Switches and injector (NMOS), the followers ABBA, the pseudo-resistor pairs and the injector's inverter PMOS |
+| Lower | Injector capacitors, bias filter and dummy-node capacitors, the rppd array, the current sources and the bias replica |
+
+Each follower is split in two halves of equal fingers, and each half has its own n-well on its
+source with a dummy finger at either end. The rppd array has a dummy at each end and sits in an
+n-well on avdd, which is the bn terminal that the schematic gives every rppd. Substrate ties run
+along the outer edge of both rows. The ports are labelled on Metal2 at the left end of their
+tracks.
+
+## Redrawing after a change of sizes
+
+The tables at the top of the script (`MOS`, `RES`, `CAP`) hold every device's size and nets.
+Change them to match `circuit/fe_core.spice`, run `make layout`, then check the cell:
+
+```
+signoff run signoff/fe_core.toml
+```
+
+The run takes about 7 s and checks DRC, LVS, extraction and the follower rows at three corners.
+
+The script stops with a message when a device in the tables is not placed, a net has no track in
+`TRACKS`, a follower has an odd finger count, or a node of the bias string is not a jumper
+between neighbours. A new device must also be added to a group in `build()`, and a new net to
+`TRACKS`.

@@ -167,7 +167,7 @@ class Group:
 
 # Transistor rows
 def transistor_group(kit, name, parts, well_net=None, dummies=False):
-    """parts: (label, pcell, w, l, ng, drain, gate, source) left to right; no well_net for NMOS."""
+    """parts: (label, pcell, w, l, ng, drain, gate, source, bulk) left to right; no well_net for NMOS."""
     group = Group(name)
     cell = group.cell
     pmos = well_net is not None
@@ -177,10 +177,12 @@ def transistor_group(kit, name, parts, well_net=None, dummies=False):
     x = 2.4
     right = None
     single_tied = pmos and len(parts) == 1 and parts[0][7] == well_net
-    for label, pcell, w, l, ng, drain, gate, source in parts:
+    for label, pcell, w, l, ng, drain, gate, source, bulk in parts:
         DRAWN.add(label)
         if drain == source:
             raise SystemExit(f"layout: {label} has its drain on its source")
+        if bulk != (well_net if pmos else "vss"):
+            raise SystemExit(f"layout: {label} has its bulk on {bulk}, not on the well or substrate it is drawn in")
         wf = w / ng
         pitch = l + 0.38
         if dummies:
@@ -264,8 +266,8 @@ def transistor_group(kit, name, parts, well_net=None, dummies=False):
 
 
 def part(label, w=None, ng=None):
-    pcell, w0, l, ng0, drain, gate, source, _ = MOS[label]
-    return (label, pcell, w0 if w is None else w, l, ng0 if ng is None else ng, drain, gate, source)
+    pcell, w0, l, ng0, drain, gate, source, bulk = MOS[label]
+    return (label, pcell, w0 if w is None else w, l, ng0 if ng is None else ng, drain, gate, source, bulk)
 
 
 def half(label):
@@ -395,13 +397,12 @@ def build(kit):
     bottom_base = -2.0
 
     # Split both followers in halves, ABBA, each half in its own well
-    followers = [(half("Msf"), "sub", False), (half("Msfd"), "sf_d", False),
-                 (half("Msfd"), "sf_d", True), (half("Msf"), "sub", True)]
+    followers = [(half("Msf"), False), (half("Msfd"), False), (half("Msfd"), True), (half("Msf"), True)]
     upper = [(transistor_group(kit, "switches", [part(label) for label in
                                                   ("Minjdh", "Minjdl", "Minjh", "Minjl", "Minv",
                                                    "Mpsm", "Mpsg", "Mpsd", "Mbfs")]), False)]
-    for index, (device, well, mirror) in enumerate(followers):
-        upper.append((transistor_group(kit, f"follower_{index}", [device], well, dummies=True), mirror))
+    for index, (device, mirror) in enumerate(followers):
+        upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
 
     # Draw the pseudo-resistor pairs side by side, each device in the well of its source
     for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb", "Mbfa", "Mbfb", "Minvp"):
@@ -411,7 +412,8 @@ def build(kit):
     lower = [(capacitor_group(kit, label.lower(), label), False) for label in ("Cinj", "Cinjd", "Cbf", "Cmd")]
     order = ["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd", "dummy"]
     lower.append((resistor_group(kit, "resistors", order), False))
-    lower.append((transistor_group(kit, "sources", [part("Msrc"), part("Mbias"), part("Msrcd")], "avdd"), False))
+    sources = [part("Msrc"), part("Mbias"), part("Msrcd")]
+    lower.append((transistor_group(kit, "sources", sources, sources[0][8]), False))
 
     connections = {}
     for row, side, base in ((upper, "upper", top_base), (lower, "lower", bottom_base)):

@@ -17,7 +17,9 @@ matches nothing as an error.
 
 ## Fix
 
-Not applied, because the bench line and the measurement package are outside the layout work.
-Either the follower, pseudo-resistor and dummy groups leave the noise bench's post line (the pga
-group still matches, since the PGA is simulated from its schematic), or `measure.snr` reports an
-empty group as a note. The groups then need a schematic run (`--schematic`) to split the noise.
+The noise bench groups by block: one group for fe_core and one for the PGA, which match the
+extracted and the schematic netlist alike. The split inside fe_core (follower, its source and
+degeneration, pseudo-resistors, dummy side) comes from a schematic run
+(`signoff sim signoff/micpreamp.toml noise --corner fast_hot --schematic`), where the device
+names exist. After the change the same typical run gave 60.49 dBA, 6.69 uV in all, 6.13 uV of it
+from fe_core and 2.63 uV from the PGA.

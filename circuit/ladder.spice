@@ -2,51 +2,67 @@
 
 .subckt ladder avdd vss vb_in vcm vth_p vth_n inj_lo inj_hi
 
-* inj_lo at 0.100 (25 units)
-XS1 inj_lo vss vss ladder_unit25
+* inj_lo at 0.050 (12.5 units)
+XS1A inj_lo s1a vss ladder_unit5
+XS1B s1a s1b vss ladder_unit5
+XS1C s1b s1c vss rppd w=2e-6 l=10e-6 ; unit
+XS1D s1c s1d vss rppd w=2e-6 l=10e-6 ; unit
+XS1E s1d vss vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS1F s1d vss vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
 
-* inj_hi at 0.300 (50 units)
-XS2A inj_hi s2 vss ladder_unit25
-XS2B s2 inj_lo vss ladder_unit25
+* vb_in at 0.320 (67.5 units)
+XS2A vb_in s2a vss ladder_unit25
+XS2B s2a s2b vss ladder_unit25
+XS2C s2b s2c vss ladder_unit5
+XS2D s2c s2d vss ladder_unit5
+XS2E s2d s2e vss ladder_unit5
+XS2F s2e s2f vss rppd w=2e-6 l=10e-6 ; unit
+XS2G s2f s2g vss rppd w=2e-6 l=10e-6 ; unit
+XS2H s2g inj_lo vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS2I s2g inj_lo vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
 
-* vb_in at 0.320 (5 units)
-XS3 vb_in inj_hi vss ladder_unit5
+* vth_n at 0.352 (8 units)
+XS3A vth_n s3a vss ladder_unit5
+XS3B s3a s3b vss rppd w=2e-6 l=10e-6 ; unit
+XS3C s3b s3c vss rppd w=2e-6 l=10e-6 ; unit
+XS3D s3c vb_in vss rppd w=2e-6 l=10e-6 ; unit
 
-* vth_n at 0.426 (26.5 units)
-XS4A vth_n s4a vss ladder_unit25
-XS4B s4a s4b vss rppd w=2e-6 l=10e-6 ; unit, same as in ladder_unit5
-XS4C s4b vb_in vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS4D s4b vb_in vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+* inj_hi at 0.450 (24.5 units)
+XS4A inj_hi s4a vss ladder_unit5
+XS4B s4a s4b vss ladder_unit5
+XS4C s4b s4c vss ladder_unit5
+XS4D s4c s4d vss ladder_unit5
+XS4E s4d s4e vss rppd w=2e-6 l=10e-6 ; unit
+XS4F s4e s4f vss rppd w=2e-6 l=10e-6 ; unit
+XS4G s4f s4g vss rppd w=2e-6 l=10e-6 ; unit
+XS4H s4g s4h vss rppd w=2e-6 l=10e-6 ; unit
+XS4I s4h vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS4J s4h vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
 
-* vcm at 0.500 (18.5 units)
+* vcm at 0.500 (12.5 units)
 XS5A vcm s5a vss ladder_unit5
 XS5B s5a s5b vss ladder_unit5
-XS5C s5b s5c vss ladder_unit5
+XS5C s5b s5c vss rppd w=2e-6 l=10e-6 ; unit
 XS5D s5c s5d vss rppd w=2e-6 l=10e-6 ; unit
-XS5E s5d s5e vss rppd w=2e-6 l=10e-6 ; unit
-XS5F s5e s5f vss rppd w=2e-6 l=10e-6 ; unit
-XS5G s5f vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS5H s5f vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS5E s5d inj_hi vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS5F s5d inj_hi vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
 
-* vth_p at 0.574 (18.5 units)
-XS6A s6a vcm vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS6B s6a vcm vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS6C s6b s6a vss rppd w=2e-6 l=10e-6 ; unit
-XS6D s6c s6b vss rppd w=2e-6 l=10e-6 ; unit
-XS6E s6d s6c vss rppd w=2e-6 l=10e-6 ; unit
-XS6F s6e s6d vss ladder_unit5
-XS6G s6f s6e vss ladder_unit5
-XS6H vth_p s6f vss ladder_unit5
+* vth_p at 0.648 (37 units)
+XS6A vth_p s6a vss ladder_unit25
+XS6B s6a s6b vss ladder_unit5
+XS6C s6b s6c vss ladder_unit5
+XS6D s6c s6d vss rppd w=2e-6 l=10e-6 ; unit
+XS6E s6d vcm vss rppd w=2e-6 l=10e-6 ; unit
 
-* avdd at 1.000 (106.5 units)
-XS7A s7a vth_p vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS7B s7a vth_p vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS7C s7b s7a vss rppd w=2e-6 l=10e-6 ; unit
-XS7D s7c s7b vss ladder_unit5
-XS7E s7d s7c vss ladder_unit25
-XS7F s7e s7d vss ladder_unit25
-XS7G s7f s7e vss ladder_unit25
-XS7H avdd s7f vss ladder_unit25
+* avdd at 1.000 (88 units)
+XS7A avdd s7a vss ladder_unit25
+XS7B s7a s7b vss ladder_unit25
+XS7C s7b s7c vss ladder_unit25
+XS7D s7c s7d vss ladder_unit5
+XS7E s7d s7e vss ladder_unit5
+XS7F s7e s7f vss rppd w=2e-6 l=10e-6 ; unit
+XS7G s7f s7g vss rppd w=2e-6 l=10e-6 ; unit
+XS7H s7g vth_p vss rppd w=2e-6 l=10e-6 ; unit
 
 .ends ladder
 

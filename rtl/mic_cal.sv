@@ -16,12 +16,15 @@ module mic_cal (
     localparam int BitCycles = 32;
     localparam int TotalCycles = PresetCycles + 5 * BitCycles;
 
+    // Strobe 3 us after autozero opens
+    // Sound moves the input between the end of autozero and the strobe, so the window is kept as
+    // short as the PGA's settling allows.
     localparam logic [4:0] AzEnd = 5'd8;
-    localparam logic [4:0] InjStart = 5'd10;
+    localparam logic [4:0] InjStart = 5'd9;
     localparam logic [4:0] InjEnd = 5'd30;
-    localparam logic [4:0] StrobeStart = 5'd22;
-    localparam logic [4:0] StrobeEnd = 5'd24;
-    localparam logic [4:0] Decide = 5'd24;
+    localparam logic [4:0] StrobeStart = 5'd11;
+    localparam logic [4:0] StrobeEnd = 5'd13;
+    localparam logic [4:0] Decide = 5'd13;
 
     logic [8:0] count;
     logic [8:0] next_count;

@@ -3,42 +3,48 @@
 .subckt fe_core avdd vss mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe
 
 * Bias replica for the follower current sources
-* The bias leg carries 2 uA through fifteen series copies of the follower's degeneration unit, so each follower source mirrors 15 times that at equal drop.
-XMbias ib_fe ib_fe sdeg_bias avdd sg13_hv_pmos w=20u l=4u ng=1 ; 1/15 of a source device, gm/ID 10
-XRb1 avdd rb1 avdd rppd w=1u l=64u ; 16.7 kOhm unit
-XRb2 rb1 rb2 avdd rppd w=1u l=64u
-XRb3 rb2 rb3 avdd rppd w=1u l=64u
-XRb4 rb3 rb4 avdd rppd w=1u l=64u
-XRb5 rb4 rb5 avdd rppd w=1u l=64u
-XRb6 rb5 rb6 avdd rppd w=1u l=64u
-XRb7 rb6 rb7 avdd rppd w=1u l=64u
-XRb8 rb7 rb8 avdd rppd w=1u l=64u
-XRb9 rb8 rb9 avdd rppd w=1u l=64u
-XRb10 rb9 rb10 avdd rppd w=1u l=64u
-XRb11 rb10 rb11 avdd rppd w=1u l=64u
-XRb12 rb11 rb12 avdd rppd w=1u l=64u
-XRb13 rb12 rb13 avdd rppd w=1u l=64u
-XRb14 rb13 rb14 avdd rppd w=1u l=64u
-XRb15 rb14 sdeg_bias avdd rppd w=1u l=64u
+* The leg carries 2 uA through fifteen series units, so the active source mirrors 30 times that and the dummy source 15 times at equal drop.
+XMbias bd bd sdeg_bias avdd sg13_hv_pmos w=20u l=4u ng=1 ; 1/30 of XMsrc, gm/ID 10
+XRb1 avdd rb1 avdd rppd w=1u l=90u ; 23.4 kOhm unit, 0.7 V across the leg
+XRb2 rb1 rb2 avdd rppd w=1u l=90u
+XRb3 rb2 rb3 avdd rppd w=1u l=90u
+XRb4 rb3 rb4 avdd rppd w=1u l=90u
+XRb5 rb4 rb5 avdd rppd w=1u l=90u
+XRb6 rb5 rb6 avdd rppd w=1u l=90u
+XRb7 rb6 rb7 avdd rppd w=1u l=90u
+XRb8 rb7 rb8 avdd rppd w=1u l=90u
+XRb9 rb8 rb9 avdd rppd w=1u l=90u
+XRb10 rb9 rb10 avdd rppd w=1u l=90u
+XRb11 rb10 rb11 avdd rppd w=1u l=90u
+XRb12 rb11 rb12 avdd rppd w=1u l=90u
+XRb13 rb12 rb13 avdd rppd w=1u l=90u
+XRb14 rb13 rb14 avdd rppd w=1u l=90u
+XRb15 rb14 sdeg_bias avdd rppd w=1u l=90u
+
+* Bias the filter element
+* XMbr carries the leg current with its drain one rppd drop above its gate. XMbf shares that gate, so
+* it sees the replica's VSG less 0.4 V, and its resistance follows the replica instead of the threshold.
+XMbr bd ib_fe br bd sg13_hv_pmos w=300u l=10u ; moderate inversion at 2 uA, same L as XMbf
+XRbr br ib_fe avdd rppd w=0.5u l=390u ; 200 kOhm, 0.4 V sets XMbf from 10 GOhm (fast_hot) to 0.3 TOhm (slow_cold)
 
 * Filter the source bias
-* Bootstrapping raises the active source's noise by the same factor as the follower's, so the mirror noise is filtered far below the band.
-* The preset switch charges the filter at power-up, because the pseudo-resistor alone would take seconds.
-XMbfa bfm bfm ib_fe ib_fe sg13_hv_pmos w=0.3u l=10u ; TOhm pair, same as the sensing node
-XMbfb bfm bfm pbias pbias sg13_hv_pmos w=0.3u l=10u
-XMbfs pbias preset_h ib_fe vss sg13_hv_nmos w=1u l=0.45u ; bypass while preset is high
-XCbf avdd pbias cap_cmim w=36.5u l=36.5u ; 2 pF, corner far below 1 Hz
+* Bootstrapping raises the active source's noise with the signal, so the mirror noise is filtered far below the band.
+* XMbf carries only leakage, so pbias stays within a few mV of bd at every corner.
+* The preset switch charges the filter at power-up.
+XMbf pbias br bd bd sg13_hv_pmos w=0.3u l=10u ; 1/1000 of the replica's W/L
+XMbfs pbias preset_h bd vss sg13_hv_nmos w=1u l=0.45u ; bypass while preset is high
+XCbf avdd pbias cap_cmim w=81.6u l=81.6u ; 10 pF, keeps XMbf's own noise below 0.3 uV at V_M
 
 * Active follower
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
-XMsf vss mm sub sub sg13_hv_pmos w=1000u l=1u ng=50 ; gm/ID 21 at 30 uA (gmid.py), L=1u had the lowest A-weighted noise of 0.5u to 4u
-XMsrc sub pbias sdeg avdd sg13_hv_pmos w=300u l=4u ng=15 ; gm/ID 10 at 30 uA (gmid.py)
-XRdeg avdd sdeg avdd rppd w=1u l=64u ; 0.5 V drop keeps the source's own noise 6x down
+XMsf vss mm sub sub sg13_hv_pmos w=2000u l=0.75u ng=50 ; lowest noise at 60 uA of 700u to 2500u by 0.5u to 1u
+XMsrc sub pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
+XRdeg avdd sdeg avdd rppd w=4u l=180u ; 11.7 kOhm, 0.7 V, wide for low flicker noise
 
 * Dummy follower
-XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=1000u l=1u ng=50 ; matches the active follower
-XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; matches the active source
-XRdegd avdd sdegd avdd rppd w=1u l=64u
+XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=2000u l=0.75u ng=50 ; matches the active follower
+XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; 30 uA, half of XMsrc to save supply current
+XRdegd avdd sdegd avdd rppd w=2u l=180u ; 23.4 kOhm, 0.7 V
 
 * Sensing-node pseudo-resistors
 * Each well is tied to its own source. Wells on sub were tried and left mm floating, because the reverse body bias shuts the pair off for any DC offset.
@@ -57,9 +63,9 @@ XMpsd mm_d preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u
 XMpsg guard preset_h sub vss sg13_hv_nmos w=1u l=0.45u ; guard carries 4 pF, wider for settling
 
 * Dummy node capacitance
-* mm_d is not bootstrapped, so 3 pF keeps its pseudo-resistor noise low.
+* mm_d is not bootstrapped, so the dummy's gate charge and pseudo-resistor noise divide against this capacitor.
 * Every cap_cmim has its MINUS plate on the high-impedance node, because the model's series resistor on PLUS makes the operating point ill-conditioned there.
-XCmd vss mm_d cap_cmim w=44.7u l=44.7u ; 3.0 pF
+XCmd vss mm_d cap_cmim w=81.6u l=81.6u ; 10 pF, 15 pF gained only 0.04 dB
 
 * Test-charge injector
 XMinv inj_n inj_h vss vss sg13_hv_nmos w=0.5u l=0.45u

@@ -33,16 +33,17 @@ XRbr br ib_fe avdd rppd w=0.5u l=390u ; 200 kOhm, 0.4 V sets XMbf from 10 GOhm (
 * The preset switch charges the filter at power-up.
 XMbf pbias br bd bd sg13_hv_pmos w=0.3u l=10u ; 1/1000 of the replica's W/L
 XMbfs pbias preset_h bd vss sg13_hv_nmos w=1u l=0.45u ; bypass while preset is high
-XCbf avdd pbias cap_cmim w=81.6u l=81.6u ; 10 pF, keeps XMbf's own noise below 0.3 uV at V_M
+XCbf1 avdd pbias cap_cmim w=57.7u l=57.7u ; 10 pF in two, keeps XMbf's own noise below 0.3 uV at V_M
+XCbf2 avdd pbias cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 
 * Active follower
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
-XMsf vss mm sub sub sg13_hv_pmos w=2000u l=0.75u ng=50 ; lowest noise at 60 uA of 700u to 2500u by 0.5u to 1u
+XMsf vss mm sub sub sg13_hv_pmos w=2000u l=0.75u ng=100 ; lowest noise at 60 uA of 700u to 2500u by 0.5u to 1u, 20 um fingers keep every p+ within 20 um of a well tie
 XMsrc sub pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
 XRdeg avdd sdeg avdd rppd w=4u l=180u ; 11.7 kOhm, 0.7 V, wide for low flicker noise
 
 * Dummy follower
-XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=2000u l=0.75u ng=50 ; matches the active follower
+XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=2000u l=0.75u ng=100 ; matches the active follower
 XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; 30 uA, half of XMsrc to save supply current
 XRdegd avdd sdegd avdd rppd w=2u l=180u ; 23.4 kOhm, 0.7 V
 
@@ -65,7 +66,8 @@ XMpsg guard preset_h sub vss sg13_hv_nmos w=1u l=0.45u ; guard carries 4 pF, wid
 * Dummy node capacitance
 * mm_d is not bootstrapped, so the dummy's gate charge and pseudo-resistor noise divide against this capacitor.
 * Every cap_cmim has its MINUS plate on the high-impedance node, because the model's series resistor on PLUS makes the operating point ill-conditioned there.
-XCmd vss mm_d cap_cmim w=81.6u l=81.6u ; 10 pF, 15 pF gained only 0.04 dB
+XCmd1 vss mm_d cap_cmim w=57.7u l=57.7u ; 10 pF in two, 15 pF gained only 0.04 dB
+XCmd2 vss mm_d cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 
 * Test-charge injector
 XMinv inj_n inj_h vss vss sg13_hv_nmos w=0.5u l=0.45u

@@ -11,13 +11,13 @@ import gdstk
 # Each transistor is (kind, w, l, ng, drain, gate, source, bulk), each resistor (w, l, plus, minus),
 # and each capacitor (w, l, top plate, bottom plate).
 MOS = {
-    "Mbias": ("pmosHV", 20, 4, 1, "ib_fe", "ib_fe", "sdeg_bias", "avdd"),
-    "Mbfa": ("pmosHV", 0.3, 10, 1, "bfm", "bfm", "ib_fe", "ib_fe"),
-    "Mbfb": ("pmosHV", 0.3, 10, 1, "bfm", "bfm", "pbias", "pbias"),
-    "Mbfs": ("nmosHV", 1, 0.45, 1, "pbias", "preset_h", "ib_fe", "vss"),
-    "Msf": ("pmosHV", 1000, 1, 50, "vss", "mm", "sub", "sub"),
-    "Msrc": ("pmosHV", 300, 4, 15, "sub", "pbias", "sdeg", "avdd"),
-    "Msfd": ("pmosHV", 1000, 1, 50, "vss", "mm_d", "sf_d", "sf_d"),
+    "Mbias": ("pmosHV", 20, 4, 1, "bd", "bd", "sdeg_bias", "avdd"),
+    "Mbr": ("pmosHV", 300, 10, 10, "bd", "ib_fe", "br", "bd"),
+    "Mbf": ("pmosHV", 0.3, 10, 1, "pbias", "br", "bd", "bd"),
+    "Mbfs": ("nmosHV", 1, 0.45, 1, "pbias", "preset_h", "bd", "vss"),
+    "Msf": ("pmosHV", 2000, 0.75, 100, "vss", "mm", "sub", "sub"),
+    "Msrc": ("pmosHV", 600, 4, 30, "sub", "pbias", "sdeg", "avdd"),
+    "Msfd": ("pmosHV", 2000, 0.75, 100, "vss", "mm_d", "sf_d", "sf_d"),
     "Msrcd": ("pmosHV", 300, 4, 15, "sf_d", "pbias", "sdegd", "avdd"),
     "Mpra": ("pmosHV", 0.3, 10, 1, "prm", "prm", "mm", "mm"),
     "Mprb": ("pmosHV", 0.3, 10, 1, "prm", "prm", "vb_in", "vb_in"),
@@ -36,13 +36,21 @@ MOS = {
     "Minjdl": ("nmosHV", 1, 0.45, 1, "injd_bot", "avdd", "inj_lo", "vss"),
 }
 BIAS_STRING = 15
-RES = {"Rdeg": (1, 64, "avdd", "sdeg"), "Rdegd": (1, 64, "avdd", "sdegd")}
+RES = {"Rdeg": (4, 180, "avdd", "sdeg"), "Rdegd": (2, 180, "avdd", "sdegd")}
+
+# Filter bias resistor, 390 um drawn as four series segments that LVS merges
+FILTER_SEGMENTS = 4
+FILTER_NODES = ["br"] + [f"rbr{index}" for index in range(1, FILTER_SEGMENTS)] + ["ib_fe"]
+for index in range(1, FILTER_SEGMENTS + 1):
+    RES[f"Rf{index}"] = (0.5, 390 / FILTER_SEGMENTS, FILTER_NODES[index - 1], FILTER_NODES[index])
 for index in range(1, BIAS_STRING + 1):
-    RES[f"Rb{index}"] = (1, 64, "avdd" if index == 1 else f"rb{index - 1}",
+    RES[f"Rb{index}"] = (1, 90, "avdd" if index == 1 else f"rb{index - 1}",
                          "sdeg_bias" if index == BIAS_STRING else f"rb{index}")
 CAP = {
-    "Cbf": (36.5, 36.5, "avdd", "pbias"),
-    "Cmd": (44.7, 44.7, "vss", "mm_d"),
+    "Cbf1": (57.7, 57.7, "avdd", "pbias"),
+    "Cbf2": (57.7, 57.7, "avdd", "pbias"),
+    "Cmd1": (57.7, 57.7, "vss", "mm_d"),
+    "Cmd2": (57.7, 57.7, "vss", "mm_d"),
     "Cinj": (7.07, 7.07, "inj_bot", "mm"),
     "Cinjd": (7.07, 7.07, "injd_bot", "mm_d"),
 }
@@ -51,7 +59,7 @@ PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
-TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "ib_fe", "bfm", "sf_d", "sub", "mm",
+TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
           "guard", "prg", "prm", "vb_in", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
           "inj_hi", "inj_n", "inj_h", "preset_h", "vss"]
 
@@ -297,7 +305,7 @@ def resistor_group(kit, name, order):
         cell.add(gdstk.Reference(device, (x, y0)))
         pads = shapes(device, METAL[1])
         low, high = pads[0], pads[-1]
-        flip = label.startswith("Rb") and int(label[2:]) % 2 == 0
+        flip = label[:2] in ("Rb", "Rf") and int(label[2:]) % 2 == 0
         top_net, bottom_net = (minus, plus) if flip else (plus, minus)
         tops.append((x + (high[0] + high[2]) / 2, y0 + (high[1] + high[3]) / 2, top_net, x + high[0], x + high[2]))
         bottoms.append((x + (low[0] + low[2]) / 2, y0 + (low[1] + low[3]) / 2, bottom_net, x + low[0], x + low[2]))
@@ -398,19 +406,25 @@ def build(kit):
 
     # Split both followers in halves, ABBA, each half in its own well
     followers = [(half("Msf"), False), (half("Msfd"), False), (half("Msfd"), True), (half("Msf"), True)]
+    # Keep the injector's inverter beside its switches, so inj_h and inj_n stay short and far
+    # from mm and mm_d. A full-length inj_n track put 2.8 fF on mm_d.
     upper = [(transistor_group(kit, "switches", [part(label) for label in
                                                   ("Minjdh", "Minjdl", "Minjh", "Minjl", "Minv",
-                                                   "Mpsm", "Mpsg", "Mpsd", "Mbfs")]), False)]
+                                                   "Mpsm", "Mpsg", "Mpsd", "Mbfs")]), False),
+             (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False)]
     for index, (device, mirror) in enumerate(followers):
         upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
 
     # Draw the pseudo-resistor pairs side by side, each device in the well of its source
-    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb", "Mbfa", "Mbfb", "Minvp"):
+    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb"):
         upper.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
+    upper.append((transistor_group(kit, "filter", [part("Mbr"), part("Mbf")], "bd"), False))
 
     # Draw the capacitors, the resistors and the current sources below the channel
-    lower = [(capacitor_group(kit, label.lower(), label), False) for label in ("Cinj", "Cinjd", "Cbf", "Cmd")]
-    order = ["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd", "dummy"]
+    lower = [(capacitor_group(kit, label.lower(), label), False)
+             for label in ("Cinj", "Cinjd", "Cbf1", "Cbf2", "Cmd1", "Cmd2")]
+    order = (["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd"]
+             + [f"Rf{index}" for index in range(1, FILTER_SEGMENTS + 1)] + ["dummy"])
     lower.append((resistor_group(kit, "resistors", order), False))
     sources = [part("Msrc"), part("Mbias"), part("Msrcd")]
     lower.append((transistor_group(kit, "sources", sources, sources[0][8]), False))

@@ -5,11 +5,11 @@ Bootstrapped follower gain and input capacitance at 1 kHz
 * The ladder's taps and the bias cell's 2 uA sink are bench fixtures here, at their nominal values.
 Vavdd avdd 0 {vdd}
 Vvb vb_in 0 {0.32*vdd}
-Vinjlo inj_lo 0 {0.10*vdd}
-Vinjhi inj_hi 0 {0.30*vdd}
+Vinjlo inj_lo 0 {0.05*vdd}
+Vinjhi inj_hi 0 {0.45*vdd}
 Ibias ib_fe 0 2u
 Vpreset preset_h 0 0
-Vinj inj_h 0 0
+Vinj inj_h 0 pwl(0 0 1u 0 1.005u {vdd})
 
 * Sensor and its signal
 .include $ROOT/benches/sensor.spice
@@ -34,5 +34,14 @@ let core_pf = imag(i(vprobe) / v(mm)) / (2 * pi * 1k) * 1e12
 let cp_in_pf = core_pf + 0.1
 echo "follower_gain = $&follower_gain"
 echo "cp_in_pf = $&cp_in_pf"
+
+* Inject one step and compare the dummy output's kick with the active step
+tran 1n 4u
+meas tran sub_before find v(sub) at=0.9u
+meas tran sub_after find v(sub) at=3u
+meas tran dummy_before find v(sf_d) at=0.9u
+meas tran dummy_after find v(sf_d) at=3u
+let dummy_kick_pct = (dummy_after - dummy_before) / (sub_after - sub_before) * 100
+echo "dummy_kick_pct = $&dummy_kick_pct"
 .endc
 .end

@@ -7,7 +7,7 @@ GDS := build/gds/fe_core.gds
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout picture gmid sim test signoff clean
+.PHONY: all cosim layout picture gmid sim test signoff crossings clean
 
 all: cosim
 
@@ -23,6 +23,9 @@ $(COSIM): rtl/mic_cal.sv cosim/mic_cal_cosim.v
 
 # Draw the follower core from the kit's PCells
 layout:
+	$(LAYOUT_PYTHON) layout/fe_core.py $(GDS)
+
+$(GDS): layout/fe_core.py
 	$(LAYOUT_PYTHON) layout/fe_core.py $(GDS)
 
 # Render the drawn core for the documents
@@ -48,6 +51,20 @@ test: cosim layout
 
 signoff: cosim layout
 	signoff run $(CONFIG)
+
+# Run each block's shortest bench once at every range crossing, outside CI
+# A case reruns only when a source it depends on changes; remove build/crossings to rerun them all.
+# make -j2 crossings runs two cases at once.
+CROSSINGS := $(shell python3 scripts/crossings.py list)
+CROSSING_SOURCES := $(wildcard circuit/*.spice benches/*.spice) signoff/micpreamp.toml \
+	signoff/micpreamp.limits.toml signoff/crossings/micpreamp.toml layout/fe_core.py \
+	rtl/mic_cal.sv cosim/mic_cal_cosim.v
+
+crossings: $(CROSSINGS:%=build/crossings/%/result.json)
+	python3 scripts/crossings.py summary --doc doc/crossings.md
+
+build/crossings/%/result.json: $(CROSSING_SOURCES) | $(COSIM) $(GDS)
+	python3 scripts/crossings.py run $*
 
 clean:
 	rm -rf build

@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Front end at the range crossings."""
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/crossings/micpreamp.toml"
+RESULTS = ROOT / "build" / "crossings"
+SOURCES = ["circuit", "benches", "signoff", "layout", "rtl", "cosim"]
+
+# Shortest bench of each block, with the conditions it runs at
+# Calibration holds sound at 0 to leave out the second run that its sound row asks for.
+BENCHES = [
+    ("calibration", "comparator, ladder, shifters",
+     ["--at", "cpar=1.0", "--at", "sound=0", "--samples", "0"]),
+    ("path", "bias, whole path", ["--at", "cpar=1.0"]),
+    ("stability", "pga", ["--at", "code=0,31"]),
+    ("response", "pga", ["--at", "code=0,31"]),
+    ("array", "pga", []),
+    ("pseudo_r", "fe_core", []),
+    ("boost", "fe_core", []),
+]
+
+# Lines of an ngspice log that say why a run stopped
+STOP_PATTERN = re.compile(
+    r"error|too small|transient op started|aborted|could not|\bnan\b", re.IGNORECASE)
+
+# Rows that the held conditions above leave without their own case
+LEFT_OUT = {"gain_calibrated_sound"}
+
+BEGIN_MARK = "<!-- begin generated results -->"
+END_MARK = "<!-- end generated results -->"
+
+
+def crossing_corners():
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return config.get("corner", [])
+
+
+def cases():
+    for bench, blocks, extra in BENCHES:
+        for corner in crossing_corners():
+            yield corner["name"], bench, blocks, extra
+
+
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip()
+
+
+def read_table(path):
+    rows = []
+    if not path.exists():
+        return rows
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] in ("Row", "---"):
+            continue
+        about, limit, worst, unit, where, least, greatest, status = cells
+        rows.append({"about": about, "limit": limit, "worst": worst, "unit": unit,
+                     "where": where, "status": status})
+    return rows
+
+
+def row_names():
+    names = {}
+    for path in ["signoff/micpreamp.limits.toml", "signoff/micpreamp.toml"]:
+        with open(ROOT / path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                names[spec["about"]] = spec["name"]
+    return names
+
+
+def fallback_runs(out):
+    return [log.parent.name for log in sorted(out.glob("spec/*/*/run.log"))
+            if "Transient op started" in log.read_text(errors="replace")]
+
+
+def stop_messages(out, sim_output):
+    messages = []
+
+    # Take the tool's own line for each run that gave no value
+    for line in sim_output.splitlines():
+        if line.startswith("row "):
+            continue
+        if ": ngspice" in line or "gave no value" in line or "timed out" in line:
+            messages.append(line.strip())
+
+    # Add the first line of each run log that says why it stopped
+    for log in sorted(out.glob("spec/*/*/run.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if STOP_PATTERN.search(line) and "vmax" not in line and "Warning" not in line:
+                messages.append(f"{log.parent.name}: {line.strip()}")
+                break
+    return messages
+
+
+def run_case(case):
+    corner, bench = case.split("/")
+    extra = next(arguments for name, _, arguments in BENCHES if name == bench)
+    out = RESULTS / corner / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+               "--out", str(out.relative_to(ROOT)), *extra]
+    print(f"crossings: {bench} at {corner} started", flush=True)
+
+    # Run the bench; signoff empties the folder first, so the log is written after
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    out.mkdir(parents=True, exist_ok=True)
+    output = done.stdout + done.stderr
+    (out / "sim.log").write_text(output)
+
+    # Collect the rows and any stops
+    names = row_names()
+    rows = read_table(out / "spec" / "table.md")
+    for row in rows:
+        row["name"] = names.get(row["about"], row["about"])
+    rows = [row for row in rows if row["name"] not in LEFT_OUT]
+    fallbacks = fallback_runs(out)
+    gave_none = any(": ngspice" in line or "gave no value" in line for line in output.splitlines())
+    stopped = (done.returncode != 0 or not rows or gave_none or bool(fallbacks)
+               or any(row["status"] == "not measured" for row in rows))
+    messages = stop_messages(out, output) if stopped else []
+    messages += [f"{name}: Transient op started" for name in fallbacks]
+    if done.returncode != 0:
+        messages.insert(0, f"signoff sim exited with {done.returncode}")
+    if not rows:
+        messages.insert(0, "no row was judged")
+
+    # Record where the circuits stood
+    changed = git("status", "--porcelain", "--", *SOURCES)
+    result = {
+        "corner": corner,
+        "bench": bench,
+        "command": " ".join(command),
+        "commit": git("rev-parse", "--short", "HEAD"),
+        "uncommitted": changed.splitlines(),
+        "seconds": round(seconds),
+        "stopped": stopped,
+        "messages": messages,
+        "rows": rows,
+    }
+    (out / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    state = "STOPPED" if stopped else "finished"
+    print(f"crossings: {bench} at {corner} {state} in {seconds:.0f} s", flush=True)
+
+
+def verdict(row, stopped):
+    status = row["status"]
+    if status == "not measured":
+        return "stopped, no value"
+    if status.startswith("met"):
+        word = "met"
+    elif status.startswith("missed"):
+        word = "missed"
+    else:
+        return status
+    if "stretch" in status:
+        word += " (stretch)"
+    if stopped:
+        word += ", where a run finished"
+    return word
+
+
+def load_results():
+    results = []
+    for corner, bench, blocks, extra in cases():
+        path = RESULTS / corner / bench / "result.json"
+        if path.exists():
+            result = json.loads(path.read_text())
+        else:
+            result = {"corner": corner, "bench": bench, "stopped": True, "rows": [],
+                      "messages": ["not run"], "commit": "", "uncommitted": [], "seconds": 0}
+        result["blocks"] = blocks
+        results.append(result)
+    return results
+
+
+def corner_table():
+    lines = ["| Crossing | MOS | avdd (V) | dvdd (V) | Temperature (C) | res | cap |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in crossing_corners():
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} "
+                     f"| {corner['params']['dvdd']} | {corner['temp']} "
+                     f"| {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
+    return lines
+
+
+def results_table(results):
+    lines = ["| Bench | Crossing | Row | Figure | Limit | Where worst | Met or missed |",
+             "|---|---|---|---|---|---|---|"]
+    for result in results:
+        if not result["rows"]:
+            state = "not run" if result["messages"] == ["not run"] else "stopped, no value"
+            lines.append(f"| {result['bench']} | {result['corner']} | | | | | {state} |")
+        for row in result["rows"]:
+            figure = f"{row['worst']} {row['unit']}".strip()
+            where = row["where"].replace(result["corner"], "").strip()
+            lines.append(f"| {result['bench']} | {result['corner']} | {row['name']} | {figure} "
+                         f"| {row['limit']} | {where} | {verdict(row, result['stopped'])} |")
+    return lines
+
+
+def failures(results):
+    found = []
+    for result in results:
+        missed = [row for row in result["rows"]
+                  if verdict(row, result["stopped"]).startswith("missed")
+                  and "stretch" not in row["status"]]
+        if result["stopped"] or missed:
+            found.append((result, missed))
+    return found
+
+
+def failure_lines(results):
+    lines = []
+    for result, missed in failures(results):
+        what = "stopped" if result["stopped"] else "missed"
+        lines.append(f"- {result['bench']} at {result['corner']} ({result['blocks']}), {what}:")
+        for row in missed:
+            lines.append(f"  {row['name']} is {row['worst']} {row['unit']} against {row['limit']}.")
+        for message in result["messages"]:
+            lines.append(f"  `{message}`")
+    return lines or ["Every run finished and met its rows."]
+
+
+def provenance(results):
+    commits = sorted({result["commit"] for result in results if result["commit"]})
+    changed = sorted({line for result in results for line in result["uncommitted"]})
+    seconds = sum(result["seconds"] for result in results)
+    text = (f"The runs were made on commit {', '.join(commits) or 'none'}"
+            f" and took {seconds / 60:.0f} minutes of simulation in all.")
+    if changed:
+        text += " The working tree held uncommitted changes in " + ", ".join(
+            f"`{line[3:]}`" for line in changed) + "."
+    return text
+
+
+def summarise(document):
+    results = load_results()
+    table = results_table(results)
+    print("\n".join(table))
+    found = failures(results)
+    print(f"crossings: {len(results)} runs, {sum(r['stopped'] for r in results)} stopped, "
+          f"{len(found)} stopped or missed a row")
+
+    # Rewrite the generated part of the document
+    if document:
+        path = ROOT / document
+        text = path.read_text()
+        head, rest = text.split(BEGIN_MARK)
+        _, tail = rest.split(END_MARK)
+        generated = [
+            BEGIN_MARK,
+            "Generated by `python3 scripts/crossings.py summary` from the runs in build/crossings.",
+            "",
+            provenance(results),
+            "",
+            "### Crossings",
+            "",
+            *corner_table(),
+            "",
+            "### Rows",
+            "",
+            *table,
+            "",
+            "### Stops and misses",
+            "",
+            *failure_lines(results),
+            END_MARK,
+        ]
+        path.write_text(head + "\n".join(generated) + tail)
+        print(f"crossings: wrote {document}")
+    return 1 if found else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("list", help="print the cases as CORNER/BENCH")
+    run = commands.add_parser("run", help="run one case")
+    run.add_argument("case", help="CORNER/BENCH")
+    summary = commands.add_parser("summary", help="print the table and update the document")
+    summary.add_argument("--doc", help="document whose generated part is rewritten")
+    arguments = parser.parse_args()
+
+    if arguments.command == "list":
+        print(" ".join(f"{corner}/{bench}" for corner, bench, _, _ in cases()))
+        return 0
+    if arguments.command == "run":
+        run_case(arguments.case)
+        return 0
+    return summarise(arguments.doc)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

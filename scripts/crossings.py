@@ -2,7 +2,6 @@
 """Front end at the range crossings."""
 
 import argparse
-import csv
 import json
 import re
 import subprocess
@@ -31,7 +30,7 @@ BENCHES = [
 
 # Lines of an ngspice log that say why a run stopped
 STOP_PATTERN = re.compile(
-    r"error|too small|transient op started|aborted|could not|\bnan\b", re.IGNORECASE)
+    r"\berror\b|too small|transient op started|aborted|could not|\bnan\b", re.IGNORECASE)
 
 # Rows that the held conditions above leave without their own case
 LEFT_OUT = {"gain_calibrated_sound"}
@@ -88,20 +87,55 @@ def fallback_runs(out):
 def stop_messages(out, sim_output):
     messages = []
 
-    # Take the tool's own line for each run that gave no value
-    for line in sim_output.splitlines():
-        if line.startswith("row "):
-            continue
-        if ": ngspice" in line or "gave no value" in line or "timed out" in line:
-            messages.append(line.strip())
-
-    # Add the first line of each run log that says why it stopped
+    # Take the first line of each run log that says why it stopped
     for log in sorted(out.glob("spec/*/*/run.log")):
         for line in log.read_text(errors="replace").splitlines():
             if STOP_PATTERN.search(line) and "vmax" not in line and "Warning" not in line:
                 messages.append(f"{log.parent.name}: {line.strip()}")
                 break
+
+    # Fall back on the tool's own lines, for a run that left no log
+    if not messages:
+        for line in sim_output.splitlines():
+            if line.startswith("row "):
+                continue
+            if ": ngspice" in line or "gave no value" in line or "timed out" in line:
+                messages.append(line.strip())
     return messages
+
+
+def collect(out, output, returncode):
+    names = row_names()
+    rows = read_table(out / "spec" / "table.md")
+    for row in rows:
+        row["name"] = names.get(row["about"], row["about"])
+    rows = [row for row in rows if row["name"] not in LEFT_OUT]
+
+    # Count a run as stopped when a row has no value, not when a row is missed
+    fallbacks = fallback_runs(out)
+    gave_none = any(": ngspice" in line or "gave no value" in line for line in output.splitlines())
+    stopped = (not rows or gave_none or bool(fallbacks)
+               or any(row["status"] == "not measured" for row in rows))
+    messages = stop_messages(out, output) if stopped else []
+    messages += [f"{name}: Transient op started" for name in fallbacks]
+    if not rows:
+        messages.insert(0, f"no row was judged, signoff sim exited with {returncode}")
+
+    # Keep the tool's line of figures for each run
+    printed = [line.strip() for line in output.splitlines()
+               if re.match(r"\S+ \S+.*: \w+=", line) and not line.startswith("row ")]
+
+    # Record where the circuits stood
+    return {
+        "commit": git("rev-parse", "--short", "HEAD"),
+        "circuits": git("log", "-1", "--format=%h", "--", "circuit", "benches"),
+        "uncommitted": git("status", "--porcelain", "--", *SOURCES).splitlines(),
+        "exit": returncode,
+        "stopped": stopped,
+        "messages": messages,
+        "printed": printed,
+        "rows": rows,
+    }
 
 
 def run_case(case):
@@ -112,7 +146,8 @@ def run_case(case):
                "--out", str(out.relative_to(ROOT)), *extra]
     print(f"crossings: {bench} at {corner} started", flush=True)
 
-    # Run the bench; signoff empties the folder first, so the log is written after
+    # Run the bench
+    # signoff empties the folder first, so the log is written after the run.
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -120,38 +155,10 @@ def run_case(case):
     output = done.stdout + done.stderr
     (out / "sim.log").write_text(output)
 
-    # Collect the rows and any stops
-    names = row_names()
-    rows = read_table(out / "spec" / "table.md")
-    for row in rows:
-        row["name"] = names.get(row["about"], row["about"])
-    rows = [row for row in rows if row["name"] not in LEFT_OUT]
-    fallbacks = fallback_runs(out)
-    gave_none = any(": ngspice" in line or "gave no value" in line for line in output.splitlines())
-    stopped = (done.returncode != 0 or not rows or gave_none or bool(fallbacks)
-               or any(row["status"] == "not measured" for row in rows))
-    messages = stop_messages(out, output) if stopped else []
-    messages += [f"{name}: Transient op started" for name in fallbacks]
-    if done.returncode != 0:
-        messages.insert(0, f"signoff sim exited with {done.returncode}")
-    if not rows:
-        messages.insert(0, "no row was judged")
-
-    # Record where the circuits stood
-    changed = git("status", "--porcelain", "--", *SOURCES)
-    result = {
-        "corner": corner,
-        "bench": bench,
-        "command": " ".join(command),
-        "commit": git("rev-parse", "--short", "HEAD"),
-        "uncommitted": changed.splitlines(),
-        "seconds": round(seconds),
-        "stopped": stopped,
-        "messages": messages,
-        "rows": rows,
-    }
+    result = collect(out, output, done.returncode)
+    result.update(corner=corner, bench=bench, command=" ".join(command), seconds=round(seconds))
     (out / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-    state = "STOPPED" if stopped else "finished"
+    state = "STOPPED" if result["stopped"] else "finished"
     print(f"crossings: {bench} at {corner} {state} in {seconds:.0f} s", flush=True)
 
 
@@ -204,7 +211,7 @@ def results_table(results):
             state = "not run" if result["messages"] == ["not run"] else "stopped, no value"
             lines.append(f"| {result['bench']} | {result['corner']} | | | | | {state} |")
         for row in result["rows"]:
-            figure = f"{row['worst']} {row['unit']}".strip()
+            figure = f"{row['worst']} {row['unit']}".strip() if row["worst"] else ""
             where = row["where"].replace(result["corner"], "").strip()
             lines.append(f"| {result['bench']} | {result['corner']} | {row['name']} | {figure} "
                          f"| {row['limit']} | {where} | {verdict(row, result['stopped'])} |")
@@ -229,17 +236,19 @@ def failure_lines(results):
         lines.append(f"- {result['bench']} at {result['corner']} ({result['blocks']}), {what}:")
         for row in missed:
             lines.append(f"  {row['name']} is {row['worst']} {row['unit']} against {row['limit']}.")
-        for message in result["messages"]:
+        for message in result["messages"] or result.get("printed", []):
             lines.append(f"  `{message}`")
     return lines or ["Every run finished and met its rows."]
 
 
 def provenance(results):
     commits = sorted({result["commit"] for result in results if result["commit"]})
+    circuits = sorted({result["circuits"] for result in results if result.get("circuits")})
     changed = sorted({line for result in results for line in result["uncommitted"]})
     seconds = sum(result["seconds"] for result in results)
-    text = (f"The runs were made on commit {', '.join(commits) or 'none'}"
-            f" and took {seconds / 60:.0f} minutes of simulation in all.")
+    text = (f"The runs were made on commit {', '.join(commits) or 'none'}, whose circuits and"
+            f" testbenches were last changed in commit {', '.join(circuits) or 'none'}."
+            f" They took {seconds / 60:.0f} minutes of simulation in all.")
     if changed:
         text += " The working tree held uncommitted changes in " + ", ".join(
             f"`{line[3:]}`" for line in changed) + "."
@@ -262,7 +271,8 @@ def summarise(document):
         _, tail = rest.split(END_MARK)
         generated = [
             BEGIN_MARK,
-            "Generated by `python3 scripts/crossings.py summary` from the runs in build/crossings.",
+            "Generated by `python3 scripts/crossings.py summary` from the runs in build/crossings,",
+            "which `make crossings` made with the `signoff sim` commands given above.",
             "",
             provenance(results),
             "",

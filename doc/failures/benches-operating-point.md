@@ -36,3 +36,13 @@ Four effects were found by removing blocks one at a time.
 
 The path bench then ran at slow_cold (111.4 mVp at code 16, `signoff sim signoff/micpreamp.toml
 path --corner slow_cold`).
+
+## At the range crossings
+
+At the crossing ss_hot_low_supply (ss, avdd 3.0 V, dvdd 1.08 V, 70 C, res and cap wcs), the
+boost, array and response benches stop with "The operating point could not be simulated
+successfully" (`make crossings`, each bench once). In each run the first operating point, with
+preset and autozero asserted, converges. The operating point of the first .ac run, after both are
+opened with alter, fails in gmin stepping and in source stepping. The stability bench, which keeps
+preset asserted, and the path and pseudo_r benches finish at the same crossing, and the four other
+crossings converge in every bench. The cause is not found and the benches are not changed.

@@ -33,3 +33,11 @@ not kept.
 
 The rows gain_calibrated and gain_calibrated_mismatch stay in `signoff/pending` until every run
 finishes.
+
+## At the range crossings
+
+The calibration run at the crossing ss_cold_high_avdd (ss, avdd 3.6 V, dvdd 1.08 V, 0 C, res and
+cap wcs) stopped in the same way at 31.3 us, while avdd passed about 0.77 V, with "Timestep too
+small; time = 3.13018e-05, timestep = 6.25e-19: cause unrecorded" (`signoff sim
+signoff/crossings/micpreamp.toml calibration --corner ss_cold_high_avdd --at cpar=1.0 --at sound=0
+--samples 0`). It was run once and not mended. The four other crossings finished their calibration.

@@ -85,6 +85,13 @@ configuration in `signoff/`:
 make test
 ```
 
+Run each block's shortest testbench at the crossings of the operating ranges, outside CI, and
+rewrite the results of the crossings document:
+
+```
+make crossings
+```
+
 `.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
 took 767 s, of which the benches at three corners take almost all.
 

@@ -24,10 +24,17 @@ the crossings.
 
 ## Cause
 
-Not found. The open items give calibrated errors of -0.17 to -0.13 dB from runs recorded before
-several later changes, among them the extracted follower core in every testbench, so the shift
-came with one of them. The path and array testbenches hold a fixed code and do not see it.
+The drawn core. In its first layout the inverter that drives the injector's low switch (XMinvp)
+sat at the far end of the upper row, so its output inj_n ran the whole 345 um of the channel. The
+extraction put 2.8 fF between inj_n and mm_d. Each injected step swings inj_n by avdd, which kicked
+the dummy output by -2.6 mV against a 39.4 mV step on sub (`signoff sim signoff/micpreamp.toml
+trial --corner typical --at code=20`, extracted against `--schematic`), so the PGA saw the step
+12 percent larger than on the schematic and the search kept a code about 1 dB low in gain. The
+kept code follows the cap corner as it should, because the target scales with cap_cpara.
 
-## Attempts
+## Fix
 
-None. The circuits were not changed in these runs.
+The inverter now sits beside the injector switches, so inj_n and inj_h are short and stay away
+from mm and mm_d. The kick on the dummy output fell to -0.13 to -0.20 percent of the active step
+at the three corners (`signoff run signoff/fe_core.toml`, row dummy_kick, at most 0.5 percent),
+and that row now guards the layout against the same slip.

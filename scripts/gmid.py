@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.snr import band_power  # noqa: E402
 TABLES = ROOT / "build" / "gmid"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
@@ -36,7 +38,10 @@ PATH_TARGETS = [
 ]
 
 
-SUFFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# Corners of the noise sweep: MOS section and temperature
+NOISE_CORNERS = {"typical": ("mos_tt", 27), "slow_cold": ("mos_ss", 0), "fast_hot": ("mos_ff", 70)}
 
 
 def length_metres(text):
@@ -160,6 +165,75 @@ def command_path(_args):
               f"{thermal * 1e9:8.2f}")
 
 
+def follower_deck(corner, width, length, fingers, current, supply):
+    section, temp = NOISE_CORNERS[corner]
+    name = "n.xm1.nsg13_hv_pmos"
+    return f"""Follower noise {width} {length}
+.lib {MODELS}/cornerMOShv.lib {section}
+.temp {temp}
+Vdd dd 0 {supply}
+Vg g 0 dc 1.0 ac 1
+Ibias dd s {current}
+XM1 0 g s s sg13_hv_pmos w={width} l={length} ng={fingers}
+.control
+op
+let vsg = v(s) - v(g)
+let cgg = @{name}[cgg]
+let gm = @{name}[gm]
+echo "vsg = $&vsg"
+echo "cgg = $&cgg"
+echo "gm = $&gm"
+noise v(s) vg dec 40 10 100k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def run_follower(corner, width, length, fingers, current, supply):
+    """Bias one PMOS follower, bulk on its source, and return its figures and input noise."""
+    with tempfile.TemporaryDirectory() as work:
+        Path(work, "noise.sp").write_text(follower_deck(corner, width, length, fingers, current, supply))
+        init = Path(SPICEINIT).read_text() + "\nset num_threads=1\n"
+        Path(work, ".spiceinit").write_text(init)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=work, env=env,
+                                capture_output=True, text=True, timeout=300)
+        table = Path(work, "noise.txt")
+        if result.returncode != 0 or not table.exists() or "Transient op" in result.stdout:
+            sys.exit(f"gmid: ngspice failed for {width} {length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        data = np.loadtxt(table)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, separator, value = line.partition(" = ")
+        if separator and key in ("vsg", "cgg", "gm"):
+            figures[key] = float(value)
+    return figures, data[:, 0], data[:, 1]
+
+
+def command_noise(args):
+    widths = args.widths.split(",")
+    lengths = args.lengths.split(",")
+    print(f"corner {args.corner}, {args.current * 1e6:g} uA, boost factor (C_fixed + Cgg)/C_signal "
+          f"with C_fixed {args.fixed_cap * 1e12:g} pF and C_signal {args.signal_cap * 1e12:g} pF")
+    print(f"{'W':>7} {'L':>6} {'VSG':>6} {'gm/ID':>6} {'Cgg pF':>7} {'input uV':>9} {'factor':>7} "
+          f"{'at V_M uV':>10}")
+    for length in lengths:
+        for width in widths:
+            fingers = max(1, round(float(width.rstrip("u")) / args.finger_width))
+            print(f"sweeping W={width} L={length} ng={fingers}", file=sys.stderr)
+            figures, freq, density = run_follower(args.corner, width, length, fingers, args.current,
+                                                  args.supply)
+
+            # Refer the A-weighted input noise to V_M through the bootstrap factor
+            input_rms = np.sqrt(band_power(freq, density**2))
+            factor = (args.fixed_cap + figures["cgg"]) / args.signal_cap
+            print(f"{width:>7} {length:>6} {figures['vsg']:6.3f} {figures['gm'] / args.current:6.1f} "
+                  f"{figures['cgg'] * 1e12:7.2f} {input_rms * 1e6:9.3f} {factor:7.2f} "
+                  f"{input_rms * factor * 1e6:10.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -170,8 +244,19 @@ def main():
     width.add_argument("--gmid", type=float, required=True)
     width.add_argument("--current", type=amps, required=True)
     commands.add_parser("path", help="first-cut sizes of the path")
+    noise = commands.add_parser("noise", help="A-weighted noise of a bootstrapped hv PMOS follower against W and L")
+    noise.add_argument("--corner", choices=sorted(NOISE_CORNERS), default="fast_hot")
+    noise.add_argument("--current", type=amps, default=60e-6)
+    noise.add_argument("--widths", default="500u,1000u,1500u,2000u,3000u,4000u")
+    noise.add_argument("--lengths", default="0.5u,0.75u,1u,2u,4u")
+    noise.add_argument("--finger-width", type=float, default=40, help="finger width in um")
+    noise.add_argument("--supply", type=float, default=3.6)
+    noise.add_argument("--fixed-cap", type=amps, default=5.5e-12,
+                       help="C_M + Cp,in + C0 + Cp2 without the follower's gate (5.5p)")
+    noise.add_argument("--signal-cap", type=amps, default=1e-12, help="C_M (1p)")
     args = parser.parse_args()
-    {"sweep": command_sweep, "width": command_width, "path": command_path}[args.command](args)
+    {"sweep": command_sweep, "width": command_width, "path": command_path,
+     "noise": command_noise}[args.command](args)
 
 
 if __name__ == "__main__":

@@ -84,6 +84,7 @@ XIB2 reset outb avdd avdd sg13_hv_pmos w=1.2e-6 l=0.45e-6 ; matches XIA2
 
 * Hold decision in NOR latch
 * Autozero clears q, so the latch has a defined state while avdd ramps and never resolves from noise.
+* Below the device thresholds, az_h is not yet high, and the start-up capacitors hold the cleared state.
 XQ1 q reset vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ2 q qb vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ9 q az_h vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; clear during autozero
@@ -94,6 +95,8 @@ XQ5 qb set vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ6 qb q vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; logic
 XQ7 qb set q7 avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair, four times N
 XQ8 q7 q avdd avdd sg13_hv_pmos w=2.4e-6 l=0.45e-6 ; series pair
+XCQ q vss cap_cmim w=3e-6 l=3e-6 ; 13 fF start-up, q low while avdd is below the thresholds
+XCQB qb avdd cap_cmim w=3e-6 l=3e-6 ; 13 fF start-up, qb follows avdd
 
 * Estimated wire loads on the latch nodes
 XWxa xa vss cparasitic c=2f

@@ -23,7 +23,7 @@ pull-down (gate on dvdd, 0 V) leaked more than its long pull-up, so det sat near
 absent near 0.1 V while avdd ramped from 0 to 0.75 V at slow_cold. No up-shifter latch and not the
 comparator's SR latch was forced. Their latch nodes were set only by the ratio of junction
 capacitances, and they all regenerated together when avdd reached the device thresholds near
-30 to 35 us. The powerup bench shows it with the first cut's shifters and comparator:
+30 to 35 us. The powerup bench shows it with the first cut's shifters and comparator (run by hand with ngspice on the deck that `signoff sim` writes, with the first-cut cells):
 
 | Figure (fraction of avdd, from 0.2 V of avdd until dvdd arrives) | slow_cold | typical | fast_hot |
 |---|---|---|---|
@@ -41,11 +41,13 @@ Every stop after reset came at the instant at which a logic output changes, whic
 the clock edge because the logic's outputs leave the co-simulation bridge 1 ns late. In the run
 at typical, cpar 0.7, 1 us maximum step, the last accepted point is that instant (399.501 us),
 and the bridge output, the kit buffer, the strobe up-shifter and the comparator have not moved.
-The attempt that fails is therefore the first step across the logic edge, in which the kit
-buffer, the up-shifter latch and its output all switch within one step. A reduced deck with the
+The attempt that fails is therefore a step across the logic edge. The first cut's kit buffer,
+up-shifter latch and output inverter switch within about 0.5 ns, so one step of a few tenths of a
+nanosecond can hold the whole edge of a switch gate in the front end. A reduced deck with the
 shifters, the comparator, the ladder and the bias and the logic in the loop (the strobe bench,
-with a stand-in for the PGA output) stopped at no edge in 48 runs. The edge stops need the whole
-front end, so the overshoot that ngspice cannot recover from was not traced to one device.
+with a stand-in for the PGA output) stopped at no edge in 48 runs. The edge stops appeared only
+with the PGA and the follower block in the deck, and the device whose overshoot ngspice cannot
+recover from was not named.
 
 ## Fix
 
@@ -62,27 +64,86 @@ The shifters are forced by construction from 0 V of avdd on:
   wire load.
 - The comparator's SR latch has 13 fF from q to vss and from qb to avdd, so it is cleared before
   az_h rises.
+- The up-shifter's output inverter is 0.4/2 um and 0.8/2 um. Into 50 fF its edges take 4 to 10 ns
+  (0.2 to 1.7 ns before), so a logic edge reaches the switch gates of the front end over several
+  time steps instead of within the first one.
 
-The powerup bench with these changes:
+The powerup bench with these changes (`signoff sim signoff/micpreamp.toml powerup`):
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
 | absent_ratio_min | 0.78 | 0.76 | 0.77 |
-| latch_margin | 0.60 | 0.57 | 0.53 |
+| latch_margin | 0.63 | 0.60 | 0.57 |
 | sr_latch_min | 0.62 | 0.60 | 0.58 |
 | release_dvdd (V) | 0.914 | 0.888 | 0.845 |
-| follow_dvdd (V) | 0.787 | 0.717 | 0.633 |
+| follow_dvdd (V) | 0.787 | 0.718 | 0.635 |
 
-RESULTS
+With avdd ramped over 1 ms in place of 100 us, the same bench run by hand gives absent_ratio_min
+of 0.77 and latch_margin of 0.63 at slow_cold, and 0.96 and 0.62 at fast_hot, so the start-up
+capacitors hold the forced states for a ten times slower ramp as well.
+
+Every calibration run then finished. The runs below are from
+`signoff sim signoff/micpreamp.toml calibration --corner C --samples 0 --at cpar=0.7,1.0,1.3 --at sound=0 -j 1`
+for each corner and
+`signoff sim signoff/micpreamp.toml calibration --corner typical --samples 10 --at cpar=1.0 --at sound=0 -j 1`.
+The deck's own default is sound=0, and `--at sound=0` only keeps the row with sound present from
+adding a 10 Pa run to each command, so the sound row was not run here.
+
+| Corner | cpar | Code | Gain error (dB) |
+|---|---|---|---|
+| typical | 0.7 | 20 | -0.140 |
+| typical | 1.0 | 20 | -0.164 |
+| typical | 1.3 | 20 | -0.171 |
+| slow_cold | 0.7 | 24 | -0.146 |
+| slow_cold | 1.0 | 24 | -0.169 |
+| slow_cold | 1.3 | 24 | -0.176 |
+| fast_hot | 0.7 | 16 | -0.126 |
+| fast_hot | 1.0 | 16 | -0.161 |
+| fast_hot | 1.3 | 16 | -0.131 |
+
+The ten mismatch samples at typical, cpar 1.0, gave code 20 (samples 1, 2, 3, 5, 8, 9, from
+-0.172 to -0.151 dB) or code 21 (samples 4, 6, 7, 10, from -0.392 to -0.382 dB). The supply
+current after calibration is 136.4 uA at typical. `signoff sim signoff/micpreamp.toml path --corner typical`
+still gives 110.19 mVp at code 16.
 
 ## Counted runs
 
 A counted run is `ngspice -b` on a copy of the run.sp that `signoff sim` writes for the bench,
-with its transient line replaced by `tran 0.5u TSTOP 0 MAXSTEP` and the blocks read from the
+with its transient line replaced by `tran 0.5u TSTOP 0 MAXSTEP`, a few more saved vectors and the blocks read from the
 circuit under test. A run that ngspice ends with "Timestep too small" counts as a stop. No run
 printed "Transient op started".
 
-COUNTS
+The power-up sweep runs the calibration deck to 40, 50, 60, 70, 80 and 100 us with a maximum
+step of 0.4, 0.5, 1 and 2 us, at each corner with cpar 1.0 (72 runs). The edge sweep runs it to
+530 and 545 us, through all five bits, with 0.5 and 1 us, at each corner with cpar 0.7 and 1.3
+(24 runs). The step sweep runs it to 560 us at typical, with cpar 0.7, 1.0 and 1.3 and a maximum
+step of 0.45 to 1.15 us in steps of 0.1 us (24 runs). The strobe bench sweep runs the strobe
+bench to 540, 550, 560, 580, 600 and 620 us with 0.3, 0.5, 1 and 2 us at slow_cold and typical
+(48 runs).
+
+In the table, "latch capacitors" is the final circuit with the first cut's fast output inverter.
+
+| Sweep | Circuit | Stops |
+|---|---|---|
+| power-up, slow_cold only, 40 to 80 us, 0.05 to 0.5 us | first cut | 5 of 24, all with 0.5 us |
+| power-up | first cut | 21 of 72 (slow_cold 16, typical 5, fast_hot 0), at 30.5 to 35.3 us |
+| power-up | detector capacitors only | 0 of 72 |
+| power-up | detector and up-shifter latch capacitors only | 0 of 72 |
+| power-up | final | 0 of 72 |
+| strobe bench | first cut | 6 of 48, all at 30.16 us at typical with 1 us, none at a logic edge |
+| strobe bench | latch capacitors | 0 of 48 |
+| edge sweep | detector capacitors only | 4 of 24, all at typical with 1 us, at 399.501 us (strobe rising) |
+| edge sweep | latch capacitors | 0 of the 16 runs at slow_cold and typical (fast_hot not run) |
+| edge sweep | final | 0 of the 4 runs at slow_cold, cpar 0.7 (the rest not run) |
+| step sweep | latch capacitors | 0 of the 11 runs that were made |
+| step sweep | final | 0 of 24 |
+| `signoff sim` calibration at typical, cpar 0.7, 1.0 and 1.3 | latch capacitors | 1 of 3, cpar 1.3 at 515.501 us (inj rising) |
+| `signoff sim` calibration, every corner and cpar and ten samples | final | 0 of 20 |
+
+The first two rows of the edge and step sweeps share their conditions, so they compare the two
+circuits directly. The one `signoff sim` stop with the latch capacitors is the reason for the
+slower output inverter. Because a single run says little, the stop counts, not single runs, are
+the evidence that the stops at logic edges are gone.
 
 ## Attempts
 
@@ -95,4 +156,8 @@ COUNTS
 | 10 ns delay in the logic input bridge, 5 ns edges at its outputs | one run passed, another then failed at 30.3 us |
 | dvdd ramped together with avdd, outside the required power-up order | the slow_cold run passed the ramp, which points at the nodes of the dvdd domain that float while dvdd is absent |
 | pull-downs on the dvdd-domain nodes of the shifters while dvdd is absent (not kept) | one of two failing runs passed; the other still stopped at 35.2 us, and passed when only the saved vectors changed |
-ATTEMPTS
+| start-up capacitors at the detector (det and absent to avdd, present to vss) | power-up stops 0 of 72, against 21 of 72 |
+| start-up capacitors on each up-shifter latch node and on the SR latch | edge sweep 0 of 16, against 4 of the same 16; one of three `signoff sim` runs at typical still stopped at an inj edge |
+| capacitors on a and b of the strobe up-shifter alone, on a alone, on b alone, each in the failing edge-sweep run | each run finished, which says little because any change moves the stops |
+| detector pull-down from 2/0.45 um to 0.45/3 um | shifters released at 0.85 to 0.91 V of dvdd, after they follow their inputs |
+| up-shifter output inverter from 2/0.45 and 4/0.45 um to 0.4/2 and 0.8/2 um (kept) | 20 of 20 `signoff sim` runs finished |

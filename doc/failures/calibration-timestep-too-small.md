@@ -134,7 +134,7 @@ In the table, "latch capacitors" is the final circuit with the first cut's fast 
 | strobe bench | latch capacitors | 0 of 48 |
 | edge sweep | detector capacitors only | 4 of 24, all at typical with 1 us, at 399.501 us (strobe rising) |
 | edge sweep | latch capacitors | 0 of the 16 runs at slow_cold and typical (fast_hot not run) |
-| edge sweep | final | 0 of the 4 runs at slow_cold, cpar 0.7 (the rest not run) |
+| edge sweep | final | 0 of 24 |
 | step sweep | latch capacitors | 0 of the 11 runs that were made |
 | step sweep | final | 0 of 24 |
 | `signoff sim` calibration at typical, cpar 0.7, 1.0 and 1.3 | latch capacitors | 1 of 3, cpar 1.3 at 515.501 us (inj rising) |

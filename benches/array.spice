@@ -16,9 +16,10 @@ Vdvdd_level dvdd_level 0 {dvdd}
 .option gmin=1e-15
 
 .control
-* Open preset and autozero from their operating point
+* Open autozero from its operating point
+* Preset stays held, because the rows are ratios of the PGA's gain between codes. With preset and
+* autozero both open, the operating point of the whole front end failed at random codes at fast_hot.
 op
-alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 set opname = $curplot
 setplot const

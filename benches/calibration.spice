@@ -2,9 +2,10 @@ Power-up calibration with the logic in the loop, then a 1 Pa tone
 .param cpar=1.0 code=16 pa=1 sound=0
 
 * Tone after calibration, or a louder tone present from power-up on
-.param level={max(pa, sound)}
-.param vm_peak={0.01*level} vm_ac=0 ftone=1k
-.param tone_start={sound > 0 ? 0 : 600u}
+* A negative sound inverts the tone, so both slopes meet the decisions of the search.
+.param level={max(pa, abs(sound))}
+.param vm_peak={sound < 0 ? -0.01*level : 0.01*level} vm_ac=0 ftone=1k
+.param tone_start={sound != 0 ? 0 : 600u}
 
 * Power-up order: avdd, then dvdd, then reset release
 Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})

@@ -100,8 +100,8 @@ Findings of the plan
 Cases on calibration with sound present
 ---------------------------------------
 
-Two more cases were raised by reading the plan and the specification. Both hold for the design
-as built, as the runs in the last column show, and both are listed in ``signoff/pending``.
+Two more cases were raised by reading the plan and the specification. Both held for the first
+cut, as the runs in the last column show.
 
 .. list-table::
    :header-rows: 1
@@ -113,22 +113,98 @@ as built, as the runs in the last column show, and both are listed in ``signoff/
      - Fix, or reason for none
      - Covered by
    * - S1
-     - A 10 Pa, 1 kHz tone during power-up moves V_M by up to 7.5 mV between autozero release and
-       strobe, 15 percent of the 49.5 mV injected step. The slope keeps its sign over the 160 us
-       search, so the code settles about 1.2 dB low or 1.4 dB high and is held until the next
-       power-up.
+     - A 10 Pa, 1 kHz tone during power-up moved V_M by up to 7.5 mV between autozero release and
+       strobe (14 us), 15 percent of the 49.5 mV injected step. The slope keeps its sign over the
+       160 us search, so the code settled about 1.4 dB off and was held until the next power-up.
      - Serious
-     - Open. A strobe a few microseconds after the step, with several searches averaged over at
-       least 50 ms, is the proposed fix. The PGA settles too slowly for an early strobe in its
-       first cut.
-     - Row gain_calibrated_sound (project row, typical): +1.37 dB with code 14 against 20 in
-       silence, missed and listed.
+     - Fixed. The strobe comes 3 us after autozero opens and 2 us after the step, and the step
+       is doubled (dV_inj of 0.4 avdd, V_th of 0.296 avdd, the same ratio). The same tone now
+       moves the input by at most 1.9 mV, 1.9 percent of the step. The PGA settles to within
+       0.26 percent of the step at the strobe.
+     - Rows gain_calibrated_sound at typical and slow_cold, and trial_settling.
    * - S2
      - The last autozero stores the instantaneous sound on Cin. At slow_cold the feedback
        pseudo-resistor holds that offset for minutes, which takes the headroom needed at 10 Pa.
      - Serious
-     - Open. Bypassing each feedback pseudo-resistor with about 10 GOhm for 100 ms before
-       cal_done is the proposed fix.
-     - Figure offset_mv of the calibration bench. The calibration run with 10 Pa present gave +96 mV of
-       output offset at typical (row gain_calibrated_sound in ``signoff run
-       signoff/micpreamp.toml``). The slow_cold run is not made.
+     - Open. Any release of autozero samples the sound, so the offset can only leave through a
+       high-pass of a few tens of hertz held for tens of milliseconds after the search (for
+       2.5 percent of the 1 kHz swing, about 25 ms). That phase and its bypass element are not
+       built, and a transistor run of that length does not fit the sign-off.
+     - Row offset_after_sound (project row, typical and slow_cold, at most 50 mV), listed in
+       ``signoff/pending``.
+
+Findings on the first cut
+-------------------------
+
+Read from the landed netlists, benches and a clean-clone run, with single reruns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - 6 of 19 calibration transients stopped with "timestep too small", at avdd of 0.6 to 0.8 V
+       or 1 ns after a logic edge. Below the thresholds of the hv devices the dvdd detector
+       reported dvdd present, so no latch was forced and all of them resolved at once.
+     - Serious
+     - Fixed. Start-up capacitors hold the detector and every latch in its safe state from 0 V
+       of avdd, the detector releases them at 0.85 to 0.91 V of dvdd, and the up-shifter outputs
+       switch in 4 to 10 ns. Counted runs: power-up stops 0 of 72 (21 of 72 before), edge stops
+       0 of 24 (4 of 24 before).
+     - Rows gain_calibrated and gain_calibrated_mismatch with every run finishing; rows
+       powerup_absent, powerup_latches, powerup_decision_latch, powerup_release and
+       powerup_release_level.
+   * - C2
+     - SNR of 59.2 dBA at fast_hot. The follower's own gate capacitance counts in the factor that
+       carries its noise to V_M.
+     - Serious
+     - Fixed on the drawn core. Follower of 2000/0.75 um at 60 uA, dummy at 30 uA with 10 pF,
+       wide degeneration, and a bias filter of 10 pF.
+     - Row snr at every corner, on the extracted core.
+   * - C3
+     - A small-signal bench whose operating point failed fell back to a transient one and
+       printed a figure without an error.
+     - Serious
+     - Fixed. Every bench runs with ngspice's transient fallback switched off, so a failed
+       operating point stops the run.
+     - Every bench at every corner.
+   * - C4
+     - The stability bench copied the PGA's wiring and replaced the comparator.
+     - Moderate
+     - Fixed. The PGA cell brings its OTA outputs out as ports, and the bench opens them inside
+       the front end as built, loaded by the comparator cell, the wire loads and the modulator.
+     - Rows phase_margin, cmfb_phase_margin and autozero_phase_margin.
+   * - C5
+     - The cases S1 and S2 above.
+     - Serious
+     - See S1 and S2.
+     - See S1 and S2.
+   * - C6
+     - The small-signal benches reached their operating point only through rshunt=1e15, which
+       held the follower's bias filter 315 mV low.
+     - Moderate
+     - Partly fixed. The bias filter's DC now comes from a replica-biased element, so pbias sits
+       within 20 mV of its mirror at every corner. The sensing node still rests on rshunt in the
+       small-signal benches (474 mV below vb_in at typical), and without rshunt the operating
+       point is not found.
+     - Figures degeneration_v, source_vsd_v, filter_offset_mv and mm_offset_mv of the noise
+       bench; the open item bench_op_rshunt.
+   * - L1
+     - On the drawn core the injector's inverter sat at the far end of the channel, and its
+       output put 2.8 fF on mm_d. Each step kicked the dummy output by 6.5 percent of the active
+       step, and the calibration kept a code about 1 dB low in gain.
+     - Serious
+     - Fixed in the layout. The inverter sits beside the injector switches.
+     - Row dummy_kick of the drawn core, at most 0.5 percent.
+   * - N1
+     - With preset and autozero both open, operating points of the whole front end failed at
+       random codes (5 of 32 in the array bench at fast_hot), because the pseudo-resistors give
+       pivots near 1e-15 S and gmin stepping took steps of 10.
+     - Moderate
+     - Pivot tolerance of 1e-20 and gmin steps of 3. Both leave the solution where it is.
+     - Every small-signal bench at every corner.

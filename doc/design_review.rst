@@ -118,10 +118,11 @@ cut, as the runs in the last column show.
        160 us search, so the code settled about 1.4 dB off and was held until the next power-up.
      - Serious
      - Fixed. The strobe comes 3 us after autozero opens and 2 us after the step, and the step
-       is doubled (dV_inj of 0.4 avdd, V_th of 0.296 avdd, the same ratio). The same tone now
-       moves the input by at most 1.9 mV, 1.9 percent of the step. The PGA settles to within
-       0.26 percent of the step at the strobe.
-     - Rows gain_calibrated_sound at typical and slow_cold, and trial_settling.
+       is doubled (dV_inj of 0.4 avdd). The same tone now moves the input by at most 1.9 mV,
+       1.9 percent of the step. The PGA settles to within 0.26 percent of the step at the strobe.
+       The change had its own review by reading, below.
+     - Rows gain_calibrated_sound at typical and slow_cold with the tone in either polarity, and
+       trial_settling.
    * - S2
      - The last autozero stores the instantaneous sound on Cin. At slow_cold the feedback
        pseudo-resistor holds that offset for minutes, which takes the headroom needed at 10 Pa.
@@ -208,3 +209,54 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Moderate
      - Pivot tolerance of 1e-20 and gmin steps of 3. Both leave the solution where it is.
      - Every small-signal bench at every corner.
+
+Review by reading of the search timing
+--------------------------------------
+
+The change for S1 (strobe 2 us after a doubled step) was reviewed by reading, with concrete cases
+worked by hand and single runs on copies of the generated decks. The cases that showed no fault
+were the settling of the PGA and the comparator preamp at slow_cold (settled to 0.01 percent
+1.3 us after the step, the preamp out of saturation 0.6 us after it), the output swing of the
+largest step that a search tries (plus or minus 0.70 V a side at 3.6 V), the injector switches at
+slow_cold (3.5 kOhm, 0.3 ns), the threshold path (no junction forward-biased), the logic's timing
+(cmp held from the strobe until the next autozero), and the ladder (250 units, V_th/dV_inj
+unchanged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With the 10 Pa tone inverted, the calibration at slow_cold, cpar 1.0, ended at code 25 and
+       -0.508 dB. The row ran one tone phase only, whose slope at every decision happened to
+       cancel part of the trim's low offset (T3).
+     - Serious
+     - The threshold is raised (T3), and the sound rows run the tone in both polarities.
+     - Rows gain_calibrated_sound and offset_after_sound at sound of 10 and -10.
+   * - T2
+     - A 10 Pa tone at 20 kHz moves V_M by up to 37.5 mV in the 3 us window, 38 percent of the
+       step. At typical, code 16, the output at the strobe fell from 1.11 V to 0.72 V against
+       V_th of 0.98 V, so the trim can end 0.9 dB or more off.
+     - Moderate
+     - Open. Deciding each bit by majority over trials spaced off the tone period is the fix;
+       it is not built. Until then the integrator must keep loud high-frequency sound away at
+       power-up, about 0.5 Pa at 20 kHz for the same error as 10 Pa at 1 kHz.
+     - Open item sound_20khz in ``signoff/pending``.
+   * - T3
+     - The silent calibration at slow_cold kept the right code but gave -0.345 dB against the
+       -0.03 dB that the threshold predicts. The side wall of the injection capacitor (1.1 fF,
+       which does not scale with the cap corner) and the extracted wire from inj_bot to mm
+       (0.9 fF) make C_inj about 2.6 percent larger than its area term.
+     - Moderate
+     - V_th raised from 74 to 76 of the ladder's 250 units, 0.23 dB.
+     - Rows gain_calibrated and gain_calibrated_mismatch.
+   * - T4
+     - The S1 row of this table still read open after the change.
+     - Minor
+     - Updated.
+     - This table.

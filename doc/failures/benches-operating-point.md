@@ -46,3 +46,30 @@ preset and autozero asserted, converges. The operating point of the first .ac ru
 opened with alter, fails in gmin stepping and in source stepping. The stability bench, which keeps
 preset asserted, and the path and pseudo_r benches finish at the same crossing, and the four other
 crossings converge in every bench. The cause is not found and the benches are not changed.
+
+## On the drawn core
+
+With the resized follower core drawn and extracted, the operating point with preset and autozero
+both open failed at typical in boost and noise, and at 5 of the 32 codes of the array bench at
+fast_hot (`signoff sim signoff/micpreamp.toml array --corner fast_hot`). With `set ngdebug`,
+ngspice reported NaN in the solution, the same overshoot of the PSP model as in the calibration
+stops. The same decks converged on the schematic core, and the extracted deck converged when only
+its coupling capacitors were removed, which changes nothing at DC but the order of pivots.
+
+The cause is the pivot tolerance. The pseudo-resistors and rshunt give diagonal entries near
+1e-15 S that are real conductances, and ngspice's default pivot tolerance of 1e-13 treats them as
+zero. With pivtol=1e-20 the boost, noise, response, stability, pseudo_r and trial benches
+converge at the three corners on the drawn core.
+
+| Attempt | Result |
+|---|---|
+| pivtol=1e-20 (kept) | boost and noise converge at the three corners; the array at fast_hot still failed at codes 6, 9, 10, 11 and 29 |
+| gminfactor=3 on top (not kept) | codes 6 to 11 converged, then the full sweep failed at codes 5 and 13, so it only moved the failures |
+| rshunt without pivtol: 1e14, 1e15, 1e16, 1e17 | only 1e14 converged at typical; 1e16 converged for boost at typical and slow_cold but not at fast_hot |
+| no rshunt, pivtol=1e-20 | boost fails at the three corners |
+| array bench with preset held and autozero open (kept) | the rows are ratios of the PGA's gain between codes, which preset does not change; the stability bench already held preset |
+
+The sensing node still takes its DC from rshunt in the small-signal benches: the noise bench
+prints mm 474 mV below vb_in at typical and 674 mV at slow_cold. The follower keeps its headroom
+there (source_vsd_v of 1.27 to 1.49 V against a saturation voltage near 0.17 V), and the item
+stays open as bench_op_rshunt.

@@ -99,8 +99,15 @@ took 767 s, of which the benches at three corners take almost all.
 
 Every bench drives the front end through the bench sensor, with 1 Ohm and 1 nF on each supply,
 2 pF of cap_cmim on each output for the later modulator, and the logic inputs from kit buffers on
-dvdd. The benches at a fixed code start with preset and autozero asserted and release them before
-they measure, as after a calibration. The calibration bench ramps avdd, then dvdd, then releases
+dvdd. The follower core fe_core is simulated from its drawn layout, extracted with its wiring
+capacitance, in every bench; the other blocks are schematics with estimated wire loads. The
+benches at a fixed code start with preset and autozero asserted and release them before they
+measure, as after a calibration. The array and stability benches keep preset held, because their
+rows do not depend on it and the operating point with both released is ill-conditioned. The
+stability bench opens the tie between the OTA outputs and outp and outn inside the front end as
+built, so the loops are probed with the comparator, the wire loads and the modulator load in
+place. Every bench stops on a failed operating point instead of taking ngspice's transient
+fallback. The calibration bench ramps avdd, then dvdd, then releases
 rst_n, with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the digital side
 with 5 ns edges, because the clock reaches only the logic and an analog clock source made the run
 eight times longer. The noise figures are estimates from .noise with the clock stopped, because
@@ -111,20 +118,27 @@ ngspice has no periodic noise analysis.
 | Folder | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit a block, and `micpreamp.spice`, the analog top level with estimated wire loads |
+| `layout/` | The gdstk script that draws fe_core from the kit's PCells (`make layout`) and its picture |
 | `benches/` | ngspice testbenches, the bench sensor and the shared fixtures |
 | `rtl/`, `cosim/` | Calibration logic in SystemVerilog and its d_cosim wrapper |
 | `measure/` | A-weighting, SNR and THD measurement (product code) |
 | `scripts/gmid.py` | gm/ID tables swept in ngspice and the first-cut sizes of the path |
-| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | Sign-off configurations (the front end, and fe_core as drawn), the locked limits and the list of open items; `crossings/` and `diagnostics/` hold configurations that CI does not run |
 | `doc/` | Design review, and one note for each design failure met |
-| `tests/` | Unit tests of the measurement package, with their cases |
+| `tests/` | Unit tests of the measurement package with their cases, and the planted faults in `faults/` |
 
 ## Integration
 
 The SoC must hold rst_n low until avdd, dvdd and the sensor polarisation have settled. The
 calibration starts when rst_n rises and takes 288 cycles of the 1 MHz clock, after which cal_done
-is asserted and the logic gates its own clock. While dvdd is absent the level shifters hold the
-sensing nodes in preset and the PGA in autozero.
+is asserted and the logic gates its own clock. From 0 V of avdd on, and until dvdd passes 0.85 to
+0.91 V, the level shifters hold the sensing nodes in preset and the PGA in autozero.
+
+Sound at the microphone during the calibration moves the trim. A 10 Pa tone at 1 kHz is tolerated
+in either polarity, but a tone at 20 kHz must stay below about 0.5 Pa for the same error, and any
+loud sound at the end of the calibration leaves an output offset that decays with the PGA's
+feedback pseudo-resistor (+81 mV after 10 Pa at typical). Keep the sensor quiet at power-up
+where you can.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|

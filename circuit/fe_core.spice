@@ -70,8 +70,10 @@ XCmd1 vss mm_d cap_cmim w=57.7u l=57.7u ; 10 pF in two, 15 pF gained only 0.04 d
 XCmd2 vss mm_d cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 
 * Test-charge injector
-XMinv inj_n inj_h vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMinvp inj_n inj_h avdd avdd sg13_hv_pmos w=1u l=0.45u
+* The inverter is slow on purpose, like the up-shifters' outputs. Its first cut switched inj_n in
+* a fraction of a nanosecond, and a calibration transient stopped at that edge.
+XMinv inj_n inj_h vss vss sg13_hv_nmos w=0.4u l=2u ; long L, edges of a few ns
+XMinvp inj_n inj_h avdd avdd sg13_hv_pmos w=0.8u l=2u ; twice N
 XCinj inj_bot mm cap_cmim w=7.07u l=7.07u ; 75 fF
 XMinjh inj_bot inj_h inj_hi vss sg13_hv_nmos w=1u l=0.45u ; 75 fF settles in ns
 XMinjl inj_bot inj_n inj_lo vss sg13_hv_nmos w=1u l=0.45u

@@ -74,18 +74,23 @@ wrdata table.txt {vectors}
 """
 
 
-def run_sweep(device, length):
+def run_ngspice(deck, table, what):
+    """Run one deck in a folder of its own and return ngspice's output and the table it wrote."""
     with tempfile.TemporaryDirectory() as work:
-        Path(work, "sweep.sp").write_text(sweep_deck(device, length))
+        Path(work, "deck.sp").write_text(deck)
         init = Path(SPICEINIT).read_text() + "\nset num_threads=1\n"
         Path(work, ".spiceinit").write_text(init)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, env=env,
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env,
                                 capture_output=True, text=True, timeout=300)
-        table = Path(work, "table.txt")
-        if result.returncode != 0 or not table.exists():
-            sys.exit(f"gmid: ngspice failed for {device} {length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        data = np.loadtxt(table)
+        path = Path(work, table)
+        if result.returncode != 0 or not path.exists() or "Transient op" in result.stdout:
+            sys.exit(f"gmid: ngspice failed for {what}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        return result.stdout, np.loadtxt(path)
+
+
+def run_sweep(device, length):
+    _, data = run_ngspice(sweep_deck(device, length), "table.txt", f"{device} {length}")
 
     # Keep columns: sweep value, then ids gm gds cgg sid
     vgs = np.abs(data[:, 0])
@@ -193,19 +198,10 @@ wrdata noise.txt inoise_spectrum
 
 def run_follower(corner, width, length, fingers, current, supply):
     """Bias one PMOS follower, bulk on its source, and return its figures and input noise."""
-    with tempfile.TemporaryDirectory() as work:
-        Path(work, "noise.sp").write_text(follower_deck(corner, width, length, fingers, current, supply))
-        init = Path(SPICEINIT).read_text() + "\nset num_threads=1\n"
-        Path(work, ".spiceinit").write_text(init)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=work, env=env,
-                                capture_output=True, text=True, timeout=300)
-        table = Path(work, "noise.txt")
-        if result.returncode != 0 or not table.exists() or "Transient op" in result.stdout:
-            sys.exit(f"gmid: ngspice failed for {width} {length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        data = np.loadtxt(table)
+    deck = follower_deck(corner, width, length, fingers, current, supply)
+    output, data = run_ngspice(deck, "noise.txt", f"{width} {length}")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         key, separator, value = line.partition(" = ")
         if separator and key in ("vsg", "cgg", "gm"):
             figures[key] = float(value)

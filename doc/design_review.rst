@@ -155,7 +155,7 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Serious
      - Fixed. Start-up capacitors hold the detector and every latch in its safe state from 0 V
        of avdd, the detector releases them at 0.85 to 0.91 V of dvdd, and the up-shifter outputs
-       switch in 4 to 10 ns. Counted runs: power-up stops 0 of 72 (21 of 72 before), edge stops
+       and the injector's inverter in fe_core switch in a few nanoseconds. Counted runs: power-up stops 0 of 72 (21 of 72 before), edge stops
        0 of 24 (4 of 24 before).
      - Rows gain_calibrated and gain_calibrated_mismatch with every run finishing; rows
        powerup_absent, powerup_latches, powerup_decision_latch, powerup_release and

@@ -169,3 +169,12 @@ cap wcs) stopped in the same way at 31.3 us, while avdd passed about 0.77 V, wit
 small; time = 3.13018e-05, timestep = 6.25e-19: cause unrecorded" (`signoff sim
 signoff/crossings/micpreamp.toml calibration --corner ss_cold_high_avdd --at cpar=1.0 --at sound=0
 --samples 0`). It was run once, on the circuits before the start-up capacitors, and not mended there. The four other crossings finished their calibration.
+
+## On the drawn core with the 2 us strobe
+
+With the resized core drawn and extracted, the strobe 2 us after a doubled step, and the
+threshold at 76 units, one of nine corner runs stopped at 388.5 us, the edge that raises inj in
+the first bit (`signoff sim signoff/micpreamp.toml calibration --corner typical,slow_cold,fast_hot
+-j 7`, typical cpar 0.7). The inverter that drives the injector's low switch sits inside fe_core
+and had kept its first-cut size, so inj_n switched in a fraction of a nanosecond although inj_h
+now arrives in 4 to 10 ns. It was slowed like the up-shifters' outputs (0.4/2 and 0.8/2 um).

@@ -28,42 +28,65 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 
 ## Results
 
-The table below is the specification table that `signoff run signoff/micpreamp.toml` wrote
-(build/signoff/micpreamp/spec/table.md) in the `.ci/run` run on a clean clone of this release.
-Every figure comes from the schematic with estimated wire loads, because no block is drawn yet.
-The rows that are not met, and the parts that are not built, are listed with their reasons in
-`signoff/pending`.
+The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 2e60e3a, whose
+circuits, benches and configurations are those of this release. That run ended in SIGNOFF FAIL,
+because the path and thd rows at fast_hot had stopped and were not yet in `signoff/pending`. The
+commits after it change only `signoff/pending`, this README and notes in `doc/`, and were not run
+through `.ci/run` again. The follower
+core fe_core is simulated from its drawn and extracted layout in every bench of the front end, and
+the other blocks from their schematics with estimated wire loads; signoff prints "on the schematic"
+for every row of the front end because those blocks are schematics. The noise figures are
+estimates from .noise with the clock stopped. The rows that are not met, and the parts that are
+not built, are listed with their reasons in `signoff/pending`.
+
+Front end (signoff/micpreamp.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 110.19 | mVp | typical | 110.19 | 110.19 | met on the schematic |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 110.65 | mVp | slow_cold | 109.79 | 110.65 | met on the schematic |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.81643 | dB | typical cpar=0.7 | -0.15986 | 1.7068 | measured on the schematic (stretch) |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.06 | mVp | typical | 108.06 | 108.06 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 |  | mVp |  |  |  | not measured |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit |  | dB |  |  |  | not measured (stretch) |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.27847 | dB | fast_hot cpar=0.7 | -0.27847 | -0.022736 | met on the schematic |
 | Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 136.4 | uA | typical | 136.4 | 136.4 | met on the schematic |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.977 | dB | typical | 11.977 | 11.977 | met on the schematic |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710.2 | GOhm | fast_hot | 1710.2 | 49723 | met on the schematic |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 59.245 | dBA | fast_hot | 59.245 | 60.415 | missed on the schematic |
-| SNR at 1 Pa, stretch | at least 64 | 59.245 | dBA | fast_hot | 59.245 | 60.415 | missed on the schematic (stretch) |
-| THD at 10 Pa, 1 kHz | at most -40 | -72.777 | dB | fast_hot pa=10 | -82.416 | -72.777 | met on the schematic |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.37 | dB | slow_cold pa=20 | -52.781 | -45.37 | met on the schematic (stretch) |
-| Low -3 dB corner at both code extremes | at most 25 | 1.1996 | Hz | fast_hot code=0 | 0.0063428 | 1.1996 | met on the schematic |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5002 | met on the schematic |
-| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.161 | dB | slow_cold | 3.161 | 3.1661 | met on the schematic |
-| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46538 | 0.46695 | met on the schematic |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 90.543 | deg | fast_hot code=0 | 90.543 | 91.189 | met on the schematic |
-| Common-mode feedback loop phase margin at both code extremes | at least 45 | 66.808 | deg | typical code=0 | 66.808 | 70.963 | met on the schematic |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 93.259 | deg | fast_hot | 93.259 | 94.868 | met on the schematic |
+| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.25 | uA | typical | 165.25 | 165.25 | met on the schematic |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.873 | dB | typical | 11.873 | 11.873 | met on the schematic |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1202.3 | GOhm | fast_hot | 1202.3 | 6486.5 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.493 | dBA | fast_hot | 60.493 | 61.573 | met on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 60.493 | dBA | fast_hot | 60.493 | 61.573 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 |  | dB |  |  |  | not measured |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 |  | dB |  |  |  | not measured (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.2086 | Hz | fast_hot code=0 | 0.057068 | 1.2086 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4852 | dB | slow_cold | 5.4852 | 5.5002 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1613 | dB | slow_cold | 3.1613 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46501 | 0.46695 | met on the schematic |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.179 | deg | typical code=31 | 89.179 | 89.623 | met on the schematic |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.161 | deg | slow_cold code=0 | 63.161 | 67.748 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.983 | deg | fast_hot | 88.983 | 90.128 | met on the schematic |
 | Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the routed calibration logic | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063805 | 1.7477 | met on the schematic |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 513.73 | GOhm | fast_hot | 513.73 | 27767 | met on the schematic |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, measured on that tone | at least -0.5, at most 0.5 | 1.3694 | dB | typical sound=10 | 1.3694 | 1.3694 | missed on the schematic |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7478 | pA | fast_hot | 0.063788 | 1.7478 | met on the schematic |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 514.91 | GOhm | fast_hot | 514.91 | 28394 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.3043 | dB | slow_cold sound=-10 | -0.3043 | 0.1268 | met on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -84.877 | mV | typical sound=-10 | -84.877 | 81.381 | missed on the schematic |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25937 | % | slow_cold code=8 | 0.0026595 | 0.25937 | met on the schematic |
+| Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75536 |  | typical | 0.75536 | 0.77467 | met on the schematic |
+| Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.56553 |  | fast_hot | 0.56553 | 0.62603 | met on the schematic |
+| Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57753 |  | fast_hot | 0.57753 | 0.61582 | met on the schematic |
+| dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21094 | met on the schematic |
+| dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84547 | 0.91394 | met on the schematic |
+
+Follower core as drawn (signoff/fe_core.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99833 |  | fast_hot | 0.99833 | 0.99836 | met |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.36589 | pF | slow_cold | 0.3585 | 0.36589 | missed |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.069644 | % | fast_hot | -0.069644 | -0.041605 | met |
 
 ## Use
 
@@ -93,7 +116,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
-took 767 s, of which the benches at three corners take almost all.
+took about 3300 s, of which the calibration runs on the drawn core take most.
 
 ## Benches
 

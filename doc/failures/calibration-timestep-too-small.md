@@ -178,3 +178,24 @@ the first bit (`signoff sim signoff/micpreamp.toml calibration --corner typical,
 -j 7`, typical cpar 0.7). The inverter that drives the injector's low switch sits inside fe_core
 and had kept its first-cut size, so inj_n switched in a fraction of a nanosecond although inj_h
 now arrives in 4 to 10 ns. It was slowed like the up-shifters' outputs (0.4/2 and 0.8/2 um).
+
+In the clean-clone run of `.ci/run` that followed, the nine corner runs finished, and 2 of the 10
+mismatch samples at typical (3 and 4) stopped at 388.501 us, the same edge that raises inj in the
+first bit. Before the inverter was slowed, four of about twenty runs of the same set had stopped at
+an inj edge (388.5, 420.5, 484.5 and 516.5 us, one in each of four bits). The slower inverter
+therefore moved the stops without removing them. At the failing step the kit buffer that takes
+inj from the logic bridge is the first device to move, so the device behind the overshoot may sit
+before the front end, in the bench's logic drive; it is not named yet.
+
+## At the autozero release of the fixed-code benches
+
+The same clean-clone run stopped the path and thd benches at fast_hot at 30.03 us, where the
+fixed-code benches release autozero, with "trouble with node avdd". The stop stayed at the same
+time when the stop time of the transient changed. On copies of the generated path deck, each of
+three changes to the forced-high up-shifter alone let the run finish: no 37 fF start-up capacitor
+on its output, its first-cut fast output inverter, or no start-up capacitors on its latch nodes.
+Without the output capacitor, `signoff sim signoff/micpreamp.toml path --corner fast_hot` (four
+runs) and `thd --corner fast_hot` (two runs) finished and the five power-up rows stayed met at the
+three corners. The change is not in this release, because the calibration set was not rerun with
+it, and the stops of this note show that one bench finishing says little. The rows path_corners
+and thd_10pa stay open until it is.

@@ -199,3 +199,11 @@ runs) and `thd --corner fast_hot` (two runs) finished and the five power-up rows
 three corners. The change is not in this release, because the calibration set was not rerun with
 it, and the stops of this note show that one bench finishing says little. The rows path_corners
 and thd_10pa stay open until it is.
+
+A calibration set on a copy without the output capacitor (`signoff sim signoff/micpreamp.toml
+calibration --corner typical,slow_cold,fast_hot --at sound=0 -j 8`, which also runs the ten
+mismatch samples at each corner) was stopped by hand when the session ended. By then the nine
+corner runs had finished, from -0.27 to -0.02 dB, and 21 of the 27 mismatch samples that had
+ended had finished, from -0.30 to -0.04 dB. The six others stopped at 388.5, 390.5, 409.5, 420.5,
+388.5 and 484.5 us, at edges of the search, so the capacitor's removal mends the autozero-release
+stop of the fixed-code benches but not the stops at the search's edges.

@@ -54,7 +54,6 @@ XCA a vss cap_cmim w=3e-6 l=3e-6 ; 13 fF start-up, holds a low
 XCB b avdd cap_cmim w=3e-6 l=3e-6 ; 13 fF start-up, b follows avdd
 XO1 out a vss vss sg13_hv_nmos w=0.4e-6 l=2e-6 ; long L, 4 to 10 ns edges into 50 fF
 XO2 out a avdd avdd sg13_hv_pmos w=0.8e-6 l=2e-6 ; twice N
-XCO out avdd cap_cmim w=5e-6 l=5e-6 ; 37 fF start-up, out follows avdd against its wire load
 .ends shifters_up_high
 
 * Up-shifter forced low without dvdd

@@ -121,8 +121,9 @@ cut, as the runs in the last column show.
        is doubled (dV_inj of 0.4 avdd). The same tone now moves the input by at most 1.9 mV,
        1.9 percent of the step. The PGA settles to within 0.26 percent of the step at the strobe.
        The change had its own review by reading, below.
-     - Rows gain_calibrated_sound at typical and slow_cold with the tone in either polarity (met,
-       -0.30 to +0.13 dB in the clean-clone run), and trial_settling.
+     - Rows gain_calibrated_sound at typical and slow_cold with the tone in either polarity (-0.30
+       to +0.13 dB in the three runs that finish, the typical run with +10 Pa stops at a logic
+       edge as in C1), and trial_settling.
    * - S2
      - The last autozero stores the instantaneous sound on Cin. At slow_cold the feedback
        pseudo-resistor holds that offset for minutes, which takes the headroom needed at 10 Pa.
@@ -132,7 +133,7 @@ cut, as the runs in the last column show.
        2.5 percent of the 1 kHz swing, about 25 ms). That phase and its bypass element are not
        built, and a transistor run of that length does not fit the sign-off.
      - Row offset_after_sound (project row, typical and slow_cold, at most 50 mV), listed in
-       ``signoff/pending`` with -85 to +81 mV.
+       ``signoff/pending`` with -85 to +76 mV.
 
 Findings on the first cut
 -------------------------
@@ -156,13 +157,15 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Partly fixed. Start-up capacitors hold the detector and every latch in its safe state from
        0 V of avdd, the detector releases them at 0.85 to 0.91 V of dvdd, and the up-shifter
        outputs and the injector's inverter in fe_core switch in a few nanoseconds. Counted runs:
-       power-up stops 0 of 72 (21 of 72 before), edge stops 0 of 24 (4 of 24 before). In the
-       clean-clone run on the drawn core, the nine corner runs finished, 2 of the 10 mismatch
-       samples still stopped at an inj edge, and the path and thd benches stopped at fast_hot at
-       the autozero release of the fixed-code benches.
-     - Rows gain_calibrated (met) and gain_calibrated_mismatch, path_corners and thd_10pa (open);
-       rows powerup_absent, powerup_latches, powerup_decision_latch, powerup_release and
-       powerup_release_level.
+       power-up stops 0 of 72 (21 of 72 before), edge stops 0 of 24 (4 of 24 before). The
+       forced-high up-shifter has no output start-up capacitor, which had stopped the path and thd
+       benches at fast_hot. In the spec rows run on commit 89c37b2, the nine corner runs, path and
+       thd finish, and 3 of 24 calibration runs stop 1 ns after a logic edge. There a single
+       Newton iterate puts latch nodes at 1e5 V or more, the PSP model returns NaN, and ngspice
+       retries from that NaN. This part is listed as a tool limit.
+     - Rows gain_calibrated, path_corners and thd_10pa (met), gain_calibrated_mismatch and
+       gain_calibrated_sound (open, tool); rows powerup_absent, powerup_latches,
+       powerup_decision_latch, powerup_release and powerup_release_level.
    * - C2
      - SNR of 59.2 dBA at fast_hot. The follower's own gate capacitance counts in the factor that
        carries its noise to V_M.

@@ -60,15 +60,17 @@ The shifters are forced by construction from 0 V of avdd on:
   up-shifters follow their inputs (0.63 to 0.79 V) and below the lowest dvdd of 1.08 V.
 - The up-shifter is split into a forced-high and a forced-low cell. Each has one force device and
   13 fF (3 by 3 um) from each latch node to the rail of its forced level, so the latch starts in
-  its forced state. The forced-high outputs (preset_h, az_h) have 37 fF to avdd against their
-  wire load.
+  its forced state. The outputs carry no start-up capacitor, because one of 37 fF on the
+  forced-high outputs (preset_h, az_h) stopped the fixed-code benches (see the autozero release
+  below).
 - The comparator's SR latch has 13 fF from q to vss and from qb to avdd, so it is cleared before
   az_h rises.
 - The up-shifter's output inverter is 0.4/2 um and 0.8/2 um. Into 50 fF its edges take 4 to 10 ns
   (0.2 to 1.7 ns before), so a logic edge reaches the switch gates of the front end over several
   time steps instead of within the first one.
 
-The powerup bench with these changes (`signoff sim signoff/micpreamp.toml powerup`):
+The powerup bench with these changes, in `signoff run signoff/micpreamp.toml --only spec` on
+commit 89c37b2:
 
 | Figure | slow_cold | typical | fast_hot |
 |---|---|---|---|
@@ -183,9 +185,7 @@ In the clean-clone run of `.ci/run` that followed, the nine corner runs finished
 mismatch samples at typical (3 and 4) stopped at 388.501 us, the same edge that raises inj in the
 first bit. Before the inverter was slowed, four of about twenty runs of the same set had stopped at
 an inj edge (388.5, 420.5, 484.5 and 516.5 us, one in each of four bits). The slower inverter
-therefore moved the stops without removing them. At the failing step the kit buffer that takes
-inj from the logic bridge is the first device to move, so the device behind the overshoot may sit
-before the front end, in the bench's logic drive; it is not named yet.
+therefore moved the stops without removing them. The device was named later, in the last part of this note.
 
 ## At the autozero release of the fixed-code benches
 
@@ -196,14 +196,64 @@ three changes to the forced-high up-shifter alone let the run finish: no 37 fF s
 on its output, its first-cut fast output inverter, or no start-up capacitors on its latch nodes.
 Without the output capacitor, `signoff sim signoff/micpreamp.toml path --corner fast_hot` (four
 runs) and `thd --corner fast_hot` (two runs) finished and the five power-up rows stayed met at the
-three corners. The change is not in this release, because the calibration set was not rerun with
-it, and the stops of this note show that one bench finishing says little. The rows path_corners
-and thd_10pa stay open until it is.
+three corners. The capacitor was therefore removed. In `signoff run signoff/micpreamp.toml --only
+spec` on commit 89c37b2, the path rows give 107.9 to 108.2 mVp and thd_10pa -68.9 to -69.1 dB at
+the three corners, the five power-up rows are met, and the nine corner runs of the calibration
+finish. The removal does not touch the stops at the search's edges, which the next part
+describes.
 
-A calibration set on a copy without the output capacitor (`signoff sim signoff/micpreamp.toml
-calibration --corner typical,slow_cold,fast_hot --at sound=0 -j 8`, which also runs the ten
-mismatch samples at each corner) was stopped by hand when the session ended. By then the nine
-corner runs had finished, from -0.27 to -0.02 dB, and 21 of the 27 mismatch samples that had
-ended had finished, from -0.30 to -0.04 dB. The six others stopped at 388.5, 390.5, 409.5, 420.5,
-388.5 and 484.5 us, at edges of the search, so the capacitor's removal mends the autozero-release
-stop of the fixed-code benches but not the stops at the search's edges.
+## The stops at the search's edges
+
+In `signoff run signoff/micpreamp.toml --only spec` on commit 89c37b2, 3 of the 24 calibration
+runs stopped, all at typical: mismatch sample 4 at 409.501 us, sample 9 at 388.501 us, and the
+run with +10 Pa of sound at 388.501 us. Each stop is 1 ns after a clock edge, at the instant the
+logic's output leaves the bridge. In all three, the co-simulation bridge printed "XSPICE time is
+behind vtime" at that clock edge. The message means that ngspice rejected the time step that
+reached the edge after the logic had already been advanced across it, because the logic cannot be
+stepped back. The next accepted step then ran from about 0.1 us before the edge straight to the
+output instant, and the edge began from that long step. The same message appears 0 to 6 times in
+runs that finish, so it does not stop a run on its own.
+
+To name the device, the kit's PSP model was compiled from the PDK's Verilog-A source with
+OpenVAF, with one added line that prints the instance and its terminal voltages when a current or
+charge is not finite. The deck of sample 9 (the run.sp that `signoff sim` writes, started with
+`ngspice -b` and the same start-up file, its PSP library replaced by the debug build) gives:
+
+| Run | First non-finite evaluation | Terminal voltages of that iterate |
+|---|---|---|
+| sample 9, 388.501 us | xdut.xcore.xcmp.xq4, PMOS of the comparator's decision latch | vds 152 kV, vgs -313 kV, vbs -101 kV |
+| sample 4, 409.501 us | xdut.xcore.xshift.xua.xp1, latch PMOS of the az up-shifter | vds 1.3e8 V, vgs -3.7e6 V |
+
+The first Newton iterate of the step after the output instant put latch nodes at 1e5 to 1e8 V.
+The junction currents of PSP overflow there and return NaN. The model has no limiting of its
+terminal voltages, so nothing holds such an iterate back. ngspice's interface to compiled models
+evaluates the next attempt at the node voltages of the failed one, so every smaller step starts
+from the NaN and the step falls to 6.25e-19 s. A copy of the PSP library compiled from the same
+source without the print stops the sample 9 deck at the same instant. With the print the numerics
+move slightly (the +10 Pa run then finishes), so only the first print of a run that still stops
+is taken as evidence.
+
+The latches are ordinary and switch at every other edge of every run, so the circuit gives no
+lever that removes the mechanism. Changes to the bench's logic drive only move the stops:
+
+| Deck | Bridge edges 0.2 ns | Bridge edges 5 ns | Bridge delay 0.1 ns | Bridge delay 10 ns | Maximum step 0.4 us |
+|---|---|---|---|---|---|
+| sample 9 | finishes | finishes | finishes | stops at 484.51 us, with no rollback message | finishes |
+| sample 4 | stops at 516.501 us | not run | finishes | not run | stops at 409.501 us |
+| +10 Pa at typical | finishes | not run | finishes | not run | finishes |
+
+The rows gain_calibrated_mismatch and gain_calibrated_sound therefore stay open with a reason that
+starts with "tool:". The stand-in figures are the stopped runs rerun with a bridge delay of 0.1 ns,
+which is the only drive change that finished both mismatch samples:
+
+| Run | Code | Gain error (dB) | Output offset (mV) |
+|---|---|---|---|
+| sample 9 | 19 | -0.087 | -3.3 |
+| sample 4 | 19 | -0.089 | -2.9 |
+| +10 Pa at typical | 19 | -0.029 | +81.7 |
+
+Each is the deck that `signoff sim` wrote for the stopped run, with `delay=0.1n` added to the
+model line of the logic bridge, run with `ngspice -b`. They agree with the eight samples of the same
+sign-off run that finished (code 19, -0.092 to -0.087 dB), so the stopped runs hide no fault of
+the search. They are not a pass of the rows, and the bench keeps its
+1 ns delay.

@@ -54,7 +54,7 @@ signoff: cosim layout
 
 # Run each block's shortest bench once at every range crossing, outside CI
 # A case reruns only when a source it depends on changes; remove build/crossings to rerun them all.
-# make -j2 crossings runs two cases at once.
+# make -j3 crossings runs three cases at once.
 CROSSINGS := $(shell python3 scripts/crossings.py list)
 CROSSING_SOURCES := $(wildcard circuit/*.spice benches/*.spice) signoff/micpreamp.toml \
 	signoff/micpreamp.limits.toml signoff/crossings/micpreamp.toml layout/fe_core.py \

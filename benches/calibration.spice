@@ -1,5 +1,5 @@
 Power-up calibration with the logic in the loop, then a 1 Pa tone
-.param cpar=1.0 code=16 pa=1 sound=0
+.param cpar=1.0 code=16 pa=1 sound=0 avdd_delay=0
 
 * Tone after calibration, or a louder tone present from power-up on
 * A negative sound inverts the tone, so both slopes meet the decisions of the search.
@@ -8,9 +8,18 @@ Power-up calibration with the logic in the loop, then a 1 Pa tone
 .param tone_start={sound != 0 ? 0 : 600u}
 
 * Power-up order: avdd, then dvdd, then reset release
+.if (avdd_delay == 0)
 Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})
 Vdvdd dvdd_src 0 pwl(0 0 150u 0 200u {dvdd})
 Vrst rst_src 0 pwl(0 0 250u 0 250.01u {dvdd})
+.else
+* Reverse order: dvdd, then reset release, then avdd on its own ramp delayed by avdd_delay
+* The search starts 128 us after the release whether avdd is there or not, so a delay above
+* 100 us leaves the analog part less than 28 us of preset at full avdd.
+Vdvdd dvdd_src 0 pwl(0 0 10u 0 60u {dvdd})
+Vrst rst_src 0 pwl(0 0 110u 0 110.01u {dvdd})
+Vavdd avdd_src 0 pwl(0 0 {10u + avdd_delay} 0 {110u + avdd_delay} {vdd})
+.endif
 Rrst rst_src rst_n 1k
 
 * Front end and sensor, tone after calibration

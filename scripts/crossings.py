@@ -17,15 +17,26 @@ SOURCES = ["circuit", "benches", "signoff", "layout", "rtl", "cosim"]
 
 # Shortest bench of each block, with the conditions it runs at
 # Calibration holds sound at 0 to leave out the second run that its sound row asks for.
+CALIBRATION = ["--at", "cpar=1.0", "--at", "sound=0", "--samples", "0"]
 BENCHES = [
-    ("calibration", "comparator, ladder, shifters",
-     ["--at", "cpar=1.0", "--at", "sound=0", "--samples", "0"]),
+    ("calibration", "comparator, ladder, shifters", CALIBRATION),
     ("path", "bias, whole path", ["--at", "cpar=1.0"]),
     ("stability", "pga", ["--at", "code=0,31"]),
     ("response", "pga", ["--at", "code=0,31"]),
     ("array", "pga", []),
     ("pseudo_r", "fe_core", []),
     ("boost", "fe_core", []),
+]
+
+# Power-up variants of the calibration, at typical and at the crossing where each is hardest
+# The pump ramps over 6 ms, the settling time of the bias loop of a MEMS microphone in "A 50 uW
+# biasing feedback loop with 6 ms settling time for a MEMS microphone with digital output"
+# (ISSCC 2012), so bp still rises for milliseconds after the search.
+VARIANTS = [
+    ("calibration_dvdd_first", "calibration", "shifters, comparator, ladder",
+     [*CALIBRATION, "--at", "avdd_delay=110u"], ["typical", "ss_cold_high_avdd"]),
+    ("calibration_pol_ramp", "calibration", "fe_core, comparator",
+     [*CALIBRATION, "--at", "pol_ramp=6m"], ["typical", "ss_hot_low_supply"]),
 ]
 
 # Lines of an ngspice log that say why a run stopped
@@ -39,16 +50,28 @@ BEGIN_MARK = "<!-- begin generated results -->"
 END_MARK = "<!-- end generated results -->"
 
 
+def corners(path=CONFIG):
+    with open(ROOT / path, "rb") as handle:
+        config = tomllib.load(handle)
+    found = corners(config["include"]) if "include" in config else []
+    return found + config.get("corner", [])
+
+
 def crossing_corners():
     with open(ROOT / CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    return config.get("corner", [])
+        return tomllib.load(handle).get("corner", [])
+
+
+def case_list():
+    for name, blocks, extra in BENCHES:
+        yield name, name, blocks, extra, [corner["name"] for corner in crossing_corners()]
+    yield from VARIANTS
 
 
 def cases():
-    for bench, blocks, extra in BENCHES:
-        for corner in crossing_corners():
-            yield corner["name"], bench, blocks, extra
+    for name, _, blocks, extra, names in case_list():
+        for corner in names:
+            yield corner, name, blocks, extra
 
 
 def git(*arguments):
@@ -128,7 +151,8 @@ def collect(out, output, returncode):
     # Record where the circuits stood
     return {
         "commit": git("rev-parse", "--short", "HEAD"),
-        "circuits": git("log", "-1", "--format=%h", "--", "circuit", "benches"),
+        "circuits": git("log", "-1", "--format=%h", "--", "circuit", "layout", "rtl", "cosim"),
+        "benches": git("log", "-1", "--format=%h", "--", "benches"),
         "uncommitted": git("status", "--porcelain", "--", *SOURCES).splitlines(),
         "exit": returncode,
         "stopped": stopped,
@@ -139,12 +163,13 @@ def collect(out, output, returncode):
 
 
 def run_case(case):
-    corner, bench = case.split("/")
-    extra = next(arguments for name, _, arguments in BENCHES if name == bench)
-    out = RESULTS / corner / bench
+    corner, name = case.split("/")
+    bench, extra = next((bench, arguments) for label, bench, _, arguments, _ in case_list()
+                        if label == name)
+    out = RESULTS / corner / name
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
                "--out", str(out.relative_to(ROOT)), *extra]
-    print(f"crossings: {bench} at {corner} started", flush=True)
+    print(f"crossings: {name} at {corner} started", flush=True)
 
     # Run the bench
     # signoff empties the folder first, so the log is written after the run.
@@ -156,10 +181,10 @@ def run_case(case):
     (out / "sim.log").write_text(output)
 
     result = collect(out, output, done.returncode)
-    result.update(corner=corner, bench=bench, command=" ".join(command), seconds=round(seconds))
+    result.update(corner=corner, bench=name, command=" ".join(command), seconds=round(seconds))
     (out / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     state = "STOPPED" if result["stopped"] else "finished"
-    print(f"crossings: {bench} at {corner} {state} in {seconds:.0f} s", flush=True)
+    print(f"crossings: {name} at {corner} {state} in {seconds:.0f} s", flush=True)
 
 
 def verdict(row, stopped):
@@ -194,9 +219,10 @@ def load_results():
 
 
 def corner_table():
-    lines = ["| Crossing | MOS | avdd (V) | dvdd (V) | Temperature (C) | res | cap |",
+    used = {corner for corner, _, _, _ in cases()}
+    lines = ["| Corner | MOS | avdd (V) | dvdd (V) | Temperature (C) | res | cap |",
              "|---|---|---|---|---|---|---|"]
-    for corner in crossing_corners():
+    for corner in [corner for corner in corners() if corner["name"] in used]:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} "
                      f"| {corner['params']['dvdd']} | {corner['temp']} "
                      f"| {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
@@ -204,7 +230,7 @@ def corner_table():
 
 
 def results_table(results):
-    lines = ["| Bench | Crossing | Row | Figure | Limit | Where worst | Met or missed |",
+    lines = ["| Case | Corner | Row | Figure | Limit | Where worst | Met or missed |",
              "|---|---|---|---|---|---|---|"]
     for result in results:
         if not result["rows"]:
@@ -244,11 +270,14 @@ def failure_lines(results):
 def provenance(results):
     commits = sorted({result["commit"] for result in results if result["commit"]})
     circuits = sorted({result["circuits"] for result in results if result.get("circuits")})
+    benches = sorted({result["benches"] for result in results if result.get("benches")})
     changed = sorted({line for result in results for line in result["uncommitted"]})
     seconds = sum(result["seconds"] for result in results)
-    text = (f"The runs were made on commit {', '.join(commits) or 'none'}, whose circuits and"
-            f" testbenches were last changed in commit {', '.join(circuits) or 'none'}."
-            f" They took {seconds / 60:.0f} minutes of simulation in all.")
+    text = (f"The runs were made on commit {', '.join(commits) or 'none'}. Its circuits, layout"
+            f" script and calibration logic were last changed in commit"
+            f" {', '.join(circuits) or 'none'}, and its testbenches in commit"
+            f" {', '.join(benches) or 'none'}."
+            f" The runs took {seconds / 60:.0f} minutes of simulation in all.")
     if changed:
         text += " The working tree held uncommitted changes in " + ", ".join(
             f"`{line[3:]}`" for line in changed) + "."
@@ -297,15 +326,15 @@ def summarise(document):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("list", help="print the cases as CORNER/BENCH")
+    commands.add_parser("list", help="print the cases as CORNER/CASE")
     run = commands.add_parser("run", help="run one case")
-    run.add_argument("case", help="CORNER/BENCH")
+    run.add_argument("case", help="CORNER/CASE")
     summary = commands.add_parser("summary", help="print the table and update the document")
     summary.add_argument("--doc", help="document whose generated part is rewritten")
     arguments = parser.parse_args()
 
     if arguments.command == "list":
-        print(" ".join(f"{corner}/{bench}" for corner, bench, _, _ in cases()))
+        print(" ".join(f"{corner}/{name}" for corner, name, _, _ in cases()))
         return 0
     if arguments.command == "run":
         run_case(arguments.case)

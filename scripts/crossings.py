@@ -44,7 +44,7 @@ STOP_PATTERN = re.compile(
     r"\berror\b|too small|transient op started|aborted|could not|\bnan\b", re.IGNORECASE)
 
 # Rows that the held conditions above leave without their own case
-LEFT_OUT = {"gain_calibrated_sound"}
+LEFT_OUT = {"gain_calibrated_sound", "offset_after_sound"}
 
 BEGIN_MARK = "<!-- begin generated results -->"
 END_MARK = "<!-- end generated results -->"
@@ -214,6 +214,7 @@ def load_results():
             result = {"corner": corner, "bench": bench, "stopped": True, "rows": [],
                       "messages": ["not run"], "commit": "", "uncommitted": [], "seconds": 0}
         result["blocks"] = blocks
+        result["rows"] = [row for row in result["rows"] if row.get("name") not in LEFT_OUT]
         results.append(result)
     return results
 
@@ -305,7 +306,7 @@ def summarise(document):
             "",
             provenance(results),
             "",
-            "### Crossings",
+            "### Corners",
             "",
             *corner_table(),
             "",

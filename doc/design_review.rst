@@ -58,14 +58,18 @@ Findings of the plan
      - The SoC holds rst_n low until avdd, dvdd and the polarisation have settled. The
        up-shifters hold preset and az high, inj and strobe low while dvdd is absent. No
        power-good detector, because the SoC's power-on reset owns this.
-     - Calibration bench (avdd, then dvdd, then rst_n). The dvdd-first crossing is not run yet.
+     - Calibration bench (avdd, then dvdd, then rst_n). The crossings' dvdd-first case, with
+       rst_n released even before avdd starts, meets gain_calibrated at typical and
+       ss_cold_high_avdd (one run each).
    * - R7
      - A polarisation source that ramps with avdd through 10 MOhm and 100 pF drifts by 112 mV of
        V_M equivalent in each settling window, against a 49.5 mV injected step.
      - Serious
      - Polarisation settled before rst_n rises, stated as an integration requirement. The bench
        starts with bp settled.
-     - Calibration bench. The run with a ramping polarisation is not made yet.
+     - Calibration bench. The crossings' case with the polarisation ramping over 6 ms keeps the
+       right code, but the drift of bp reaches the output at about 0.23 V/ms and the tone
+       measurement reads it as +4.8 dB of gain, so the requirement stands.
    * - R8
      - Cf0 of 20 units gives trim_range_down of 3.03 dB, which 2.8 fF of fixed feedback
        capacitance breaks. Finite OTA gain takes about 48/A0 dB more.

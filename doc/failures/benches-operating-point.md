@@ -47,6 +47,10 @@ opened with alter, fails in gmin stepping and in source stepping. The stability 
 preset asserted, and the path and pseudo_r benches finish at the same crossing, and the four other
 crossings converge in every bench. The cause is not found and the benches are not changed.
 
+In the rerun of the crossings on the circuits of commit 89c37b2 (`make -j3 crossings`, each bench
+once), only the response bench still stops there, at both codes and in the same way. The boost
+and array benches finish at that crossing, the array because it now holds preset.
+
 ## On the drawn core
 
 With the resized follower core drawn and extracted, the operating point with preset and autozero

@@ -38,3 +38,7 @@ The inverter now sits beside the injector switches, so inj_n and inj_h are short
 from mm and mm_d. The kick on the dummy output fell to -0.13 to -0.20 percent of the active step
 at the three corners (`signoff run signoff/fe_core.toml`, row dummy_kick, at most 0.5 percent),
 and that row now guards the layout against the same slip.
+
+In the rerun of the crossings on the circuits of commit 89c37b2 (`make -j3 crossings`, one run
+each), every calibration at the five crossings meets the calibrated gain row, from -0.22 to -0.04
+dB.

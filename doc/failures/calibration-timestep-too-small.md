@@ -170,7 +170,7 @@ The calibration run at the crossing ss_cold_high_avdd (ss, avdd 3.6 V, dvdd 1.08
 cap wcs) stopped in the same way at 31.3 us, while avdd passed about 0.77 V, with "Timestep too
 small; time = 3.13018e-05, timestep = 6.25e-19: cause unrecorded" (`signoff sim
 signoff/crossings/micpreamp.toml calibration --corner ss_cold_high_avdd --at cpar=1.0 --at sound=0
---samples 0`). It was run once, on the circuits before the start-up capacitors, and not mended there. The four other crossings finished their calibration.
+--samples 0`). It was run once, on the circuits before the start-up capacitors, and not mended there. The four other crossings finished their calibration. In the rerun on the circuits of commit 89c37b2 (`make -j3 crossings`, one run each), the calibration finished at all five crossings.
 
 ## On the drawn core with the 2 us strobe
 
@@ -241,6 +241,14 @@ lever that removes the mechanism. Changes to the bench's logic drive only move t
 | sample 9 | finishes | finishes | finishes | stops at 484.51 us, with no rollback message | finishes |
 | sample 4 | stops at 516.501 us | not run | finishes | not run | stops at 409.501 us |
 | +10 Pa at typical | finishes | not run | finishes | not run | finishes |
+
+A setting of the linear solver behaves the same way. The runs use Sparse 1.3, which keeps the
+pivot order of an earlier factorisation, so a stale order could in principle give such an update.
+A relative pivot threshold of 0.1 in place of 1e-3 (`pivrel=0.1` added to the options of the
+sign-off configuration, on a copy) finished all three stopped decks. In `signoff run
+signoff/micpreamp.toml --only spec` on that copy, mismatch sample 5 then stopped at 473.501 us, the
+other nine samples and the eight corner runs that had ended finished, and the run was stopped by
+hand before the sound runs. The option therefore moves the stops as well and was not kept.
 
 The rows gain_calibrated_mismatch and gain_calibrated_sound therefore stay open with a reason that
 starts with "tool:". The stand-in figures are the stopped runs rerun with a bridge delay of 0.1 ns,

@@ -50,21 +50,21 @@ BEGIN_MARK = "<!-- begin generated results -->"
 END_MARK = "<!-- end generated results -->"
 
 
-def corners(path=CONFIG):
+def load_config(path=CONFIG):
     with open(ROOT / path, "rb") as handle:
-        config = tomllib.load(handle)
+        return tomllib.load(handle)
+
+
+def corners(path=CONFIG):
+    config = load_config(path)
     found = corners(config["include"]) if "include" in config else []
     return found + config.get("corner", [])
 
 
-def crossing_corners():
-    with open(ROOT / CONFIG, "rb") as handle:
-        return tomllib.load(handle).get("corner", [])
-
-
 def case_list():
+    crossings = [corner["name"] for corner in load_config().get("corner", [])]
     for name, blocks, extra in BENCHES:
-        yield name, name, blocks, extra, [corner["name"] for corner in crossing_corners()]
+        yield name, name, blocks, extra, crossings
     yield from VARIANTS
 
 

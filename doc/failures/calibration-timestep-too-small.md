@@ -216,8 +216,9 @@ runs that finish, so it does not stop a run on its own.
 
 To name the device, the kit's PSP model was compiled from the PDK's Verilog-A source with
 OpenVAF, with one added line that prints the instance and its terminal voltages when a current or
-charge is not finite. The deck of sample 9 (the run.sp that `signoff sim` writes, started with
-`ngspice -b` and the same start-up file, its PSP library replaced by the debug build) gives:
+charge is not finite. The decks of samples 9 and 4 (each the run.sp that `signoff sim` writes,
+started with `ngspice -b` and the same start-up file, its PSP library replaced by the debug build)
+give:
 
 | Run | First non-finite evaluation | Terminal voltages of that iterate |
 |---|---|---|

@@ -131,11 +131,14 @@ cut, as the runs in the last column show.
    * - S2
      - The last autozero stores the instantaneous sound on Cin. At slow_cold the feedback
        pseudo-resistor holds that offset for minutes, which takes the headroom needed at 10 Pa.
+       A release at a peak of a 10 Pa tone stores about 1 V (-1009 mV at typical, 29 ms later).
      - Serious
-     - Open. Any release of autozero samples the sound, so the offset can only leave through a
-       high-pass of a few tens of hertz held for tens of milliseconds after the search (for
-       2.5 percent of the 1 kHz swing, about 25 ms). That phase and its bypass element are not
-       built, and a transistor run of that length does not fit the sign-off.
+     - Open after three attempts. Any release of autozero samples the sound, so the offset can
+       only leave through a high-pass that ends with a time constant of some milliseconds and
+       fades without an abrupt release. A leak timed by the logic needs the clock for tens of
+       milliseconds, which no transistor run can carry. Three fading servos in the PGA were
+       tried and none was landed (the case table below, and the failure note on the output
+       offset stored by the last autozero).
      - Row offset_after_sound (project row, typical and slow_cold, at most 50 mV), listed in
        ``signoff/pending`` with -85 to +76 mV.
 
@@ -270,3 +273,61 @@ unchanged).
      - Minor
      - Updated.
      - This table.
+
+Review by reading of the offset servo
+-------------------------------------
+
+The first fading servo for S2 (sensing dividers, a PMOS pair into the virtual grounds and a
+tail current that falls as 1/t after cal_done) was reviewed by reading before it could land,
+with concrete cases worked by hand and single runs of the settle, response and noise benches on
+copies. The cases that showed no fault were the settle bench without mismatch (-10 and -14 mV at
+slow_cold and fast_hot), the level of the kick (f at 0.89 to 1.02 V), the OTA and its CMFB during
+the kick (cmy moved 12 mV at most), the headroom of every servo device 29 ms into the fade, the
+1/t law (33 to 42 mV of f per e-fold of time), the servo held off during a new search, and the
+ports of the added up-shifter. The servo was not landed, so none of these cases has a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - With cal_done tied high and autozero open, the divider gates have no DC path. At fast_hot
+       they sat at 0.45 V, the pair turned fully on and tied vgp to vgn, and the low corner read
+       192 Hz at code 0 (1.2 Hz without the servo) and the SNR 9 dBA. At slow_cold the operating
+       point failed.
+     - Serious
+     - The third attempt senses the outputs directly. Not landed (V3).
+     - Response and noise benches at code 0, fast_hot and slow_cold.
+   * - V2
+     - Three mismatch samples of the settle bench at typical, +10 Pa, gave +9.6, -98.5 and
+       +65.4 mV. The servo drives the output to its input offset over the dividers' gain of 0.18.
+     - Serious
+     - Larger devices and a sensing gain near one. Not landed.
+     - Settle bench with three samples.
+   * - V3
+     - Once faded, the servo never switches off. At fast_hot its devices put 0.38 pA of
+       common-mode current into each virtual ground, which sat 124 mV above the outputs
+       (41 mV below them without the servo). With the outputs sensed directly, the leakage left
+       a 16.2 Hz high-pass and 58.3 dBA of SNR at fast_hot.
+     - Serious
+     - A switch that opens the servo once it has faded. Not built.
+     - Noise and response benches at fast_hot.
+   * - V4
+     - The calibration runs stopped more often. Of 24 calibration runs, 11 stopped with
+       "timestep too small", all four sound runs among them (3 of 24 before).
+     - Serious
+     - Not found. The stop in mismatch sample 2 went away with the servo removed, and also with
+       the maximum step of 0.5 us restored, so both changes move the edge stops.
+     - ``signoff run signoff/micpreamp.toml --only spec`` on the attempt.
+   * - V5
+     - After a reset pulsed once calibration has ended, f starts the next fade from -0.45 V at
+       slow_cold, and the sink current 0.5 ms after the kick is 4.8 times lower, equal to a
+       start 1.9 ms late. The full deck of that case stopped at 7.3 ms.
+     - Moderate
+     - Reset f to vss while cal_done is low. Not built.
+     - Decks of the fade generator with a reset.

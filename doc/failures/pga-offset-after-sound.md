@@ -21,8 +21,8 @@ A switched-capacitor leak clocked after the search was rejected on its run time.
 A servo in the PGA sensed outp - outn through capacitive dividers (one unit over five, cleared to vcm by autozero) and returned a differential current to the virtual grounds through a PMOS pair. NMOS sinks removed the pair's common-mode current. The tail current faded as 1/t from the end of the search: cal_done, shifted up to avdd by an added up-shifter, kicked a node of about 5 pF up, and a diode-connected NMOS then discharged it on its own subthreshold current. The calibration bench measured its tone 8.6 ms after the search (commit 32988b0 on the branch s2-settle).
 
 - The settle bench gave -10 to -24 mV at typical, slow_cold and fast_hot in either polarity (`signoff sim signoff/micpreamp.toml settle --samples 0 --at sound=10,-10`).
-- Three mismatch samples of the settle bench at typical, +10 Pa, gave +9.6, -98.5 and +65.4 mV. The servo drives the output to its own input offset divided by the dividers' gain of 0.18.
-- `signoff run signoff/micpreamp.toml --only spec` on that commit: 11 of the 24 calibration runs stopped with "timestep too small", all four sound runs among them (typical +10 Pa at 75.9 us, the others 1 ns after a logic edge between 388.5 and 532.5 us), against 3 of 24 before. The boost, noise, response, array and stability benches failed their operating point with preset and autozero open.
+- Three mismatch samples of the settle bench at typical, +10 Pa, gave +9.6, -98.5 and +65.4 mV (`--samples 3 --at sound=10` on a copy whose row asked for samples). The servo drives the output to its own input offset divided by the dividers' gain of 0.18.
+- `signoff run signoff/micpreamp.toml --only spec` on that commit: 11 of the 24 calibration runs stopped with "timestep too small", all four sound runs among them (typical +10 Pa at 75.9 us, the others 1 ns after a logic edge between 388.5 and 532.5 us), against 3 of 24 before. The boost, noise, response, array and stability benches failed their operating point with preset and autozero open, at one to all three corners.
 - Variants of the boost deck's netlist traced the failed operating points to the divider gates. With their reset switches off, their only DC path was junction leakage. With the gates tied to vcm the operating point was found. At fast_hot the gates sat at 0.45 V, which turned the pair fully on and tied vgp to vgn, so the low corner read 192 Hz at code 0.
 - The stop at 388.5 us in mismatch sample 2 came again in a copy of the deck run to 560 us. It did not come with the servo removed, nor with the maximum step back at 0.5 us instead of 5 us, so it only shows that both changes move the edge stops.
 
@@ -32,7 +32,7 @@ Each divider gate was given a 12-device pseudo-resistor to vcm. Tried on a copy 
 
 ## Attempt 3: servo sensing the outputs directly
 
-The dividers were removed and the pair's gates tied to outp and outn (commit 34a850b on the branch s2-settle). The operating points were found again, and the settle bench gave -11 and -21 mV at typical in the two polarities. The servo does not switch off once it has faded, though. At fast_hot the leakage of its devices left a high-pass at 16.2 Hz at code 0 (1.2 Hz without the servo) and raised the PGA's share of the noise from 3.18 to 6.23 uV, so the SNR was 58.3 dBA against the 60 dBA row (`signoff sim signoff/micpreamp.toml noise --samples 0 --corner fast_hot` and `response --samples 0 --at code=0`). That misses a binding row, so the attempt was not landed. The calibration runs were not repeated.
+The dividers were removed and the pair's gates tied to outp and outn (commit 34a850b on the branch s2-settle). The boost, response and noise benches found their operating points again, and the settle bench gave -11 and -21 mV at typical in the two polarities. The servo does not switch off once it has faded, though. At fast_hot the leakage of its devices left a high-pass at 16.2 Hz at code 0 (1.2 Hz without the servo) and raised the PGA's share of the noise from 3.18 to 6.23 uV, so the SNR was 58.3 dBA against the 60 dBA row (`signoff sim signoff/micpreamp.toml noise --samples 0 --corner fast_hot` and `response --samples 0 --at code=0`). That misses a binding row, so the attempt was not landed. The calibration runs were not repeated.
 
 ## State
 

@@ -136,7 +136,7 @@ cut, as the runs in the last column show.
      - Open after three attempts. Any release of autozero samples the sound, so the offset can
        only leave through a high-pass that ends with a time constant of some milliseconds and
        fades without an abrupt release. A leak timed by the logic needs the clock for tens of
-       milliseconds, which no transistor run can carry. Three fading servos in the PGA were
+       milliseconds, about six hours of a transistor run. Three fading servos in the PGA were
        tried and none was landed (the case table below, and the failure note on the output
        offset stored by the last autozero).
      - Row offset_after_sound (project row, typical and slow_cold, at most 50 mV), listed in

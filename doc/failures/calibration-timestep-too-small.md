@@ -266,3 +266,8 @@ model line of the logic bridge, run with `ngspice -b`. They agree with the eight
 sign-off run that finished (code 19, -0.092 to -0.087 dB), so the stopped runs hide no fault of
 the search. They are not a pass of the rows, and the bench keeps its
 1 ns delay.
+
+The same stop came once under a condition that the sign-off does not run. `signoff sim
+signoff/micpreamp.toml calibration --corner typical --at sound=-10`, on commit d5712f4, draws the
+mismatch samples with the -10 Pa tone, and sample 5 stopped at 388.501 us. The sweep was stopped by
+hand before the other runs ended, so that run is the only result of it.

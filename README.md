@@ -29,9 +29,9 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 105f991, with an
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 53ecf1f, with an
 empty HOME. It ended in SIGNOFF OPEN for both configurations, and the earlier runs on commits
-da31021 and c3b9798 printed the same tables. The commits after it change only documents. The follower core fe_core is simulated from its drawn and extracted layout in every
+105f991, da31021 and c3b9798 printed the same tables. The commits after it change only documents. The follower core fe_core is simulated from its drawn and extracted layout in every
 bench of the front end, and the other blocks from their schematics with estimated wire loads.
 signoff prints "on the schematic" for every row of the front end because those blocks are
 schematics. The noise figures are estimates from .noise with the clock stopped. The rows that are
@@ -129,7 +129,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
-took 2384 s in the run above, of which the calibration runs on the drawn core take most.
+took 2211 s in the run above, of which the calibration runs on the drawn core take most.
 
 ## Benches
 

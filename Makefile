@@ -3,11 +3,12 @@
 CONFIG := signoff/micpreamp.toml
 COSIM := build/cosim/mic_cal_cosim.so
 GDS := build/gds/fe_core.gds
+MERGED := build/extracted/fe_core_merged.spice
 
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout picture gmid sim test signoff crossings clean
+.PHONY: all cosim layout merged picture gmid sim test signoff edge-stops crossings clean
 
 all: cosim
 
@@ -28,6 +29,13 @@ layout:
 $(GDS): layout/fe_core.py
 	$(LAYOUT_PYTHON) layout/fe_core.py $(GDS)
 
+# Extract the drawn core and merge its parallel fingers for the front-end benches
+merged: $(MERGED)
+
+$(MERGED): $(GDS) layout/merge_fingers.py circuit/fe_core.spice
+	signoff extract signoff/fe_core.toml fe_core
+	python3 layout/merge_fingers.py build/extracted/fe_core.spice circuit/fe_core.spice $@
+
 # Render the drawn core for the documents
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py $(GDS) doc/fe_core_layout.png
@@ -38,19 +46,25 @@ gmid:
 	python3 scripts/gmid.py path
 
 # Calibrate the front end at typical and print its figures
-sim: cosim layout
-	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0
+# The rows with sound present run in make test, so sound=0 leaves them out here.
+sim: cosim merged
+	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0 --at sound=0
 
 # Run the measurement tests, then the whole sign-off
-test: cosim layout
+test: cosim merged
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
-signoff: cosim layout
+signoff: cosim merged
 	signoff run $(CONFIG)
+
+# Count the calibration runs that stop, over 30 mismatch samples and the four sound runs, outside CI
+# The table goes to build/edge_stops/summary.md.
+edge-stops: cosim merged
+	python3 scripts/edge_stops.py
 
 # Run each block's shortest bench once at every range crossing, outside CI
 # A case reruns only when a source it depends on changes; remove build/crossings to rerun them all.
@@ -63,7 +77,7 @@ CROSSING_SOURCES := $(wildcard circuit/*.spice benches/*.spice) signoff/micpream
 crossings: $(CROSSINGS:%=build/crossings/%/result.json)
 	python3 scripts/crossings.py summary --doc doc/crossings.md
 
-build/crossings/%/result.json: $(CROSSING_SOURCES) | $(COSIM) $(GDS)
+build/crossings/%/result.json: $(CROSSING_SOURCES) | $(COSIM) $(MERGED)
 	python3 scripts/crossings.py run $*
 
 clean:

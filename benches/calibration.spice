@@ -42,6 +42,13 @@ abridge_out [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d 
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model mic_cal d_cosim simulation="$ROOT/build/cosim/mic_cal_cosim.so"
 
+* Land on every rising clock edge and logic output instant of the search
+* d_cosim cannot step back, so no accepted step may cross an edge that the logic has already seen.
+* The logic acts on rising edges alone, so the pulse has its corners at the edge and 1, 2 and 3 ns after it.
+.param edges_from={avdd_delay == 0 ? 249.5u : 109.5u}
+Vedges edges 0 pulse(0 1 {edges_from} 1n 1n 1n 1u 300)
+Redges edges 0 1k
+
 * Drive the front end from logic buffers on dvdd
 XBpreset preset preset_a dvdd 0 sg13g2_buf_1
 XBaz az az_a dvdd 0 sg13g2_buf_1

@@ -26,15 +26,16 @@ setplot noise1
 write noise.raw all
 
 * Report the follower bias at the operating point of the noise run, preset and autozero open
-* Only node voltages are used, because the extracted core renames its devices.
 op
 let degeneration_v = v(avdd) - v(xdut.xcore.xfe.sdeg)
 let source_vsd_v = v(xdut.xcore.xfe.sdeg) - v(mic_sub)
 let filter_offset_mv = (v(xdut.xcore.xfe.pbias) - v(xdut.xcore.xfe.bd)) * 1000
 let mm_offset_mv = (v(mic_in) - v(xdut.xcore.vb_in)) * 1000
+let mm_d_offset_mv = (v(xdut.xcore.xfe.mm_d) - v(xdut.xcore.vb_in)) * 1000
 echo "degeneration_v = $&degeneration_v"
 echo "source_vsd_v = $&source_vsd_v"
 echo "filter_offset_mv = $&filter_offset_mv"
 echo "mm_offset_mv = $&mm_offset_mv"
+echo "mm_d_offset_mv = $&mm_d_offset_mv"
 .endc
 .end

@@ -77,3 +77,27 @@ The sensing node still takes its DC from rshunt in the small-signal benches: the
 prints mm 474 mV below vb_in at typical and 674 mV at slow_cold. The follower keeps its headroom
 there (source_vsd_v of 1.27 to 1.49 V against a saturation voltage near 0.17 V), and the item
 stays open as bench_op_rshunt.
+
+## Sensing nodes held by a bench resistor
+
+With preset open, the pseudo-resistor pairs of mm and mm_d pass only femtoamps once their bias
+leaves zero, so the rshunt conductances of the sign-off options set both nodes. On a copy of the
+noise deck at typical on the merged core, the offset of mm from vb_in followed rshunt alone:
+-445 mV at 1e14, -238 mV at 1e15, -63 mV at 1e16 and -18 mV at 1e17. Three attempts held both
+nodes at vb_in through a bench resistor with `noisy=0`, which .noise leaves out, and none was
+kept.
+
+| Attempt | Result |
+|---|---|
+| 1 TOhm from mm and mm_d to vb_in in the boost, noise and response benches and the follower bench | mm within 8 mV of vb_in at typical and snr 61.213 dBA against 61.216 dBA with rshunt at 1e17 and no bench resistor; the noise bench's operating point with preset and autozero open failed at slow_cold |
+| 10 TOhm | mm 14 to 62 mV below vb_in over the corners and the noise bench converged at all three, but the response bench failed its operating point at slow_cold, code 31 |
+| 0.1 to 100 TOhm on the two failing decks, operating point only | the noise deck at slow_cold failed at 0.1, 1 and 3 TOhm and converged at 2, 5, 10 and 100 TOhm; the response deck at slow_cold, code 31, failed at 2, 5, 10 and 30 TOhm and converged at 1 and 100 TOhm |
+
+No value converged in both decks except 100 TOhm, which leaves mm about 320 mV low at slow_cold
+and so still rests on rshunt. In each failing run, dynamic gmin stepping stalled near 2e-14 S,
+and true gmin stepping and source stepping failed after it, so the operating point with both
+preset and autozero open is ill-conditioned at slow_cold, and the resistor's value only moves
+the failures. The noise share of the sensing and guard pseudo-resistors, which the noise bench
+now prints as noise_pseudo_r_uv, stayed between 0.44 and 0.48 uV at typical in every converged
+run, against the 1 uV estimated before. The benches keep their DC from rshunt, and the item
+bench_op_rshunt stays open.

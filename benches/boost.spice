@@ -11,6 +11,7 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/fixed_code.spice
+.include $ROOT/benches/sensing_dc.spice
 
 * Unbootstrapped reference: sensor guard and substrate to ground
 Rground_sub sensor_sub 0 1e15

@@ -20,6 +20,10 @@ Vm vmem bp dc 0 ac 1
 Vprobe mm_sensor mm dc 0
 Xdut avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
 
+* Hold the sensing nodes at vb_in without noise, as in the front-end benches
+Rdc_mm mm vb_in 1e12 noisy=0
+Rdc_mm_d xdut.mm_d vb_in 1e12 noisy=0
+
 * PGA input capacitors on both follower outputs
 XCsub sub 0 cap_cmim w=73u l=73u
 XCsfd sf_d 0 cap_cmim w=73u l=73u

@@ -11,6 +11,7 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/fixed_code.spice
+.include $ROOT/benches/sensing_dc.spice
 
 * ngspice has no periodic noise analysis, so the clocked parts are taken as idle and the result is an estimate.
 .option gmin=1e-15

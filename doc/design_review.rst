@@ -169,7 +169,8 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
        benches at fast_hot. In the spec rows run on commit 89c37b2, the nine corner runs, path and
        thd finish, and 3 of 24 calibration runs stop 1 ns after a logic edge. There a single
        Newton iterate puts latch nodes at 1e5 V or more, the PSP model returns NaN, and ngspice
-       retries from that NaN. This part is listed as a tool limit.
+       retries from that NaN. This part was listed as a tool limit, and D2 and D3 below follow it
+       on the merged core.
      - Rows gain_calibrated, path_corners and thd_10pa (met), gain_calibrated_mismatch and
        gain_calibrated_sound (open, tool); rows powerup_absent, powerup_latches,
        powerup_decision_latch, powerup_release and powerup_release_level.
@@ -205,7 +206,7 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Partly fixed. The bias filter's DC now comes from a replica-biased element, so pbias sits
        within 20 mV of its mirror at every corner. The sensing node still rests on rshunt in the
        small-signal benches (474 mV below vb_in at typical), and without rshunt the operating
-       point is not found.
+       point is not found. See D4.
      - Figures degeneration_v, source_vsd_v, filter_offset_mv and mm_offset_mv of the noise
        bench; the open item bench_op_rshunt.
    * - L1
@@ -222,6 +223,71 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Moderate
      - Pivot tolerance of 1e-20 and gmin steps of 3. Both leave the solution where it is.
      - Every small-signal bench at every corner.
+
+Findings on the simulation of the drawn core
+--------------------------------------------
+
+These cases came up in a clean-clone run of commit a8cb928 and in ``make sim`` on that commit.
+Each was then measured with the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The extracted fe_core holds 281 MOS instances, 200 of them follower fingers, and PSP is
+       evaluated for each. A calibration run took about 17 minutes (77 s on the schematic core),
+       and ``.ci/run`` took 2211 s on 8 cores, which scales to about 2.5 hours on 2 cores.
+     - Serious
+     - Fixed. The front-end benches simulate fe_core with the parallel fingers of each device
+       merged to its total width, finger count and junctions, never to m, and with every
+       extracted capacitor kept (25 MOS instances). A calibration run takes about two minutes.
+       ``signoff/fe_core.toml`` keeps Magic's full netlist.
+     - Every bench of ``signoff/micpreamp.toml`` through the cell's extracted netlist; the side
+       by side figures in the failure note on the run time of the drawn follower core; the unit
+       tests of the merge script.
+   * - D2
+     - Calibration runs stopped 1 ns after a logic edge, each after a "XSPICE time is behind
+       vtime" message. The clock exists only on the digital side, so ngspice learnt of an edge
+       only after it had stepped across it, and d_cosim cannot step back. Counted on the merged
+       core, 4 of 35 runs stopped at an edge.
+     - Serious
+     - Fixed. A pulse source in the calibration bench puts breakpoints on each rising clock edge
+       of the search and 1 to 3 ns after it. Counted again, 0 of 35 runs stop at an edge and no
+       run prints a rollback, at about 27 percent more run time.
+     - ``make edge-stops``; rows gain_calibrated, gain_calibrated_mismatch,
+       gain_calibrated_sound and offset_after_sound.
+   * - D3
+     - Mismatch sample 1 stops at 75.76 us, during the avdd ramp, with every lever. The n-side
+       autozero loop of the PGA closes there as avdd rises past the NMOS switch's reach.
+     - Moderate
+     - Not fixed. No evaluation of the kit's compiled models in the stopping run is non-finite,
+       and the deck finishes with the KLU solver or a shorter maximum step, so the NaN arises in
+       ngspice's solution. Listed as a tool limit.
+     - Row gain_calibrated_mismatch (open, tool).
+   * - D4
+     - The small-signal benches take the DC of mm from rshunt, 474 mV below vb_in at typical on
+       the full netlist. There the pseudo-resistor pair carries almost no current, so its noise
+       in the noise bench could be too low, by up to about 1 uV and 0.1 dB of snr at fast_hot.
+     - Moderate
+     - Not fixed. A noisy=0 bench resistor from mm and mm_d to vb_in was tried at three values,
+       and each moved a failure of the operating point with preset and autozero open at
+       slow_cold between the noise and response benches. The noise bench now prints the share
+       of the sensing and guard pseudo-resistors.
+     - Figures mm_offset_mv, mm_d_offset_mv and noise_pseudo_r_uv of the noise bench; the open
+       item bench_op_rshunt.
+   * - D5
+     - ``make sim`` ran the two sound cases besides the silent calibration, printed nothing for 23
+       minutes, and ended in make's error because the +10 Pa run stopped at a logic edge.
+     - Moderate
+     - Fixed. ``make sim`` runs the silent calibration alone on the merged core and ends in under
+       three minutes with exit 0 when its rows are met.
+     - ``make sim``.
 
 Review by reading of the search timing
 --------------------------------------

@@ -108,7 +108,8 @@ You need ngspice 45 with d_cosim and vlnggen, Verilator, Python 3.11 and the IHP
 which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Simulate the calibrated front end at typical and print its figures:
+Simulate the calibrated front end at typical and print its figures, which takes about three
+minutes:
 
 ```
 make sim
@@ -119,6 +120,13 @@ configuration in `signoff/`:
 
 ```
 make test
+```
+
+Count the calibration runs that stop, over 30 mismatch samples and the four runs with sound, outside
+CI (about 20 minutes on 8 cores, table in `build/edge_stops/summary.md`):
+
+```
+make edge-stops
 ```
 
 Run each block's shortest testbench at the crossings of the operating ranges, outside CI, and
@@ -133,35 +141,38 @@ took 2211 s in the run above, of which the calibration runs on the drawn core ta
 
 ## Benches
 
-Every bench drives the front end through the bench sensor, with 1 Ohm and 1 nF on each supply,
-2 pF of cap_cmim on each output for the later modulator, and the logic inputs from kit buffers on
-dvdd. The follower core fe_core is simulated from its drawn layout, extracted with its wiring
-capacitance, in every bench; the other blocks are schematics with estimated wire loads. The
-benches at a fixed code start with preset and autozero asserted and release them before they
-measure, as after a calibration. The array and stability benches keep preset held, because their
-rows do not depend on it and the operating point with both released is ill-conditioned. The
-stability bench opens the tie between the OTA outputs and outp and outn inside the front end as
-built, so the loops are probed with the comparator, the wire loads and the modulator load in
-place. Every bench stops on a failed operating point instead of taking ngspice's transient
-fallback. The calibration bench ramps avdd, then dvdd, then releases
-rst_n, with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the digital side
-with 5 ns edges, because the clock reaches only the logic and an analog clock source made the run
-eight times longer. The noise figures are estimates from .noise with the clock stopped, because
-ngspice has no periodic noise analysis.
+Every bench drives the front end through the bench sensor, with 1 Ohm and 1 nF on each supply, 2 pF
+of cap_cmim on each output for the later modulator, and the logic inputs from kit buffers on dvdd.
+The follower core fe_core is simulated from its drawn layout, extracted with its wiring
+capacitance, in every bench, with the parallel fingers of each device merged into one instance of
+the total width ("Follower core layout", section "Merged netlist for the front-end benches"). The
+other blocks are schematics with estimated wire loads. The benches at a fixed code start with
+preset and autozero asserted and release them before they measure, as after a calibration. The
+array and stability benches keep preset held, because their rows do not depend on it and the
+operating point with both released is ill-conditioned. The stability bench opens the tie between
+the OTA outputs and outp and outn inside the front end as built, so the loops are probed with the
+comparator, the wire loads and the modulator load in place. Every bench stops on a failed operating
+point instead of taking ngspice's transient fallback. The calibration bench ramps avdd, then dvdd,
+then releases rst_n, with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the
+digital side with 5 ns edges, because the clock reaches only the logic. A pulse source puts a
+breakpoint on each rising clock edge of the search and 1 to 3 ns after it, because d_cosim cannot
+step back and a step across an edge that the logic has already seen could stop the run. The noise
+figures are estimates from .noise with the clock stopped, because ngspice has no periodic noise
+analysis.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit a block, and `micpreamp.spice`, the analog top level with estimated wire loads |
-| `layout/` | The gdstk script that draws fe_core from the kit's PCells (`make layout`) and its picture |
+| `layout/` | The gdstk script that draws fe_core from the kit's PCells (`make layout`), its picture, and the script that merges the extracted fingers (`make merged`) |
 | `benches/` | ngspice testbenches, the bench sensor and the shared fixtures |
 | `rtl/`, `cosim/` | Calibration logic in SystemVerilog and its d_cosim wrapper |
 | `measure/` | A-weighting, SNR and THD measurement (product code) |
-| `scripts/gmid.py` | gm/ID tables swept in ngspice and the first-cut sizes of the path |
+| `scripts/` | gm/ID tables swept in ngspice and the first-cut sizes of the path (`gmid.py`), the crossings runs (`crossings.py`) and the count of calibration stops (`edge_stops.py`) |
 | `signoff/` | Sign-off configurations (the front end, and fe_core as drawn), the locked limits and the list of open items; `crossings/` and `diagnostics/` hold configurations that CI does not run |
 | `doc/` | Design review, and one note for each design failure met |
-| `tests/` | Unit tests of the measurement package with their cases, and the planted faults in `faults/` |
+| `tests/` | Unit tests of the measurement package and the merge script with their cases, and the planted faults in `faults/` |
 
 ## Integration
 

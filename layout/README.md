@@ -43,3 +43,14 @@ The script stops with a message when a device in the tables is not placed, a net
 `TRACKS`, a follower has an odd finger count, or a node of the bias string is not a jumper
 between neighbours. A new device must also be added to a group in `build()`, and a new net to
 `TRACKS`.
+
+## Merged netlist for the front-end benches
+
+Magic writes each finger of a drawn device as an instance of its own. With the 281 MOS instances of
+the extracted core, a calibration transient takes ten or more times as long as with the merged
+netlist. `make merged` extracts the core with `signoff extract signoff/fe_core.toml fe_core` and
+runs `layout/merge_fingers.py`, which merges the fingers of each device into one instance of the
+total width, finger count and junctions, keeps every extracted capacitor, and names each merged
+device after its schematic device. The front-end configuration reads the result,
+`build/extracted/fe_core_merged.spice`, through the cell's `extracted` key. The fe_core
+configuration keeps Magic's full netlist.

@@ -271,3 +271,50 @@ The same stop came once under a condition that the sign-off does not run. `signo
 signoff/micpreamp.toml calibration --corner typical --at sound=-10`, on commit d5712f4, draws the
 mismatch samples with the -10 Pa tone, and sample 5 stopped at 388.501 us. The sweep was stopped by
 hand before the other runs ended, so that run is the only result of it.
+
+## Counted on the merged core
+
+Once the front-end benches simulated fe_core with its parallel fingers merged (note on the run time
+of the drawn follower core), each calibration run took about two minutes, so the stops could be
+counted over many runs. A counted set is `make edge-stops` (`scripts/edge_stops.py`): the
+calibration at typical, cpar 1.0, without sound, once without mismatch and for mismatch samples 1
+to 30, then the four sound runs (typical and slow_cold, +10 and -10 Pa). Each set ran through
+`signoff sim` on its own copy of the work tree, with four runs at a time. A rollback is one "XSPICE
+time is behind vtime" message of the co-simulation bridge.
+
+| Lever | Stops at a logic edge | Other stops | Rollbacks | Run time, nominal deck |
+|---|---|---|---|---|
+| none (d_osc clock on the digital side) | 4 of 35: samples 3, 24, 25 and 27, at 473.501, 409.501, 484.501 and 390.501 us | sample 1 at 75.760 us | 75, in 28 of the 35 runs | 147 s |
+| breakpoints at both clock edges and 1 ns after each | 0 of 35 | sample 1 at 75.760 us | 0 | 211 s |
+| analog clock, 5 ns edges through 100 Ohm and an adc_bridge into the logic, for the search only | 0 of 35 | sample 1 at 75.772 us | 0 | 227 s |
+| breakpoints at each rising clock edge and 1, 2 and 3 ns after it (kept) | 0 of 35 | sample 1 at 75.760 us | 0 | 186 s |
+
+The run times are of the nominal deck of each lever, the four started together on the otherwise
+idle 8-core machine. `make sim`, with the kept lever, took 169 s alone.
+
+The breakpoints come from a pulse source on a node of its own in the calibration bench, whose
+corners ngspice always lands on. Its 300 pulses start at the clock edge before the release of reset
+and end after the search. The logic acts on rising edges alone and its outputs leave the bridge 1
+ns after the edge, so the kept lever lands on each rising edge and 1, 2 and 3 ns after it. ngspice
+then never accepts a step across an edge that the logic has already seen, and no run printed a
+rollback. Every lever kept the code of each finished run and moved its gain by at most 0.0003 dB
+(code 19 and -0.085 to -0.067 dB over the samples). The four sound runs finished with every lever,
+and also without one.
+
+### The stop during the power-up ramp
+
+Mismatch sample 1 stops at 75.76 us with every lever, while avdd passes 2.17 V. It is no logic
+edge, because the logic is held in reset until 250 us. In a copy of the deck run with a 0.3 us
+maximum step, which finishes, the n-side output of the PGA sits at 1.96 V there while the virtual
+ground vgp is at 1.37 V. The autozero switch of that side, an NMOS with its gate on avdd, then
+passes at most avdd less its threshold, so that loop is open until avdd has risen a little further,
+and outn falls by 0.6 V within about 0.6 us as the loop closes.
+
+The stop time does not move with the integration method (trapezoidal, 75.84 us), a pivot tolerance
+of 1e-13 or a relative pivot threshold of 0.1, while the deck finishes with the KLU solver, a 0.3
+us maximum step, reltol 1e-4, or the logic replaced by constant sources (which removes the clock's
+event times from the step sequence). Debug builds of the kit's PSP and rppd models, compiled with
+OpenVAF outside the project with prints for any non-finite current, charge or the first derivatives
+of the channel, gate, junction and resistor currents and charges, printed nothing in the stopping
+run, so the NaN arises in ngspice's solution and not in a device evaluation. The stop is listed as
+a tool limit of gain_calibrated_mismatch, whose ten samples include sample 1.

@@ -206,7 +206,7 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - Partly fixed. The bias filter's DC now comes from a replica-biased element, so pbias sits
        within 20 mV of its mirror at every corner. The sensing node still rests on rshunt in the
        small-signal benches (474 mV below vb_in at typical), and without rshunt the operating
-       point is not found. See D4.
+       point is not found. Fixed later, see D4.
      - Figures degeneration_v, source_vsd_v, filter_offset_mv and mm_offset_mv of the noise
        bench; the open item bench_op_rshunt.
    * - L1
@@ -271,16 +271,17 @@ Each was then measured with the runs named in the last column.
        ngspice's solution. Listed as a tool limit.
      - Row gain_calibrated_mismatch (open, tool).
    * - D4
-     - The small-signal benches take the DC of mm from rshunt, 474 mV below vb_in at typical on
+     - The small-signal benches took the DC of mm from rshunt, 474 mV below vb_in at typical on
        the full netlist. There the pseudo-resistor pair carries almost no current, so its noise
-       in the noise bench could be too low, by up to about 1 uV and 0.1 dB of snr at fast_hot.
+       in the noise bench could be off, by up to about 1 uV and 0.1 dB of snr at fast_hot.
      - Moderate
-     - Not fixed. A noisy=0 bench resistor from mm and mm_d to vb_in was tried at three values,
-       and each moved a failure of the operating point with preset and autozero open at
-       slow_cold between the noise and response benches. The noise bench now prints the share
-       of the sensing and guard pseudo-resistors.
-     - Figures mm_offset_mv, mm_d_offset_mv and noise_pseudo_r_uv of the noise bench; the open
-       item bench_op_rshunt.
+     - Fixed. A noisy=0 bench resistor of 1 TOhm holds mm and mm_d at vb_in, and nodesets at
+       the levels that preset and autozero leave start the operating point of the floating
+       nodes. The resistor alone moved a failure of that operating point between decks at
+       slow_cold. mm now sits 6 to 8 mV below vb_in, and the pseudo-resistor share at fast_hot
+       is 0.99 uV against 1.08 uV on rshunt's DC.
+     - Figures mm_offset_mv, mm_d_offset_mv and noise_pseudo_r_uv of the noise bench; boost,
+       noise, response and follower benches at every corner.
    * - D5
      - ``make sim`` ran the two sound cases besides the silent calibration, printed nothing for 23
        minutes, and ended in make's error because the +10 Pa run stopped at a logic edge.

@@ -82,22 +82,34 @@ stays open as bench_op_rshunt.
 
 With preset open, the pseudo-resistor pairs of mm and mm_d pass only femtoamps once their bias
 leaves zero, so the rshunt conductances of the sign-off options set both nodes. On a copy of the
-noise deck at typical on the merged core, the offset of mm from vb_in followed rshunt alone:
--445 mV at 1e14, -238 mV at 1e15, -63 mV at 1e16 and -18 mV at 1e17. Three attempts held both
-nodes at vb_in through a bench resistor with `noisy=0`, which .noise leaves out, and none was
-kept.
+noise deck at typical on the merged core, the offset of mm from vb_in followed rshunt alone: -445
+mV at 1e14, -238 mV at 1e15, -63 mV at 1e16 and -18 mV at 1e17. The small-signal benches now hold
+both nodes at vb_in through a bench resistor with `noisy=0`, which .noise leaves out.
+
+The resistor alone did not hold, because the operating point with preset and autozero both open
+failed at slow_cold, in a deck that depended on the resistor's value:
 
 | Attempt | Result |
 |---|---|
-| 1 TOhm from mm and mm_d to vb_in in the boost, noise and response benches and the follower bench | mm within 8 mV of vb_in at typical and snr 61.213 dBA against 61.216 dBA with rshunt at 1e17 and no bench resistor; the noise bench's operating point with preset and autozero open failed at slow_cold |
-| 10 TOhm | mm 14 to 62 mV below vb_in over the corners and the noise bench converged at all three, but the response bench failed its operating point at slow_cold, code 31 |
-| 0.1 to 100 TOhm on the two failing decks, operating point only | the noise deck at slow_cold failed at 0.1, 1 and 3 TOhm and converged at 2, 5, 10 and 100 TOhm; the response deck at slow_cold, code 31, failed at 2, 5, 10 and 30 TOhm and converged at 1 and 100 TOhm |
+| 1 TOhm from mm and mm_d to vb_in in the boost, noise, response and follower benches | mm within 8 mV of vb_in at typical; the noise bench's operating point failed at slow_cold |
+| 10 TOhm | mm 14 to 62 mV below vb_in and the noise bench converged at the three corners, but the response bench failed at slow_cold, code 31 |
+| 0.1 to 100 TOhm on the two failing decks, operating point only | the noise deck failed at 0.1, 1 and 3 TOhm, the response deck at 2, 5, 10 and 30 TOhm, and only 100 TOhm (mm about 320 mV low) converged in both |
+| 1 TOhm and a nodeset on the floating nodes (kept) | every deck of the sweep and the failing fast_hot deck converged, and so did the boost, noise, response and follower benches at the three corners |
 
-No value converged in both decks except 100 TOhm, which leaves mm about 320 mV low at slow_cold
-and so still rests on rshunt. In each failing run, dynamic gmin stepping stalled near 2e-14 S,
-and true gmin stepping and source stepping failed after it, so the operating point with both
-preset and autozero open is ill-conditioned at slow_cold, and the resistor's value only moves
-the failures. The noise share of the sensing and guard pseudo-resistors, which the noise bench
-now prints as noise_pseudo_r_uv, stayed between 0.44 and 0.48 uV at typical in every converged
-run, against the 1 uV estimated before. The benches keep their DC from rshunt, and the item
-bench_op_rshunt stays open.
+In each failing run, dynamic gmin stepping stalled near 2e-14 S, and true gmin stepping and source
+stepping failed after it. The merged core without the resistor failed the same way once, in the
+response bench at fast_hot, code 0, in a clean-clone run of commit e4f785a. Resistors of 1 TOhm
+from the comparator's autozeroed nodes to vcm mended that deck but not the slow_cold ones. The
+nodes that float with preset and autozero open are the sensing nodes, the PGA's virtual grounds and
+the comparator's input and latch-gate nodes, and ngspice starts its Newton iteration far from the
+levels they keep after autozero. `benches/sensing_dc.spice` gives each a nodeset at that level
+(0.32 avdd for the sensing nodes, 0.5 avdd for the others). ngspice releases a nodeset before the
+solution converges, so it chooses only the starting point. With it, mm sits 6 to 8 mV below vb_in
+at the three corners.
+
+The 1 TOhm resistor puts a pole near 0.12 Hz on the sensing node, which the response bench now
+reads as the low corner at typical and slow_cold (0.12 Hz, where the PGA's own corner lies lower).
+The noise share of the sensing and guard pseudo-resistors, printed as noise_pseudo_r_uv, is 0.99 uV
+at fast_hot with the resistor against 1.08 uV on rshunt's DC, and snr is 60.45 dBA against 60.43
+dBA, so the estimate of about 1 uV and 0.1 dB made for the open item was of the right size and its
+sign was the other way.

@@ -31,13 +31,16 @@ the spread of the sum of its fingers.
 
 ## Full and merged netlists side by side
 
-Each figure is from `signoff sim signoff/micpreamp.toml BENCH --corner typical` on this commit's
-benches, once with the cell's `extracted` key and once without it (Magic's full netlist). The
+Each figure is from `signoff sim signoff/micpreamp.toml BENCH --corner typical` with the benches
+of commit a8cb928, once with the cell's `extracted` key and once without it (Magic's full
+netlist). The
 input capacitance comes from the follower bench of `signoff/fe_core.toml`, run on a copy of that
 configuration with the key added. The calibration ran at cpar 1.0 with sound=0. The two
 calibration runs were started together on the 8-core machine. The merged run shared it with three
 other simulations, and the full run, over its 31 minutes, with up to nine, so part of the ratio
-of their times is load.
+of their times is load. Both ran before the calibration bench gained its breakpoints on the clock
+edges, which make a merged run about 27 percent longer (failure note on calibration runs that
+stop).
 
 | Figure | Full netlist | Merged netlist |
 |---|---|---|
@@ -51,8 +54,11 @@ of their times is load.
 | supply_ua after calibration | 165.25 | 165.25 |
 | Time of one calibration run | 1870 s | 111 s |
 
-The sensing node of the small-signal benches takes its DC from rshunt (open item
-bench_op_rshunt), and the full netlist has one rshunt conductance on the inner gate node of each
-of the 100 follower fingers, against one in the merged netlist. That pulls mm further below
-vb_in in the full netlist. The follower's bias differs with it, which accounts for the small
-differences in snr and in the follower bench.
+Those benches took the DC of the sensing node from rshunt, and the full netlist has one rshunt
+conductance on the inner gate node of each of the 100 follower fingers, against one in the merged
+netlist. That pulled mm further below vb_in in the full netlist, and the follower's bias differed
+with it, which is the likely cause of the small differences in snr and in the follower bench. The benches
+now hold mm at vb_in (failure note on the operating point of the whole front end). With that
+resistor and before the nodesets were added, the full netlist still left mm 100 mV below vb_in
+through those inner nodes, against 8 mV in the merged netlist, and gave snr of 61.33 dBA against
+61.21 dBA and the same boost of 11.877 dB.

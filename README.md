@@ -29,77 +29,67 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 53ecf1f, with an
-empty HOME. It ended in SIGNOFF OPEN for both configurations, and the earlier runs on commits
-105f991, da31021 and c3b9798 printed the same tables. The commits after it change only documents. The follower core fe_core is simulated from its drawn and extracted layout in every
-bench of the front end, and the other blocks from their schematics with estimated wire loads.
-signoff prints "on the schematic" for every row of the front end because those blocks are
-schematics. The noise figures are estimates from .noise with the clock stopped. The rows that are
-not met, and the parts that are not built, are listed with their reasons in `signoff/pending`.
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 7687afb, with an
+empty HOME. It ended in SIGNOFF OPEN for both configurations. The commits after it change only
+documents. The follower core fe_core is simulated from its drawn and extracted layout in every
+bench of the front end, with its parallel fingers merged, and the other blocks from their
+schematics with estimated wire loads. signoff prints "on the schematic" for every row of the front
+end because those blocks are schematics. The noise figures are estimates from .noise with the clock
+stopped. The rows that are not met, and the parts that are not built, are listed with their reasons
+in `signoff/pending`.
 
 Front end (signoff/micpreamp.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.05 | mVp | typical | 108.05 | 108.05 | met on the schematic |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 108.18 | mVp | slow_cold | 107.94 | 108.18 | met on the schematic |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.64754 | dB | typical cpar=0.7 | -0.30787 | 1.5107 | measured on the schematic (stretch) |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.27293 | dB | fast_hot cpar=0.7 | -0.27293 | -0.017271 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.31 | mVp | typical | 108.31 | 108.31 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 108.37 | mVp | slow_cold | 108.19 | 108.37 | met on the schematic |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.66821 | dB | typical cpar=0.7 | -0.28842 | 1.5264 | measured on the schematic (stretch) |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.2566 | dB | fast_hot cpar=0.7 | -0.2566 | -0.00060282 | met on the schematic |
 | Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
 | Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.25 | uA | typical | 165.25 | 165.25 | met on the schematic |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.873 | dB | typical | 11.873 | 11.873 | met on the schematic |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1202.3 | GOhm | fast_hot | 1202.3 | 6486.5 | met on the schematic |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.485 | dBA | fast_hot | 60.485 | 61.573 | met on the schematic |
-| SNR at 1 Pa, stretch | at least 64 | 60.485 | dBA | fast_hot | 60.485 | 61.573 | missed on the schematic (stretch) |
-| THD at 10 Pa, 1 kHz | at most -40 | -68.871 | dB | typical pa=10 | -69.148 | -68.871 | met on the schematic |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.537 | dB | slow_cold pa=20 | -55.486 | -45.537 | met on the schematic (stretch) |
-| Low -3 dB corner at both code extremes | at most 25 | 1.2086 | Hz | fast_hot code=0 | 0.057073 | 1.2086 | met on the schematic |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4858 | dB | slow_cold | 5.4858 | 5.5002 | met on the schematic |
-| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1604 | dB | slow_cold | 3.1604 | 3.1661 | met on the schematic |
-| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46565 | 0.46695 | met on the schematic |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.179 | deg | typical code=31 | 89.179 | 89.62 | met on the schematic |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.877 | dB | typical | 11.877 | 11.877 | met on the schematic |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1702.3 | GOhm | fast_hot | 1702.3 | 45195 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.45 | dBA | fast_hot | 60.45 | 61.511 | met on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 60.45 | dBA | fast_hot | 60.45 | 61.511 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 | -76.139 | dB | typical pa=10 | -77.188 | -76.139 | met on the schematic |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.58 | dB | slow_cold pa=20 | -55.677 | -45.58 | met on the schematic (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.2209 | Hz | fast_hot code=0 | 0.12104 | 1.2209 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5002 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1611 | dB | slow_cold | 3.1611 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46528 | 0.46695 | met on the schematic |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.18 | deg | typical code=31 | 89.18 | 89.623 | met on the schematic |
 | Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.161 | deg | slow_cold code=0 | 63.161 | 67.748 | met on the schematic |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.983 | deg | fast_hot | 88.983 | 90.128 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.968 | deg | fast_hot | 88.968 | 90.107 | met on the schematic |
 | Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the routed calibration logic | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7478 | pA | fast_hot | 0.063788 | 1.7478 | met on the schematic |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 514.91 | GOhm | fast_hot | 514.91 | 28394 | met on the schematic |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 |  | mV |  |  |  | not measured |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25958 | % | slow_cold code=8 | 0.0029521 | 0.25958 | met on the schematic |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063796 | 1.7477 | met on the schematic |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.42 | GOhm | fast_hot | 515.42 | 31123 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.30363 | dB | slow_cold sound=-10 | -0.30363 | 0.12629 | met on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.906 | mV | typical sound=-10 | -83.906 | 82.249 | missed on the schematic |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25688 | % | slow_cold code=8 | -6.4864e-05 | 0.25688 | met on the schematic |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57084 |  | fast_hot | 0.57084 | 0.63127 | met on the schematic |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57805 |  | fast_hot | 0.57805 | 0.61938 | met on the schematic |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21094 | met on the schematic |
 | dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84547 | 0.91394 | met on the schematic |
 
-Three of the 24 calibration runs of that run stopped with "timestep too small" 1 ns after a logic
-edge of the search, so signoff prints the rows that hold them as not measured. The runs that
-finished give the following figures:
-
-| Row | Runs that finished | Figures | Stopped |
-|---|---|---|---|
-| Gain error after calibration, mismatch samples | 8 of 10 | code 19, -0.092 to -0.087 dB | samples 4 and 9 |
-| Gain error with a 10 Pa tone present | 3 of 4 | -0.305 to +0.127 dB | typical, +10 Pa |
-| Output offset after a 10 Pa tone | 3 of 4 | -85 mV at typical, -76 and +76 mV at slow_cold (missed) | typical, +10 Pa |
-
-In each stop a single Newton iterate puts a latch node at 1e5 V or more, the kit's PSP model
-returns NaN, and ngspice retries from that NaN until the step is too small. The failure note on
-calibration runs that stop during the power-up ramp or at a logic edge gives the device, the runs
-that show it, and the stopped decks rerun with a 0.1 ns bridge delay (code 19, -0.089 to -0.029
-dB), which stand in for them. The two rows are listed as a tool limit.
+Mismatch sample 1 stopped with "timestep too small" at 75.76 us, during the avdd ramp, so the
+mismatch row reads as not measured. The other nine samples gave code 19 and -0.082 to -0.067 dB.
+No calibration run stopped at a logic edge. The failure note on calibration runs that stop gives
+the counted runs and the analysis of the ramp stop, which is listed as a tool limit.
 
 Follower core as drawn (signoff/fe_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99833 |  | fast_hot | 0.99833 | 0.99836 | met |
-| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.36589 | pF | slow_cold | 0.3585 | 0.36589 | missed |
-| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.069644 | % | fast_hot | -0.069644 | -0.041605 | met |
+| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99834 |  | fast_hot | 0.99834 | 0.99846 | met |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.36488 | pF | slow_cold | 0.35839 | 0.36488 | missed |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.068271 | % | fast_hot | -0.068271 | -0.04197 | met |
 
 ## Use
 
@@ -137,7 +127,9 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
-took 2211 s in the run above, of which the calibration runs on the drawn core take most.
+took 1432 s in the run above and 1205 s on commit dde1b0b, more than the 15 minutes aimed at. The
+calibration runs take most of it, about three minutes each with the breakpoints on the clock
+edges.
 
 ## Benches
 
@@ -184,8 +176,8 @@ is asserted and the logic gates its own clock. From 0 V of avdd on, and until dv
 Sound at the microphone during the calibration moves the trim. A 10 Pa tone at 1 kHz is tolerated
 in either polarity, but a tone at 20 kHz must stay below about 0.5 Pa for the same error, and any
 loud sound at the end of the calibration leaves an output offset that decays with the PGA's
-feedback pseudo-resistor. That offset is the sound's instantaneous value at the last autozero
-times the gain, -85 mV after 10 Pa at typical in the calibration bench and about 1 V when the
+feedback pseudo-resistor. That offset is the sound's instantaneous value at the last autozero times
+the gain, -84 and +82 mV after 10 Pa at typical in the calibration bench and about 1 V when the
 autozero opens at a peak of the tone. Keep the sensor quiet at power-up where you can.
 
 | Port | Direction | Domain | Function |

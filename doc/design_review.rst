@@ -266,9 +266,10 @@ Each was then measured with the runs named in the last column.
      - Mismatch sample 1 stops at 75.76 us, during the avdd ramp, with every lever. The n-side
        autozero loop of the PGA closes there as avdd rises past the NMOS switch's reach.
      - Moderate
-     - Not fixed. No evaluation of the kit's compiled models in the stopping run is non-finite,
-       and the deck finishes with the KLU solver or a shorter maximum step, so the NaN arises in
-       ngspice's solution. Listed as a tool limit.
+     - Not fixed. Debug builds of the kit's compiled models printed no non-finite current,
+       charge or checked derivative in the stopping run, and the deck finishes with the KLU
+       solver or a shorter maximum step, so the NaN arises in ngspice's solution. Listed as a
+       tool limit.
      - Row gain_calibrated_mismatch (open, tool).
    * - D4
      - The small-signal benches took the DC of mm from rshunt, 474 mV below vb_in at typical on

@@ -314,7 +314,8 @@ The stop time does not move with the integration method (trapezoidal, 75.84 us),
 of 1e-13 or a relative pivot threshold of 0.1, while the deck finishes with the KLU solver, a 0.3
 us maximum step, reltol 1e-4, or the logic replaced by constant sources (which removes the clock's
 event times from the step sequence). Debug builds of the kit's PSP and rppd models, compiled with
-OpenVAF outside the project with prints for any non-finite current, charge or the first derivatives
-of the channel, gate, junction and resistor currents and charges, printed nothing in the stopping
-run, so the NaN arises in ngspice's solution and not in a device evaluation. The stop is listed as
-a tool limit of gain_calibrated_mismatch, whose ten samples include sample 1.
+OpenVAF outside the project with prints for any non-finite current or charge and for a set of first
+derivatives of the channel, gate, junction and resistor currents and of the charges, printed
+nothing in the stopping run, so the NaN arises in ngspice's solution and not in a device
+evaluation. The stop is listed as a tool limit of gain_calibrated_mismatch, whose ten samples
+include sample 1.

@@ -27,6 +27,10 @@ def parse_mos(line):
     return name, drain, gate, source, bulk, model, params
 
 
+def device_key(model, gate, bulk, drain, source, length):
+    return model, gate, bulk, frozenset((drain, source)), value(length)
+
+
 def schematic_names(path):
     names = {}
     with open(path) as handle:
@@ -36,7 +40,7 @@ def schematic_names(path):
                 continue
             name, drain, gate, source, bulk, model = fields[:6]
             params = dict(field.partition("=")[::2] for field in fields[6:])
-            key = (model, gate, bulk, frozenset((drain, source)), value(params["l"]))
+            key = device_key(model, gate, bulk, drain, source, params["l"])
             names.setdefault(key, []).append(name)
     return names
 
@@ -81,9 +85,9 @@ def write(order, groups, names):
         sizes = group["sizes"]
 
         # Name a device after the one schematic device that it matches
-        length = value(dict(group["fixed"])["l"])
-        matches = names.get((group["model"], group["gate"], group["bulk"],
-                             frozenset((group["drain"], group["source"])), length), [])
+        key = device_key(group["model"], group["gate"], group["bulk"], group["drain"],
+                         group["source"], dict(group["fixed"])["l"])
+        matches = names.get(key, [])
         name = matches[0] if len(matches) == 1 else group["name"]
         text = (f"{name} {group['drain']} {group['gate']} {group['source']} "
                 f"{group['bulk']} {group['model']} w={sizes['w'] * 1e6:.6g}u "

@@ -29,7 +29,7 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 7687afb, with an
+configuration's build folder) in the `.ci/run` run on a clean clone of commit b3cbb96, with an
 empty HOME. It ended in SIGNOFF OPEN for both configurations. The commits after it change only
 documents. The follower core fe_core is simulated from its drawn and extracted layout in every
 bench of the front end, with its parallel fingers merged, and the other blocks from their
@@ -127,7 +127,8 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
-took 1432 s in the run above and 1205 s on commit dde1b0b, more than the 15 minutes aimed at. The
+took 1385 s in the run above, and 1205 to 1432 s on the earlier commits of the same circuits, more
+than the 15 minutes aimed at. The
 calibration runs take most of it, about three minutes each with the breakpoints on the clock
 edges.
 

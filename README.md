@@ -126,11 +126,10 @@ rewrite the results of the crossings document:
 make crossings
 ```
 
-`.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it
-took 1385 s in the run above, and 1205 to 1432 s on the earlier commits of the same circuits, more
-than the 15 minutes aimed at. The
-calibration runs take most of it, about three minutes each with the breakpoints on the clock
-edges.
+`.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it took
+1385 s in the run above, and 1205 to 1432 s on the earlier commits of the same circuits, more than
+the 15 minutes aimed at. The calibration runs take most of it, about three minutes each with the
+breakpoints on the clock edges.
 
 ## Benches
 

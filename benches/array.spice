@@ -16,6 +16,11 @@ Vdvdd_level dvdd_level 0 {dvdd}
 .option gmin=1e-15
 
 .control
+* Start each operating point with gmin stepping
+* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench, and
+* its 1000 direct iterations took longer than the stepping that then finds the solution.
+optran 0 1 1 0 0 0
+
 * Open autozero from its operating point
 * Preset stays held, because the rows are ratios of the PGA's gain between codes. With preset and
 * autozero both open, the operating point of the whole front end failed at random codes at fast_hot.

@@ -42,12 +42,21 @@ abridge_out [done_d code4_d code3_d code2_d code1_d code0_d preset_d az_d inj_d 
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model mic_cal d_cosim simulation="$ROOT/build/cosim/mic_cal_cosim.so"
 
-* Land on every rising clock edge and logic output instant of the search
+* Land on every output edge of the search
 * d_cosim cannot step back, so no accepted step may cross an edge that the logic has already seen.
-* The logic acts on rising edges alone, so the pulse has its corners at the edge and 1, 2 and 3 ns after it.
-.param edges_from={avdd_delay == 0 ? 249.5u : 109.5u}
-Vedges edges 0 pulse(0 1 {edges_from} 1n 1n 1n 1u 300)
-Redges edges 0 1k
+* The outputs change at cycles 0, 8, 9, 11, 13 and 30 of each 32-cycle bit and leave the bridge
+* 1 ns after the rising clock edge, so each source has its corners at one of those edges and 1, 2
+* and 3 ns after it. The search starts at the 128th rising edge after the release of reset.
+* Breakpoints on the other edges cost a quarter of the run time and were not needed in the
+* counted runs.
+.param search_from={avdd_delay == 0 ? 377.5u : 237.5u}
+Vedges0 edges0 0 pulse(0 1 {search_from} 1n 1n 1n 32u 6)
+Vedges8 edges8 edges0 pulse(0 1 {search_from + 8u} 1n 1n 1n 32u 5)
+Vedges9 edges9 edges8 pulse(0 1 {search_from + 9u} 1n 1n 1n 32u 5)
+Vedges11 edges11 edges9 pulse(0 1 {search_from + 11u} 1n 1n 1n 32u 5)
+Vedges13 edges13 edges11 pulse(0 1 {search_from + 13u} 1n 1n 1n 32u 5)
+Vedges30 edges30 edges13 pulse(0 1 {search_from + 30u} 1n 1n 1n 32u 5)
+Redges edges30 0 1k
 
 * Drive the front end from logic buffers on dvdd
 XBpreset preset preset_a dvdd 0 sg13g2_buf_1

@@ -16,6 +16,11 @@ Vdvdd dvdd_src 0 {dvdd}
 .option gmin=1e-15
 
 .control
+* Start each operating point with gmin stepping
+* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench, and
+* its 1000 direct iterations took longer than the stepping that then finds the solution.
+optran 0 1 1 0 0 0
+
 * Open preset and autozero from their operating point
 op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]

@@ -40,6 +40,11 @@ XCloadn outn 0 cap_cmim w=36.5u l=36.5u
 .option gmin=1e-15
 
 .control
+* Start each operating point with gmin stepping
+* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench, and
+* its 1000 direct iterations took longer than the stepping that then finds the solution.
+optran 0 1 1 0 0 0
+
 * Open autozero from its operating point
 * Preset stays held, so the sensing nodes sit at their preset level. The PGA loops do not depend on it.
 op

@@ -20,7 +20,7 @@ Vpeak0 peak0_level 0 {0.01*pa*18/34}
 .save v(outp) v(outn) v(peak0_level)
 
 .control
-tran 1u 4m
+tran 1u 3m
 write thd_code16.raw v(outp) v(outn)
 
 * Repeat at code 0 with the scaled tone
@@ -31,7 +31,7 @@ alter vbit2 dc = 0
 alter vbit1 dc = 0
 alter vbit0 dc = 0
 alter @vm[sin] = [ 0 $&peak0 1k ]
-tran 1u 4m
+tran 1u 3m
 write thd_code0.raw v(outp) v(outn)
 .endc
 .end

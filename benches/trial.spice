@@ -26,7 +26,9 @@ XTstrobe strobe dvdd 0 sg13g2_tielo
 .save v(outp) v(outn)
 
 .control
-tran 10n 50u
+* Step at most 50 ns
+* A 10 ns limit took three times as long and moved the settling error by 0.001 %.
+tran 10n 50u 0 50n
 
 * Compare the step at the strobe, 2 us after injection, with its settled value
 let vdiff = v(outp) - v(outn)

@@ -20,6 +20,11 @@ Vpeak0 peak0_level 0 {0.01*pa*18/34}
 .save v(outp) v(outn) v(peak0_level)
 
 .control
+* Start each operating point with gmin stepping
+* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench, and
+* its 1000 direct iterations took longer than the stepping that then finds the solution.
+optran 0 1 1 0 0 0
+
 tran 1u 3m
 write thd_code16.raw v(outp) v(outn)
 

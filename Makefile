@@ -51,12 +51,23 @@ sim: cosim merged
 	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0 --at sound=0
 
 # Run the measurement tests, then the whole sign-off
+# The other configurations run beside the front end's, which prints as it goes, and their logs
+# follow it. They are short, and run one after the other they left most cores idle.
 test: cosim merged
 	python3 -m pytest -q tests
+	mkdir -p build/logs
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 signoff: cosim merged
 	signoff run $(CONFIG)

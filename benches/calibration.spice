@@ -80,10 +80,7 @@ Vdvdd_level dvdd_level 0 {dvdd}
 + i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
 
 .control
-* Step at most 1 us
-* Limits of 0.5 and 0.25 us moved the calibrated gain at typical by -0.005 and -0.028 dB, less
-* than a tenth of a trim step, and took longer.
-tran 1u 2.1m
+tran 0.5u 2.1m
 
 * Check that calibration finished before the tone
 let high = v(dvdd_level)[0]

@@ -20,11 +20,6 @@ Vcpara cpara_level 0 {cap_cpara}
 .save v(outp) v(outn) v(pa_level) v(cpara_level)
 
 .control
-* Start each operating point with gmin stepping
-* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench, and
-* its 1000 direct iterations took longer than the stepping that then finds the solution.
-optran 0 1 1 0 0 0
-
 tran 2u 1.5m
 
 * Measure over the last whole millisecond

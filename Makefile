@@ -52,14 +52,15 @@ sim: cosim merged
 
 # Run the measurement tests, then the whole sign-off
 # The other configurations run beside the front end's, which prints as it goes, and their logs
-# follow it. They are short, and run one after the other they left most cores idle.
+# follow it. They are short, so they run at a lower priority and take the cores that the front
+# end's last runs and its planted fault leave idle.
 test: cosim merged
 	python3 -m pytest -q tests
 	mkdir -p build/logs
 	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -113,3 +113,22 @@ The noise share of the sensing and guard pseudo-resistors, printed as noise_pseu
 at fast_hot with the resistor against 1.08 uV on rshunt's DC, and snr is 60.45 dBA against 60.43
 dBA, so the estimate of about 1 uV and 0.1 dB made for the open item was of the right size and its
 sign was the other way.
+
+## Gmin stepping first
+
+In every operating point of the array, stability, noise, response and boost benches, ngspice's
+direct Newton iteration ran through all 1000 iterations that the options allow, and dynamic gmin
+stepping then found the solution. On copies of the typical decks, starting each operating point
+with gmin stepping (`optran 0 1 1 0 0 0` at the top of the control section) took a noise run from
+30 s to 8 s, a response run from 17 s to 6 s and a stability run from 38 s to 20 s, and four
+operating points of the array from 18 s to 8 s. The figures agree to the fifth digit, for example
+pm_deg 89.4334 against 89.4333 and mm_offset_mv -7.7675 against -7.7646. The five benches now start
+with that line, still without the transient fallback, and `signoff sim` of each at the three
+corners with the benches of commit 848ef63 met every row as before. The THD bench took the same
+line in commit fb4daf9 and met its rows at the three corners in the clean-clone run of that commit.
+
+The path bench took it in the same commit, and in that run its transient at slow_cold, cpar 1.3,
+stopped at 30.03 us with "timestep too small" at node avdd, when autozero opens, from the operating
+point that gmin stepping had found. The path bench therefore keeps the direct iteration. So do the
+calibration, power-up, trial and pseudo_r benches, whose operating points converge in it or that
+hold a single operating point.

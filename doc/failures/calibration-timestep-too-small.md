@@ -287,19 +287,27 @@ time is behind vtime" message of the co-simulation bridge.
 | none (d_osc clock on the digital side) | 4 of 35: samples 3, 24, 25 and 27, at 473.501, 409.501, 484.501 and 390.501 us | sample 1 at 75.760 us | 75, in 28 of the 35 runs | 147 s |
 | breakpoints at both clock edges and 1 ns after each | 0 of 35 | sample 1 at 75.760 us | 0 | 211 s |
 | analog clock, 5 ns edges through 100 Ohm and an adc_bridge into the logic, for the search only | 0 of 35 | sample 1 at 75.772 us | 0 | 227 s |
-| breakpoints at each rising clock edge and 1, 2 and 3 ns after it (kept) | 0 of 35 | sample 1 at 75.760 us | 0 | 186 s |
+| breakpoints at each rising clock edge and 1, 2 and 3 ns after it | 0 of 35 | sample 1 at 75.760 us | 0 | 186 s |
+| breakpoints at the search's output edges and 1, 2 and 3 ns after each (kept) | 0 of 35 | sample 1 at 75.758 us | 1, in the typical run with +10 Pa | 138 s |
 
-The run times are of the nominal deck of each lever, the four started together on the otherwise
-idle 8-core machine. `make sim`, with the kept lever, took 169 s alone.
+The run times of the first four levers are of the nominal deck, the four started together on the
+otherwise idle 8-core machine. `make sim`, with the fourth lever, took 169 s alone. The fifth set
+ran on commit 848ef63 with seven runs at a time, and its nominal run took 138 s.
 
-The breakpoints come from a pulse source on a node of its own in the calibration bench, whose
-corners ngspice always lands on. Its 300 pulses start at the clock edge before the release of reset
-and end after the search. The logic acts on rising edges alone and its outputs leave the bridge 1
-ns after the edge, so the kept lever lands on each rising edge and 1, 2 and 3 ns after it. ngspice
-then never accepts a step across an edge that the logic has already seen, and no run printed a
-rollback. Every lever kept the code of each finished run and moved its gain by at most 0.0003 dB
-(code 19 and -0.085 to -0.067 dB over the samples). The four sound runs finished with every lever,
-and also without one.
+The breakpoints come from pulse sources on a node of their own in the calibration bench, whose
+corners ngspice always lands on. The logic acts on rising edges alone and its outputs leave the
+bridge 1 ns after the edge, so each edge gets corners at the edge and 1, 2 and 3 ns after it.
+ngspice then never accepts a step across such an edge after the logic has seen it. The fourth lever
+put them on all 300 rising edges from the release of reset on. Each group of four corners restarts
+the step at 0.1 ns, and on the 128 edges of the preset and the 130 quiet edges of the search, where
+no output of the logic changes, that cost about a quarter of the run time. The kept lever puts them
+only on the edges where an output changes: cycles 0, 8, 9, 11, 13 and 30 of each 32-cycle bit, and
+the edge that raises cal_done. It left no stop at an edge in its 35 runs and one rollback that did
+not stop its run. The first four levers kept the code of each finished run and moved its gain by
+at most 0.0003 dB (code 19 and -0.085 to -0.067 dB over the samples). The kept lever gave code 19
+and -0.085 to -0.067 dB over the 29 samples that finished, and moved the nominal run's gain by
+0.0004 dB. The four sound runs finished with every
+lever, and also without one.
 
 ### The stop during the power-up ramp
 
@@ -319,3 +327,7 @@ derivatives of the channel, gate, junction and resistor currents and of the char
 nothing in the stopping run, so the NaN arises in ngspice's solution and not in a device
 evaluation. The stop is listed as a tool limit of gain_calibrated_mismatch, whose ten samples
 include sample 1.
+
+A maximum step of 1 us in place of 0.5 us, tried in commit fb4daf9 to shorten the runs, gave a
+second stop of the same kind. In the clean-clone run of that commit, the calibration at slow_cold,
+cpar 1.0 stopped at 87.06 us, during the ramp. The bench went back to 0.5 us.

@@ -4,11 +4,13 @@ CONFIG := signoff/micpreamp.toml
 COSIM := build/cosim/mic_cal_cosim.so
 GDS := build/gds/fe_core.gds
 MERGED := build/extracted/fe_core_merged.spice
+MODEL_OSDI := build/model/micpreamp.osdi
+MODEL_RUN := build/signoff/micpreamp.sim.model/spec/model
 
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout merged picture gmid sim test signoff edge-stops crossings clean
+.PHONY: all cosim layout merged picture gmid model model-records plots sim test signoff edge-stops crossings clean
 
 all: cosim
 
@@ -44,6 +46,26 @@ picture: layout
 gmid:
 	python3 scripts/gmid.py sweep
 	python3 scripts/gmid.py path
+
+# Compile the Verilog-A model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/micpreamp.va
+	mkdir -p build/model
+	openvaf model/micpreamp.va -o $@
+
+# Fit the model on transistors at each corner, then run its long records, outside CI
+# Each signoff sim empties the bench's folder, so the records run before the next corner.
+model-records: cosim merged
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		python3 scripts/model_records.py --card $(MODEL_RUN)/$$corner/micpreamp_fitted.model \
+			--out build/model_records/$$corner || exit 1; \
+	done
+
+# Draw the datasheet plots from the last whole sign-off run of the front end and the model's records
+plots:
+	python3 scripts/plots.py --run build/signoff/micpreamp --model-records build/model_records
 
 # Calibrate the front end at typical and print its figures
 # The rows with sound present run in make test, so sound=0 leaves them out here.

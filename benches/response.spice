@@ -26,6 +26,7 @@ op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 ac dec 10 1m 100k
+write response.raw v(outp) v(outn)
 
 * Find the low -3 dB point below the 1 kHz gain
 let gain_db = vdb(outp, outn)

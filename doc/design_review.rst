@@ -257,9 +257,10 @@ Each was then measured with the runs named in the last column.
        only after it had stepped across it, and d_cosim cannot step back. Counted on the merged
        core, 4 of 35 runs stopped at an edge.
      - Serious
-     - Fixed. A pulse source in the calibration bench puts breakpoints on each rising clock edge
-       of the search and 1 to 3 ns after it. Counted again, 0 of 35 runs stop at an edge and no
-       run prints a rollback, at about 27 percent more run time.
+     - Fixed. Pulse sources in the calibration bench put breakpoints on each clock edge of the
+       search at which an output of the logic changes, and 1 to 3 ns after it. Counted again, 0 of
+       35 runs stop at an edge and one run prints a rollback that does not stop it. Breakpoints
+       on every rising edge did as well and cost about a quarter more run time.
      - ``make edge-stops``; rows gain_calibrated, gain_calibrated_mismatch,
        gain_calibrated_sound and offset_after_sound.
    * - D3
@@ -290,6 +291,76 @@ Each was then measured with the runs named in the last column.
      - Fixed. ``make sim`` runs the silent calibration alone on the merged core and ends in under
        three minutes with exit 0 when its rows are met.
      - ``make sim``.
+   * - D6
+     - ``.ci/run`` took 1205 to 1432 s on 8 cores with the merged core, above the 15 minutes of
+       the budget. The 24 calibration runs held two thirds of the CPU time, a quarter of it in
+       breakpoints on clock edges at which no output of the logic changes. Every operating point
+       of the small-signal benches spent 1000 direct Newton iterations before gmin stepping
+       found it, and fe_core's configuration ran after the front end's on an idle machine.
+     - Moderate
+     - Fixed. Breakpoints only on the logic's output edges, gmin stepping first in the array,
+       stability, noise, response, boost and THD benches, shorter trial and THD transients, and
+       the configurations run side by side. A 1 us calibration step and gmin stepping first in
+       the path bench each gave a new stop and were undone.
+     - ``.ci/run`` time in the README; ``make edge-stops``.
+
+Findings on the model, the logic testbenches and the flow
+--------------------------------------------------------
+
+No change of the architecture was made with the Verilog-A model, the logic testbenches and the
+flow, so no review by reading of one was held. The cases below came up while they were built, in
+single runs of each bench through ``signoff sim`` and in the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The model reads about -97 dB of THD at 10 Pa, where the transistors read -76 to -77 dB
+       with a second harmonic near -80 dB. The model's OTA compression and the core's
+       capacitance slope of about -1 fF/V explain only the model's own figure.
+     - Moderate
+     - Not fixed, the source of the transistors' second harmonic was not found. The model's
+       THD below 20 Pa is not a prediction, and its records say so.
+     - Row thd_10pa on transistors; ``make model-records``.
+   * - M2
+     - A first cut of the model had a PGA unity-gain frequency of 2 MHz. Its output step was
+       still rising at the strobe (0.99 V at code 16 against 1.08 V 11 us after injection),
+       where the transistors settle to 0.26 percent.
+     - Moderate
+     - Fixed. The model bench fits the unity-gain frequency from the PGA's upper corner at
+       each corner (23 MHz at typical), and the logic testbench reads the step where the
+       comparator decides.
+     - Rows model_agreement and logic_bench.
+   * - M3
+     - The core's input capacitance from the probe current (0.361 pF at typical) put a constant
+       +0.023 dB into the model's gain. The node balance of mm against V_M gives 0.365 pF.
+     - Minor
+     - Fixed in the model bench, which uses the balance and prints both. The follower bench of
+       fe_core uses the probe, so its input_capacitance row may read about 4 fF low. That row
+       is missed either way and stays open.
+     - Model bench figures; pending row of fe_core's input_capacitance.
+   * - M4
+     - The kit's KLayout deck reports 13 density rules on the routed mic_cal (AFil, GFil and
+       the Metal1 to Metal5 density and fill rules). They apply to the whole die or to 800 um
+       windows, and the 140 um block cannot meet them alone. The kit's filler adds nothing
+       outside a seal ring.
+     - Minor
+     - Left to the chip's fill. The flow counts every other rule of the deck and names the
+       density rules that it leaves out on every run.
+     - Row route_violations.
+   * - M5
+     - The flow needs a timing for rst_n, which the SoC drives.
+     - Minor
+     - rst_n is taken as released by a register on clk and timed by the recovery and removal
+       checks. A release that misses an edge delays the calibration by one cycle. The datasheet
+       states it as an integration requirement.
+     - Rows slack_slow and slack_fast.
 
 Review by reading of the search timing
 --------------------------------------

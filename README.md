@@ -29,14 +29,13 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit b3cbb96, with an
-empty HOME. It ended in SIGNOFF OPEN for both configurations. The commits after it change only
-documents. The follower core fe_core is simulated from its drawn and extracted layout in every
-bench of the front end, with its parallel fingers merged, and the other blocks from their
-schematics with estimated wire loads. signoff prints "on the schematic" for every row of the front
-end because those blocks are schematics. The noise figures are estimates from .noise with the clock
-stopped. The rows that are not met, and the parts that are not built, are listed with their reasons
-in `signoff/pending`.
+configuration's build folder) in the `.ci/run` run on a clean clone of commit b9e9f7b, with an
+empty HOME. It ended in SIGNOFF OPEN for both configurations. The follower core fe_core is
+simulated from its drawn and extracted layout in every bench of the front end, with its parallel
+fingers merged, and the other blocks from their schematics with estimated wire loads. signoff
+prints "on the schematic" for every row of the front end because those blocks are schematics. The
+noise figures are estimates from .noise with the clock stopped. The rows that are not met, and the
+parts that are not built, are listed with their reasons in `signoff/pending`.
 
 Front end (signoff/micpreamp.toml):
 
@@ -45,22 +44,22 @@ Front end (signoff/micpreamp.toml):
 | Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.31 | mVp | typical | 108.31 | 108.31 | met on the schematic |
 | Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 108.37 | mVp | slow_cold | 108.19 | 108.37 | met on the schematic |
 | Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.66821 | dB | typical cpar=0.7 | -0.28842 | 1.5264 | measured on the schematic (stretch) |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.2566 | dB | fast_hot cpar=0.7 | -0.2566 | -0.00060282 | met on the schematic |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.25662 | dB | fast_hot cpar=0.7 | -0.25662 | -0.00038393 | met on the schematic |
 | Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
 | Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.25 | uA | typical | 165.25 | 165.25 | met on the schematic |
 | 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.877 | dB | typical | 11.877 | 11.877 | met on the schematic |
 | Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1702.3 | GOhm | fast_hot | 1702.3 | 45195 | met on the schematic |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.45 | dBA | fast_hot | 60.45 | 61.511 | met on the schematic |
-| SNR at 1 Pa, stretch | at least 64 | 60.45 | dBA | fast_hot | 60.45 | 61.511 | missed on the schematic (stretch) |
-| THD at 10 Pa, 1 kHz | at most -40 | -76.139 | dB | typical pa=10 | -77.188 | -76.139 | met on the schematic |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.58 | dB | slow_cold pa=20 | -55.677 | -45.58 | met on the schematic (stretch) |
-| Low -3 dB corner at both code extremes | at most 25 | 1.2209 | Hz | fast_hot code=0 | 0.12104 | 1.2209 | met on the schematic |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5002 | met on the schematic |
-| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1611 | dB | slow_cold | 3.1611 | 3.1661 | met on the schematic |
-| Largest gain step between adjacent codes | at most 0.5 | 0.46695 | dB | typical | 0.46528 | 0.46695 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.43 | dBA | fast_hot | 60.43 | 61.511 | met on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 60.43 | dBA | fast_hot | 60.43 | 61.511 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 | -76.352 | dB | slow_cold pa=10 | -77.689 | -76.352 | met on the schematic |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.581 | dB | slow_cold pa=20 | -55.688 | -45.581 | met on the schematic (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.2213 | Hz | fast_hot code=0 | 0.12326 | 1.2213 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5001 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1609 | dB | slow_cold | 3.1609 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46686 | dB | typical | 0.46526 | 0.46686 | met on the schematic |
 | OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.18 | deg | typical code=31 | 89.18 | 89.623 | met on the schematic |
 | Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.161 | deg | slow_cold code=0 | 63.161 | 67.748 | met on the schematic |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.968 | deg | fast_hot | 88.968 | 90.107 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.968 | deg | fast_hot | 88.968 | 90.108 | met on the schematic |
 | Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -69,16 +68,16 @@ Front end (signoff/micpreamp.toml):
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063796 | 1.7477 | met on the schematic |
 | Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.42 | GOhm | fast_hot | 515.42 | 31123 | met on the schematic |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.30363 | dB | slow_cold sound=-10 | -0.30363 | 0.12629 | met on the schematic |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.906 | mV | typical sound=-10 | -83.906 | 82.249 | missed on the schematic |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25688 | % | slow_cold code=8 | -6.4864e-05 | 0.25688 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.30363 | dB | slow_cold sound=-10 | -0.30363 | 0.12628 | met on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.936 | mV | typical sound=-10 | -83.936 | 82.212 | missed on the schematic |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.26152 | % | slow_cold code=8 | 0.0010617 | 0.26152 | met on the schematic |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57084 |  | fast_hot | 0.57084 | 0.63127 | met on the schematic |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57805 |  | fast_hot | 0.57805 | 0.61938 | met on the schematic |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21094 | met on the schematic |
 | dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84547 | 0.91394 | met on the schematic |
 
-Mismatch sample 1 stopped with "timestep too small" at 75.76 us, during the avdd ramp, so the
+Mismatch sample 1 stopped with "timestep too small" at 75.758 us, during the avdd ramp, so the
 mismatch row reads as not measured. The other nine samples gave code 19 and -0.082 to -0.067 dB.
 No calibration run stopped at a logic edge. The failure note on calibration runs that stop gives
 the counted runs and the analysis of the ramp stop, which is listed as a tool limit.
@@ -93,8 +92,9 @@ Follower core as drawn (signoff/fe_core.toml):
 
 ## Use
 
-You need ngspice 45 with d_cosim and vlnggen, Verilator, Python 3.11 and the IHP SG13G2 kit under
-`$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the design machines,
+You need ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, OpenVAF, Yosys,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, Python 3.11 and the IHP SG13G2
+kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the design machines,
 which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -119,6 +119,15 @@ CI (about 20 minutes on 8 cores, table in `build/edge_stops/summary.md`):
 make edge-stops
 ```
 
+Fit the Verilog-A model at each corner and run its long records (SNDR from a long spectrum, THD
+against level, the response over the band and power-up calibrations with sound), outside CI, in
+about 6 minutes. Then draw the datasheet plots from the last `make test` and those records:
+
+```
+make model-records
+make plots
+```
+
 Run each block's shortest testbench at the crossings of the operating ranges, outside CI, and
 rewrite the results of the crossings document:
 
@@ -126,10 +135,9 @@ rewrite the results of the crossings document:
 make crossings
 ```
 
-`.ci/run` installs what the project uses and runs `make test`. On the 8-core design machine it took
-1385 s in the run above, and 1205 to 1432 s on the earlier commits of the same circuits, more than
-the 15 minutes aimed at. The calibration runs take most of it, about three minutes each with the
-breakpoints on the clock edges.
+`.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
+machine it took 841 s in the run above, of which the front end's rows took 738 s and its planted
+fault 75 s, with fe_core's configuration beside them ("Run time of CI").
 
 ## Benches
 
@@ -144,13 +152,28 @@ array and stability benches keep preset held, because their rows do not depend o
 operating point with both released is ill-conditioned. The stability bench opens the tie between
 the OTA outputs and outp and outn inside the front end as built, so the loops are probed with the
 comparator, the wire loads and the modulator load in place. Every bench stops on a failed operating
-point instead of taking ngspice's transient fallback. The calibration bench ramps avdd, then dvdd,
-then releases rst_n, with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the
-digital side with 5 ns edges, because the clock reaches only the logic. A pulse source puts a
-breakpoint on each rising clock edge of the search and 1 to 3 ns after it, because d_cosim cannot
-step back and a step across an edge that the logic has already seen could stop the run. The noise
+point instead of taking ngspice's transient fallback. The small-signal and THD benches start each
+operating point with gmin stepping, because Newton from ngspice's own starting point does not
+converge on their TOhm nodes. The calibration bench ramps avdd, then dvdd, then releases rst_n,
+with mic_cal in the loop through d_cosim. Its 1 MHz clock is generated on the digital side with 5
+ns edges, because the clock reaches only the logic. Pulse sources put a breakpoint on each clock
+edge at which an output of the logic changes and 1 to 3 ns after it, because d_cosim cannot step
+back and a step across an edge that the logic has already seen could stop the run. The noise
 figures are estimates from .noise with the clock stopped, because ngspice has no periodic noise
 analysis.
+
+The model bench (`scripts/model_bench.py`) simulates the follower core, the ladder, the PGA and
+the OTA on transistors at each corner, fits the Verilog-A model `model/micpreamp.va` to them,
+compiles it with OpenVAF, calibrates it with mic_cal through d_cosim and compares its 1 kHz gain at
+the code found with an .ac of the whole front end on transistors at that code ("Verilog-A model of
+the front end"). `make model-records` runs the records that are too long for the transistors on
+the fitted model, and `model/records.md` holds their results. The logic testbench
+(`scripts/logic_bench.py`) runs mic_cal through d_cosim against the compiled model at gains that
+put the best code from 1 to 30 and beyond both ends of the trim range, and with reset pulsed twice
+in the middle of a search. The reset test (`scripts/reset_test.py`) runs mic_cal in Icarus and
+counts every unknown output bit during and after reset. The flow script (`flow/run.py`) takes the
+same RTL through the kit's stock OpenROAD flow and times the routed block at the slow and the
+fast corner with a 5 percent derate.
 
 ## Layout of the repository
 
@@ -160,10 +183,12 @@ analysis.
 | `layout/` | The gdstk script that draws fe_core from the kit's PCells (`make layout`), its picture, and the script that merges the extracted fingers (`make merged`) |
 | `benches/` | ngspice testbenches, the bench sensor and the shared fixtures |
 | `rtl/`, `cosim/` | Calibration logic in SystemVerilog and its d_cosim wrapper |
+| `model/` | Verilog-A model of the front end for OpenVAF, its user guide and the results of its long records |
+| `flow/` | The stock OpenROAD flow of mic_cal on ihp-sg13g2: design configuration, constraints, timing script and `run.py` |
 | `measure/` | A-weighting, SNR and THD measurement (product code) |
-| `scripts/` | gm/ID tables swept in ngspice and the first-cut sizes of the path (`gmid.py`), the crossings runs (`crossings.py`) and the count of calibration stops (`edge_stops.py`) |
+| `scripts/` | gm/ID tables swept in ngspice and the first-cut sizes of the path (`gmid.py`), the crossings runs (`crossings.py`), the count of calibration stops (`edge_stops.py`), the model bench and records (`model_bench.py`, `model_records.py`), the logic testbench and reset test (`logic_bench.py`, `logic_checks.py`, `reset_test.py`) and the datasheet plots (`plots.py`) |
 | `signoff/` | Sign-off configurations (the front end, and fe_core as drawn), the locked limits and the list of open items; `crossings/` and `diagnostics/` hold configurations that CI does not run |
-| `doc/` | Design review, and one note for each design failure met |
+| `doc/` | Datasheet and its plots, design review, and one note for each design failure met |
 | `tests/` | Unit tests of the measurement package and the merge script with their cases, and the planted faults in `faults/` |
 
 ## Integration

@@ -85,12 +85,12 @@ def table(build):
             numbers = [float(record["value"]) for record in records]
             typical = [float(record["value"]) for record in records
                        if record["where"].split()[0] == "typical"]
-            if len(typical) == 1:
-                typical_text = number(typical[0])
-            elif typical:
-                typical_text = f"{number(min(typical))} to {number(max(typical))}"
-            else:
+            if not typical:
                 typical_text = ""
+            elif number(min(typical)) == number(max(typical)):
+                typical_text = number(typical[0])
+            else:
+                typical_text = f"{number(min(typical))} to {number(max(typical))}"
             stretch = " (stretch)" if row.get("stretch") and "stretch" not in row["about"] else ""
             lines.append(f"| {row['about']}{stretch} | {limit(row)} | {number(min(numbers))} | "
                          f"{typical_text} | {number(max(numbers))} | {row.get('unit', '')} | "

@@ -110,6 +110,7 @@ def plot_response(run, label, out, commit):
                           label=f"{corner}, code {code}")
     axes.axvspan(20, 20e3, color="0.92", zorder=0)
     axes.set_xlim(1e-2, 1e5)
+    axes.set_ylim(-45, 35)
     finish(figure, axes, "Frequency (Hz)", "Gain from V_M (dB)",
            "Frequency response, transistors with the extracted core", label, commit)
     save(figure, out, "response.png")

@@ -29,8 +29,10 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit b9e9f7b, with an
-empty HOME. It ended in SIGNOFF OPEN for both configurations. The follower core fe_core is
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 4811df8, with an
+empty HOME. It ended in SIGNOFF OPEN for both configurations, and the four planted faults were
+caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
+maximum. The follower core fe_core is
 simulated from its drawn and extracted layout in every bench of the front end, with its parallel
 fingers merged, and the other blocks from their schematics with estimated wire loads. signoff
 prints "on the schematic" for every row of the front end because those blocks are schematics. The
@@ -60,12 +62,12 @@ Front end (signoff/micpreamp.toml):
 | OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.18 | deg | typical code=31 | 89.18 | 89.623 | met on the schematic |
 | Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.161 | deg | slow_cold code=0 | 63.161 | 67.748 | met on the schematic |
 | OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.968 | deg | fast_hot | 88.968 | 90.108 | met on the schematic |
-| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 |  | dB |  |  |  | not measured |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the routed calibration logic | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.00093521 | dB | fast_hot | -0.00093521 | -0.00036755 | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Routing and DRC violations of the routed calibration logic | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3734 | ns | typical | 0.3734 | 0.3734 | met |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1288 | ns | typical | 0.1288 | 0.1288 | met |
 | Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063796 | 1.7477 | met on the schematic |
 | Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.42 | GOhm | fast_hot | 515.42 | 31123 | met on the schematic |
 | Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.30363 | dB | slow_cold sound=-10 | -0.30363 | 0.12628 | met on the schematic |
@@ -136,8 +138,9 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine it took 841 s in the run above, of which the front end's rows took 738 s and its planted
-fault 75 s, with fe_core's configuration beside them ("Run time of CI").
+machine it took 857 s in the run above, of which the front end's rows took 700 s and its three
+planted faults 125 s, with fe_core's configuration beside them. On commit b9e9f7b, before the
+model, the logic testbenches and the flow were added, it took 841 s ("Run time of CI").
 
 ## Benches
 

@@ -7,19 +7,22 @@ from the model bench's own transistor runs, and from the raw file of the THD ben
 
 ## How they were run
 
-Each corner's card comes from the model bench, run through signoff on a scratch copy of the front
-end's configuration with the `model` bench added. The records script was then run on each card:
+`make model-records` runs the model bench through `signoff sim` at each corner and then the
+records script on the card that it fitted:
 
 ```
-signoff sim CONFIG model --corner CORNER
-python3 scripts/model_records.py --card RUN/CORNER/micpreamp_fitted.model --out build/model_records_CORNER
+signoff sim signoff/micpreamp.toml model --corner CORNER
+python3 scripts/model_records.py --card RUN/CORNER/micpreamp_fitted.model --out build/model_records/CORNER
 ```
+
+The figures below were first made on scratch copies of the configuration, and `make
+model-records` on commit 4811df8 gave the same figures to the digits shown.
 
 `RUN` is the model bench's run folder (spec/model under the configuration's build folder), and
 the script takes the corner's supplies, temperature and cap corner from the header.spice there.
 It leaves out the sign-off options of that header. Their rshunt of 1 POhm to ground moves the
 model's TOhm nodes after preset opens, and with those options the THD at 1 Pa read -88 dB at
-typical, against -121 dB without them, in two runs of the same card. One
+typical on a scratch card, from that drift alone. One
 records run takes about 10 s on one core. No record failed.
 
 ## Agreement with the transistors

@@ -92,6 +92,12 @@ Follower core as drawn (signoff/fe_core.toml):
 | Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.36488 | pF | slow_cold | 0.35839 | 0.36488 | missed |
 | Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.068271 | % | fast_hot | -0.068271 | -0.04197 | met |
 
+`signoff run --release` was tried on each configuration in the work tree of commit fbd14f5. Both
+end in SIGNOFF FAIL, because a release accepts no open row that is not shown out of reach. The
+front end fails on gain_calibrated_mismatch (sample 1 gives no value) and offset_after_sound (-84
+to +82 mV), and fe_core on input_capacitance (0.365 pF at slow_cold). Every planted fault was
+caught in those runs as well.
+
 ## Use
 
 You need ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, OpenVAF, Yosys,

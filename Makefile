@@ -79,17 +79,15 @@ sim: cosim merged
 test: cosim merged
 	python3 -m pytest -q tests
 	mkdir -p build/logs
-	status=0; pids=""; \
+	status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
-		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		log=build/logs/$$(basename $$config .toml).log; logs="$$logs $$log"; \
+		nice -n 10 signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
-		cat build/logs/$$(basename $$config .toml).log; \
-	done; \
+	for log in $$logs; do cat $$log; done; \
 	exit $$status
 
 signoff: cosim merged

@@ -139,6 +139,11 @@ def run_deck(deck: Path, wanted: list[str]) -> dict[str, float]:
 
 def read_table(path: Path, columns: int) -> np.ndarray:
     """Columns of a wrdata file, which repeats the sweep before every vector."""
+    return read_sweep(path, columns)[1]
+
+
+def read_sweep(path: Path, columns: int) -> tuple[np.ndarray, np.ndarray]:
+    """Sweep and columns of a wrdata file."""
     if not path.is_file():
         raise BenchError(f"missing {path}")
     rows = []
@@ -152,7 +157,7 @@ def read_table(path: Path, columns: int) -> np.ndarray:
     table = np.array(rows)
     if table.ndim != 2 or table.shape[1] != 2 * columns or table.shape[0] < 8:
         raise BenchError(f"{path}: expected {2 * columns} columns and at least 8 rows")
-    return table[:, 1::2]
+    return table[:, 0], table[:, 1::2]
 
 
 # Fits

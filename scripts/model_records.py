@@ -142,8 +142,7 @@ def main(argv: list[str] | None = None) -> int:
                                 {**tokens, "$NOISE_FILE": str(silent), "$STEP": "1u", "$STOP": "12m",
                                  "pa=1": f"pa={level}"})
         bench.run_deck(deck, [])
-        table = bench.read_table(args.out / "tone.txt", 2)
-        time = np.loadtxt(args.out / "tone.txt", usecols=0)
+        time, table = bench.read_sweep(args.out / "tone.txt", 2)
         difference = table[:, 0] - table[:, 1]
         window = time >= time[-1] - 10 / TONE
         grid = np.linspace(time[-1] - 10 / TONE, time[-1], 10 * 1024, endpoint=False)
@@ -162,11 +161,11 @@ def main(argv: list[str] | None = None) -> int:
                                 {**tokens, "$NOISE_FILE": str(noise_file), "$STEP": f"{SAMPLE_STEP:g}",
                                  "$STOP": f"{duration - SAMPLE_STEP:g}", "pa=1": f"pa={level}"})
         bench.run_deck(deck, [])
-        table = bench.read_table(args.out / "tone.txt", 2)
-        time = np.loadtxt(args.out / "tone.txt", usecols=0)
+        time, table = bench.read_sweep(args.out / "tone.txt", 2)
+        difference = table[:, 0] - table[:, 1]
         periods = int((duration - SETTLE - 2 * SAMPLE_STEP) * TONE)
-        plain, peak = sndr(time, table[:, 0] - table[:, 1], periods, weighted=False)
-        weighted, _ = sndr(time, table[:, 0] - table[:, 1], periods, weighted=True)
+        plain, peak = sndr(time, difference, periods, weighted=False)
+        weighted, _ = sndr(time, difference, periods, weighted=True)
         rows.append((f"sndr pa {level}", "sndr_db", plain))
         rows.append((f"sndr pa {level}", "sndr_dba", weighted))
         rows.append((f"sndr pa {level}", "fund_mvp", peak * 1e3))

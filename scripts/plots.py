@@ -1,7 +1,6 @@
 # Datasheet plots from a sign-off run
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -16,6 +15,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet_table  # noqa: E402
 from measure.rawfile import read_plot  # noqa: E402
 from measure.snr import band_power, group_power_density, load_noise  # noqa: E402
 from measure.weighting import a_weight  # noqa: E402
@@ -71,10 +73,7 @@ def save(figure, out, name):
 
 # Read the figure table
 def read_values(run):
-    rows = {}
-    with need(run / "spec" / "values.csv").open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            rows.setdefault(record["row"], []).append(record)
+    rows = datasheet_table.read_values(run)
     if not rows:
         raise PlotError(f"{run}/spec/values.csv holds no rows")
     return rows
@@ -218,6 +217,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except PlotError as error:
+    except (PlotError, datasheet_table.TableError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

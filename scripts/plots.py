@@ -182,6 +182,8 @@ def plot_gain_error(values, label, out, commit):
 
 
 def run_commit(run):
+    if not run.is_dir():
+        raise PlotError(f"{run} is missing; run the sign-off first")
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True,
                             text=True, check=False)
     commit = result.stdout.strip()

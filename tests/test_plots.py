@@ -43,3 +43,12 @@ def test_missing_run_fails(tmp_path):
     assert result.returncode == 1
     assert "plots:" in result.stderr
     assert not (tmp_path / "plots").exists() or not any((tmp_path / "plots").iterdir())
+
+
+def test_absent_run_folder_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plots.py"), "--run",
+                             str(tmp_path / "absent"), "--out", str(tmp_path / "plots")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "absent is missing" in result.stderr
+    assert "Traceback" not in result.stderr

@@ -29,8 +29,8 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit fc260aa, with an
-empty HOME, and are the same to the last digit as in the run of commit 4811df8. Both runs ended in
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 976d34d, with an
+empty HOME, and are the same to the last digit as in the runs of commits fc260aa and 4811df8. Both runs ended in
 SIGNOFF OPEN for both configurations, and the four planted faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
 maximum. The follower core fe_core is
 simulated from its drawn and extracted layout in every bench of the front end, with its parallel
@@ -144,7 +144,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine it took 975 s in the run of fc260aa and 857 s in the run of 4811df8 (the front end's rows
+machine it took 1002 s in the run of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
 700 s and its three planted faults 125 s, with fe_core's configuration beside them). On commit
 b9e9f7b, before the model, the logic testbenches and the flow were added, it took 841 s ("Run time
 of CI").

@@ -10,7 +10,7 @@ MODEL_RUN := build/signoff/micpreamp.sim.model/spec/model
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout merged picture gmid model model-records plots sim test signoff edge-stops crossings clean
+.PHONY: all cosim layout merged picture gmid model model-records sound-sweep plots sim test signoff edge-stops crossings clean
 
 all: cosim
 
@@ -95,6 +95,13 @@ signoff: cosim merged
 
 # Count the calibration runs that stop, over 30 mismatch samples and the four sound runs, outside CI
 # The table goes to build/edge_stops/summary.md.
+# Run the search variants against a loud tone on the typical model, outside CI
+sound-sweep: cosim merged
+	signoff sim $(CONFIG) model --corner typical
+	python3 scripts/sound_sweep.py --card $(MODEL_RUN)/typical/micpreamp_fitted.model \
+		--out build/sound_sweep --variant today --variant vote3 --variant vote9 --variant average4 \
+		--phases 36 --freq 20000 --freq 19000 --freq 21000
+
 edge-stops: cosim merged
 	python3 scripts/edge_stops.py
 

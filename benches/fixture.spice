@@ -10,8 +10,12 @@ Iref avdd iref 1u
 * Sensor and its signal
 * V_M carries the tone in transient and unit magnitude in .ac and .noise.
 Xsensor bp vmem mic_in sensor_sub sensor_guard sensor
-Rsensor_sub sensor_sub mic_sub 1m
-Rsensor_guard sensor_guard mic_guard 1m
+* Join the sensor through 1 kOhm of noiseless wiring
+* With preset open the guard's only DC path is its pseudo-resistor pair, near 1e-13 S. A link of
+* 1 mOhm put 1e3 S on the same node, where rounding lost the pair's conductance, so the operating
+* point failed or the guard settled where the rounding put it.
+Rsensor_sub sensor_sub mic_sub 1k noisy=0
+Rsensor_guard sensor_guard mic_guard 1k noisy=0
 Vm vmem bp dc 0 ac {vm_ac} sin(0 {vm_peak} {ftone} {tone_start})
 
 * Front end

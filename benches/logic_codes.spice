@@ -37,14 +37,14 @@ optran 1 1 1 0 0 0
 let stop = preset_end + 32 * trial
 tran 20n $&stop 0 100n
 
-* Read each trial before autozero opens, at the end of the strobe and before the decision edge
-* The output still rises after the strobe, so the step is taken where the comparator decides.
+* Read each trial before autozero opens, at the strobe's rising edge and before the decision edge
+* The output still rises after the edge, so the step is taken where the comparator samples it.
 let vdiff = v(outp) - v(outn)
 let code = 0
 while code < 32
   let start = preset_end + code * trial
   let before_at = start + 7.9u
-  let strobe_at = start + 12.95u
+  let strobe_at = start + 11u + 2.5n
   let decide_at = start + 13.9u
   meas tran before find vdiff at=$&before_at
   meas tran after find vdiff at=$&strobe_at

@@ -5,14 +5,14 @@ Comparator threshold of the Verilog-A model under a slow input ramp
 * Supply
 Vdvdd dvdd 0 {dvdd}
 
-* Ramp the sensor through the threshold while the comparator tracks
-* The strobe stays high for the whole ramp, so the decision follows the output step and flips
-* where the step meets the threshold.
+* Ramp the sensor through the threshold while the comparator decides every 40 ns
+* The comparator samples at each rising edge of strobe, so a fast strobe lets the decision follow
+* the output step and flip where the step meets the threshold.
 Vvm vm 0 pwl(0 0 {preset_end + 10u} 0 {preset_end + 11u} {-ramp} {preset_end + 39u} {ramp})
 Vpreset preset 0 pwl(0 {dvdd} {preset_end} {dvdd} {preset_end + 5n} 0)
 Vaz az 0 pwl(0 {dvdd} {preset_end + 8u} {dvdd} {preset_end + 8u + 5n} 0)
 Vinj inj 0 pwl(0 0 {preset_end + 9u} 0 {preset_end + 9u + 5n} {dvdd})
-Vstrobe strobe 0 pwl(0 0 {preset_end + 11u} 0 {preset_end + 11u + 5n} {dvdd})
+Vstrobe strobe 0 pulse(0 {dvdd} {preset_end + 11u} 5n 5n 15n 40n)
 Vc4 c4 0 {dvdd}
 Vc3 c3 0 0
 Vc2 c2 0 0

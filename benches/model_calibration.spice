@@ -2,7 +2,7 @@ Power-up calibration of the Verilog-A model with the logic in the loop, then a t
 .param cpar=1.0 pa=1 sound=0 gain_scale=1.0
 .param level={max(pa, abs(sound))}
 .param vm_peak={sound < 0 ? -0.01*level : 0.01*level}
-.param tone_start={sound != 0 ? 0 : 600u}
+.param tone_start={sound != 0 ? 0 : 600u} ftone=1k phase=0
 
 * Logic supply and reset release at the instants of the transistor calibration
 * avdd is a parameter of the model, so only dvdd ramps. The tone then meets the search and the last
@@ -13,7 +13,7 @@ Rrst rst_src rst_n 1k
 
 * Sensor signal and the model
 * The model holds the sensor, so V_M is driven from an ideal source against ground.
-Vm vm 0 dc 0 sin(0 {vm_peak} 1k {tone_start})
+Vm vm 0 dc 0 sin(0 {vm_peak} {ftone} {tone_start} 0 {phase})
 Nfront vm outp outn cmp preset az inj strobe code4 code3 code2 code1 code0 dvdd 0 micpreamp
 + cpar={cpar} gain_scale={gain_scale}
 .include $MODEL_CARD

@@ -38,12 +38,12 @@ XCbf2 avdd pbias cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 
 * Active follower
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
-XMsf vss mm sub sub sg13_hv_pmos w=2000u l=0.75u ng=100 ; lowest noise at 60 uA of 700u to 2500u by 0.5u to 1u, 20 um fingers keep every p+ within 20 um of a well tie
+XMsf vss mm sub sub sg13_hv_pmos w=1600u l=0.75u ng=80 ; Cp,in 0.33 pF drawn for 0.03 dB of SNR against 2000u, 20 um fingers keep every p+ within 20 um of a well tie
 XMsrc sub pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
 XRdeg avdd sdeg avdd rppd w=4u l=180u ; 11.7 kOhm, 0.7 V, wide for low flicker noise
 
 * Dummy follower
-XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=2000u l=0.75u ng=100 ; matches the active follower
+XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=1600u l=0.75u ng=80 ; matches the active follower
 XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; 30 uA, half of XMsrc to save supply current
 XRdegd avdd sdegd avdd rppd w=2u l=180u ; 23.4 kOhm, 0.7 V
 

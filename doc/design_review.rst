@@ -178,8 +178,9 @@ Read from the landed netlists, benches and a clean-clone run, with single reruns
      - SNR of 59.2 dBA at fast_hot. The follower's own gate capacitance counts in the factor that
        carries its noise to V_M.
      - Serious
-     - Fixed on the drawn core. Follower of 2000/0.75 um at 60 uA, dummy at 30 uA with 10 pF,
-       wide degeneration, and a bias filter of 10 pF.
+     - Fixed on the drawn core. Follower of 1600/0.75 um at 60 uA (2000/0.75 um until the input
+       capacitance was trimmed), dummy at 30 uA with 10 pF, wide degeneration, and a bias filter
+       of 10 pF.
      - Row snr at every corner, on the extracted core.
    * - C3
      - A small-signal bench whose operating point failed fell back to a transient one and
@@ -309,7 +310,8 @@ Findings on the model, the logic testbenches and the flow
 
 No change of the architecture was made with the Verilog-A model, the logic testbenches and the
 flow, so no review by reading of one was held. The cases below came up while they were built, in
-single runs of each bench through ``signoff sim`` and in the clean-clone run named in the README.
+single runs of each bench through ``signoff sim``, in the clean-clone run named in the README and
+in the model's runs with a loud 20 kHz tone (M6).
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +363,16 @@ single runs of each bench through ``signoff sim`` and in the clean-clone run nam
        checks. A release that misses an edge delays the calibration by one cycle. The datasheet
        states it as an integration requirement.
      - Rows slack_slow and slack_fast.
+   * - M6
+     - The model's comparator followed its input for as long as strobe was high, so it decided
+       2 us later than the StrongARM latch. With a 10 Pa tone at 20 kHz it ended at code 27 where
+       the transistors ended at 26.
+     - Moderate
+     - The model samples its input while strobe is low and holds it from the rising edge. The
+       logic testbench reads each trial's step at that edge, and its threshold run strobes every
+       40 ns.
+     - Row logic_bench, and the transistor runs in the failure note on calibration with a loud
+       20 kHz tone.
 
 Review by reading of the search timing
 --------------------------------------
@@ -395,10 +407,12 @@ unchanged).
        step. At typical, code 16, the output at the strobe fell from 1.11 V to 0.72 V against
        V_th of 0.98 V, so the trim can end 0.9 dB or more off.
      - Moderate
-     - Open. Deciding each bit by majority over trials spaced off the tone period is the fix;
-       it is not built. Until then the integrator must keep loud high-frequency sound away at
-       power-up, about 0.5 Pa at 20 kHz for the same error as 10 Pa at 1 kHz.
-     - Open item sound_20khz in ``signoff/pending``.
+     - Open after three attempts on the model: a majority of 3 or of 9 trials a bit and the mean
+       of 4 searches (failure note on calibration with a loud 20 kHz tone). None holds 0.5 dB
+       at every phase from 19 to 21 kHz within the time that the search may take, so the logic
+       is unchanged. The integrator must keep loud high-frequency sound away at power-up, about
+       0.5 Pa at 20 kHz for the same error as 10 Pa at 1 kHz.
+     - Open item sound_20khz in ``signoff/pending``, and ``make sound-sweep``.
    * - T3
      - The silent calibration at slow_cold kept the right code but gave -0.345 dB against the
        -0.03 dB that the threshold predicts. The side wall of the injection capacitor (1.1 fF,

@@ -14,7 +14,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     // PGA
     electrical sub_pga, sfd_pga, vgp, vgn, vod, outp_i, outn_i;
     // Comparator
-    electrical stored, decision, cmp_i;
+    electrical stored, sample, decision, cmp_i;
     // Noise of each group, one volt per ampere
     electrical noise_fe, noise_pr, noise_pga, noise_other;
 
@@ -227,15 +227,18 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
 
         // Comparator
         // The input capacitors store the output during autozero, and the threshold taps swap
-        // when it opens. The decision follows the input while strobe is high and holds after it.
-        // Autozero clears it low, like the SR latch.
+        // when it opens. The input is sampled while strobe is low and held from its rising edge,
+        // where the StrongARM latch decides. The decision copies the sample while strobe is high
+        // and holds after it. Autozero clears it low, like the SR latch.
         vd_out = V(outp, outn);
         vin_cmp = vd_out - V(stored, vss) - v_th - cmp_offset;
         hold_leak = 1e-9;
         I(stored, vss) <+ tau_track * ddt(V(stored, vss));
         I(stored, vss) <+ (s_az + hold_leak) * (V(stored, vss) - vd_out);
+        I(sample, vss) <+ tau_track * ddt(V(sample, vss));
+        I(sample, vss) <+ (1 - s_strobe + hold_leak) * (V(sample, vss) - vin_cmp);
         I(decision, vss) <+ tau_track * ddt(V(decision, vss));
-        I(decision, vss) <+ s_strobe * (V(decision, vss) - vin_cmp);
+        I(decision, vss) <+ s_strobe * (V(decision, vss) - V(sample, vss));
         I(decision, vss) <+ s_az * (V(decision, vss) + cmp_clear);
         I(decision, vss) <+ hold_leak * V(decision, vss);
         V(cmp_i, vss) <+ V(dvdd, vss) * 0.5 * (1 + tanh(V(decision, vss) / cmp_smooth));

@@ -76,7 +76,8 @@ def cases():
 
 def git(*arguments):
     done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip()
+    # Keep leading blanks, because a status line starts with its two state columns.
+    return done.stdout.rstrip()
 
 
 def read_table(path):
@@ -268,11 +269,16 @@ def failure_lines(results):
     return lines or ["Every run finished and met its rows."]
 
 
+def changed_path(line):
+    # Records written before the status kept its leading blank lost the first column.
+    return line.split(maxsplit=1)[-1]
+
+
 def provenance(results):
     commits = sorted({result["commit"] for result in results if result["commit"]})
     circuits = sorted({result["circuits"] for result in results if result.get("circuits")})
     benches = sorted({result["benches"] for result in results if result.get("benches")})
-    changed = sorted({line for result in results for line in result["uncommitted"]})
+    changed = sorted({changed_path(line) for result in results for line in result["uncommitted"]})
     seconds = sum(result["seconds"] for result in results)
     text = (f"The runs were made on commit {', '.join(commits) or 'none'}. Its circuits, layout"
             f" script and calibration logic were last changed in commit"
@@ -281,7 +287,7 @@ def provenance(results):
             f" The runs took {seconds / 60:.0f} minutes of simulation in all.")
     if changed:
         text += " The working tree held uncommitted changes in " + ", ".join(
-            f"`{line[3:]}`" for line in changed) + "."
+            f"`{path}`" for path in changed) + "."
     return text
 
 

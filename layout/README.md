@@ -46,7 +46,7 @@ between neighbours. A new device must also be added to a group in `build()`, and
 
 ## Merged netlist for the front-end benches
 
-Magic writes each finger of a drawn device as an instance of its own. With the 281 MOS instances of
+Magic writes each finger of a drawn device as an instance of its own. With the 241 MOS instances of
 the extracted core, a calibration transient takes ten or more times as long as with the merged
 netlist. `make merged` extracts the core with `signoff extract signoff/fe_core.toml fe_core` and
 runs `layout/merge_fingers.py`, which merges the fingers of each device into one instance of the

@@ -30,8 +30,9 @@ the comparator compares the output step since the last autozero with the ladder 
 
 The logic inputs are read with a tanh of width `v_logic` about half of V(dvdd). Until dvdd passes
 `v_release`, preset and az read as high and the other inputs as low, as the level shifters give
-them. The decision follows the comparator input while strobe is high, holds after it and is
-cleared low while az is high.
+them. The comparator input is sampled while strobe is low and held from its rising edge, where
+the StrongARM latch decides. The decision copies that sample while strobe is high, holds after it
+and is cleared low while az is high.
 
 ## Parameters
 

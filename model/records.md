@@ -15,8 +15,9 @@ signoff sim signoff/micpreamp.toml model --corner CORNER
 python3 scripts/model_records.py --card RUN/CORNER/micpreamp_fitted.model --out build/model_records/CORNER
 ```
 
-The figures below were first made on scratch copies of the configuration, and `make
-model-records` on commit 4811df8 gave the same figures to the digits shown.
+The figures below were made by `make model-records` on the follower of 1600/0.75 um and the
+model whose comparator samples at the rising edge of strobe, in the work tree that was committed
+with them. The README names the clean-clone run of that commit.
 
 `RUN` is the model bench's run folder (spec/model under the configuration's build folder), and
 the script takes the corner's supplies, temperature and cap corner from the header.spice there.
@@ -32,9 +33,9 @@ the code found with an .ac of the whole front end on transistors at that code.
 
 | Corner | Code | Model gain (dB) | Transistor gain (dB) | gain_delta_db | Model noise (uV) | Transistor noise (uV) |
 |---|---|---|---|---|---|---|
-| typical | 19 | 19.9647 | 19.9653 | -0.0006 | 6.149 | 6.146 |
-| slow_cold | 23 | 19.0653 | 19.0657 | -0.0004 | 5.939 | 5.942 |
-| fast_hot | 15 | 20.9412 | 20.9421 | -0.0009 | 6.739 | 6.730 |
+| typical | 20 | 19.951 | 19.951 | -0.0006 | 6.207 | 6.202 |
+| slow_cold | 24 | 19.068 | 19.069 | -0.0003 | 6.016 | 6.018 |
+| fast_hot | 16 | 20.906 | 20.907 | -0.0009 | 6.760 | 6.750 |
 
 The noise is A-weighted from 20 Hz to 20 kHz and referred to V_M, from .noise with the clock
 stopped in both cases. The fitted noise is referred to V_M at the calibrated code, so this column
@@ -44,33 +45,33 @@ checks the fit and the model's noise sources, not a prediction at another code.
 
 | Corner | Code | Gain at 20 Hz (dB) | Gain at 1 kHz (dB) | Gain at 20 kHz (dB) | Ripple over the band (dB) |
 |---|---|---|---|---|---|
-| typical | 0 | 26.197 | 26.197 | 26.193 | 0.005 |
-| typical | 31 | 17.531 | 17.531 | 17.531 | 0.001 |
-| slow_cold | 0 | 26.170 | 26.170 | 26.164 | 0.005 |
-| slow_cold | 31 | 17.523 | 17.523 | 17.523 | 0.001 |
-| fast_hot | 0 | 26.165 | 26.181 | 26.176 | 0.013 |
-| fast_hot | 31 | 17.515 | 17.517 | 17.517 | 0.002 |
+| typical | 0 | 26.414 | 26.414 | 26.410 | 0.005 |
+| typical | 31 | 17.748 | 17.748 | 17.747 | 0.001 |
+| slow_cold | 0 | 26.381 | 26.381 | 26.376 | 0.005 |
+| slow_cold | 31 | 17.735 | 17.735 | 17.734 | 0.001 |
+| fast_hot | 0 | 26.389 | 26.404 | 26.399 | 0.013 |
+| fast_hot | 31 | 17.738 | 17.741 | 17.740 | 0.002 |
 
 The transistor response bench reads 17.53 dB at 1 kHz and code 31 at typical. The model's low
-corner lies below the transistors' (0.021 against 0.124 Hz at typical) because the transistor
+corner lies below the transistors' (0.020 against 0.127 Hz at typical) because the transistor
 benches hold the sensing nodes at vb_in through 1 TOhm and the model does not.
 
 ## THD against level at code 16
 
 | Level (Pa) | typical (dB) | slow_cold (dB) | fast_hot (dB) |
 |---|---|---|---|
-| 1 | -117.4 | -119.4 | -115.4 |
-| 2 | -111.9 | -113.7 | -110.1 |
-| 5 | -103.7 | -105.4 | -102.2 |
-| 10 | -96.8 | -98.7 | -95.5 |
-| 15 | -89.1 | -94.2 | -89.6 |
-| 20 | -49.0 | -47.6 | -58.5 |
+| 1 | -118.0 | -120.0 | -115.9 |
+| 2 | -112.7 | -114.4 | -110.9 |
+| 5 | -104.5 | -106.1 | -103.0 |
+| 10 | -97.3 | -99.3 | -96.1 |
+| 15 | -88.7 | -83.7 | -89.5 |
+| 20 | -47.7 | -47.0 | -52.1 |
 
 The model's distortion has two sources. The OTA's static compression is fitted from a DC sweep of
 the OTA in resistive feedback, with a knee where the CMFB pairs saturate near 0.95 V a side. The
 core capacitance on the sensing node falls by about 1 fF per volt above vb_in (an .ac of the core
-100 mV either side of vb_in), which gives the second harmonic. At 20 Pa the model reads -49.0 dB at
-typical and -47.6 dB at slow_cold, against -46.7 dB (third harmonic -48.0, fifth -52.6 dB) and
+100 mV either side of vb_in), which gives the second harmonic. At 20 Pa the model reads -47.7 dB at
+typical and -47.0 dB at slow_cold, against -46.7 dB (third harmonic -48.0, fifth -52.6 dB) and
 -45.6 dB on the transistors. At 10 Pa the model reads -97 dB, while the transistors read -76 to
 -77 dB with a second harmonic of -80 dB. The model misses that second harmonic, whose source was
 not found, so its THD below 20 Pa is not a prediction of the transistors.
@@ -86,8 +87,8 @@ lobe.
 
 | Level (Pa) | typical (dB / dBA) | slow_cold (dB / dBA) | fast_hot (dB / dBA) |
 |---|---|---|---|
-| 1 | 58.6 / 61.4 | 58.9 / 61.7 | 57.4 / 60.6 |
-| 10 | 78.5 / 81.1 | 78.8 / 81.4 | 77.3 / 80.3 |
+| 1 | 58.5 / 61.3 | 58.8 / 61.6 | 57.3 / 60.6 |
+| 10 | 78.4 / 81.0 | 78.6 / 81.3 | 77.3 / 80.3 |
 
 The transistors' SNR at 1 Pa from .noise is 61.2 dBA at typical and 60.45 dBA at fast_hot. At
 10 Pa the model's SNDR is bound by its noise, and it would be lower on transistors, whose second
@@ -100,12 +101,12 @@ transistor calibration bench, so the search and the last autozero meet the tone 
 
 | Corner | Sound | Code | Gain error (dB) | Output offset (mV) |
 |---|---|---|---|---|
-| typical | +10 | 18 | 0.202 | 86.8 |
-| typical | -10 | 20 | -0.266 | -82.2 |
-| slow_cold | +10 | 22 | 0.107 | 78.0 |
-| slow_cold | -10 | 24 | -0.315 | -74.3 |
-| fast_hot | +10 | 14 | 0.293 | 98.0 |
-| fast_hot | -10 | 16 | -0.232 | -92.4 |
+| typical | +10 | 19 | 0.182 | 86.6 |
+| typical | -10 | 21 | -0.274 | -82.1 |
+| slow_cold | +10 | 23 | 0.104 | 78.0 |
+| slow_cold | -10 | 25 | -0.307 | -74.4 |
+| fast_hot | +10 | 16 | -0.010 | 94.7 |
+| fast_hot | -10 | 17 | -0.260 | -92.2 |
 
 On transistors the offset is -84 and +82 mV at typical and -76 and +76 mV at slow_cold, and the gain
 error lies between -0.30 and +0.13 dB. The model, like the transistors, misses the 50 mV limit of

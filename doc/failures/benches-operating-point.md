@@ -132,3 +132,95 @@ stopped at 30.03 us with "timestep too small" at node avdd, when autozero opens,
 point that gmin stepping had found. The path bench therefore keeps the direct iteration. So do the
 calibration, power-up, trial and pseudo_r benches, whose operating points converge in it or that
 hold a single operating point.
+
+## Guard behind the sensor link
+
+The stop at ss_hot_low_supply came from the guard node. The reduction ran on copies of the deck
+that `signoff sim signoff/crossings/micpreamp.toml response --corner ss_hot_low_supply --at code=0
+-j 1` generates, each taking the operating point with preset and autozero asserted and then the one
+with some of them opened:
+
+| Deck | Operating point |
+|---|---|
+| Preset and autozero opened, as in the bench | fails |
+| Autozero opened, preset held | converges (vgp 258 mV below outp, comparator inputs at 2.32 V) |
+| Preset opened, autozero held | fails |
+| One preset switch opened, the gates of the other three on avdd | fails for XMpsg (guard) alone, converges for XMpsm, XMpsd and XMbfs |
+| XMpsg open, guard pseudo-resistor pair replaced by 1 TOhm | converges |
+| XMpsg open, comparator removed | converges |
+| XMpsg open, PGA removed and outp, outn driven | fails |
+| fe_core alone, ports from ideal sources | converges, guard 97 mV below sub |
+| fe_core alone, with the sensor and the fixture's two 1 mOhm links | fails |
+| XMpga, XMpgb and XMpsg with sub from a source, and 1 mOhm from guard to a node with nothing but rshunt | fails |
+
+With only XMpsg open, dynamic gmin stepping stalled at 6.05e-15 S. The same deck converged with
+rshunt=1e14 and put guard 293 mV below sub.
+
+### Cause
+
+With preset open, the guard's only DC path is its pseudo-resistor pair to sub. About 20 fA leave
+the guard side of the pair, some 7 fA through the junction of XMpsg and the rest through rshunt on
+guard, prg and the inner nodes of the devices, so the pair sits 20 to 540 mV away from zero bias.
+With rshunt=1e17 the current fell to 7.6 fA and guard rose to 32 mV below sub at ss_hot_low_supply.
+The pair's small-signal conductance, from a 0.1 fA step into guard in the five-device deck (sub at
+1.538 V), is small at every corner:
+
+| Corner | Guard below sub (mV) | Conductance (S) |
+|---|---|---|
+| ss_hot_low_supply | 97 | 2.1e-13 |
+| typical | 273 | 7.7e-14 |
+| fast_hot | 23 | 5.6e-13 |
+| slow_cold | 535 | 7.2e-14 |
+
+The bench fixture joins the sensor's guard and substrate terminals to mic_guard and mic_sub through
+1 mOhm, so that the boost bench can rewire the sensor. That puts 1e3 S on the guard node next to a
+conductance of about 1e-13 S. In double precision a diagonal entry of 1e3 S carries that smaller
+conductance only to about 2e-13 S, so it is lost in rounding, and the solution either fails or
+lands on a guard level that depends on the rounding. Which corner fails then depends on the pivot
+order, as when the comparator was removed here, or the coupling capacitors on the drawn core
+earlier. The five-device deck (sub at 1.538 V) shows it directly:
+
+| Link from guard | ss_hot_low_supply | typical | fast_hot | slow_cold |
+|---|---|---|---|---|
+| 1 mOhm | fails | 1.094 V | 1.525 V | 0.850 V |
+| 10 mOhm | 1.574 V | fails | 1.533 V | fails |
+| 0.1 Ohm | 1.430 V | 1.231 V | 1.510 V | 0.966 V |
+| 1 Ohm | 1.431 V | 1.249 V | 1.512 V | 0.987 V |
+| none | 1.441 V | 1.265 V | 1.515 V | 1.003 V |
+
+The far node adds its own rshunt, so the linked rows sit a few mV below the row without a link,
+and 1 kOhm gave 1.432 V at ss_hot_low_supply. The guard level was also wrong where the benches
+converged. At code 0 the response bench put mic_guard 451 mV below mic_sub at typical with the 1 mOhm
+links, against 293 mV with 1 kOhm, and 695 against 556 mV at slow_cold.
+
+### Fix
+
+The bench fixture joins the sensor through 1 kOhm links, noiseless because they stand for wiring.
+That is within 1e10 of the guard's conductance, and below 1e-3 of the sensor's impedance in band.
+The boost bench's reference still opens the links to 1e15 and grounds the sensor through 1 mOhm,
+which leaves no weak node beside a large conductance. The first runs of the fix altered the links
+to 1 kOhm in the response and boost benches alone, which gave the figures below. Every bench that
+includes the fixture now has the same links. The calibration at typical moved from -0.101 to
+-0.075 dB with the guard at its right level, and the snr row at fast_hot from 60.40 to 60.42 dBA
+(`signoff sim signoff/micpreamp.toml calibration --corner typical` and `signoff sim
+signoff/micpreamp.toml noise --corner fast_hot`, on the follower of 1600/0.75 um). A first try
+with noisy 1 kOhm links cost 0.18 dB of SNR at fast_hot.
+
+| Bench | Corner | Before | After |
+|---|---|---|---|
+| response, low corner at code 0 and 31 | typical | 0.12885 and 0.12393 Hz | 0.12509 and 0.12099 Hz |
+| | slow_cold | 0.12326 and 0.12326 Hz | 0.11909 and 0.11909 Hz |
+| | fast_hot | 1.2213 and 0.50381 Hz | 1.2199 and 0.49992 Hz |
+| | ss_hot_low_supply | stopped | 0.19219 and 0.14424 Hz |
+| boost | typical | 11.8775 dB | 11.8776 dB |
+| | slow_cold | 11.8619 dB | 11.8621 dB |
+| | fast_hot | 11.8908 dB | 11.8909 dB |
+| | ss_hot_low_supply | stopped | 11.8592 dB |
+
+The band gains of the response bench (26.198 and 17.532 dB at typical) did not change. The low
+corner moved by up to 3.4 percent with the corrected guard level, against a limit of 25 Hz. The
+main corners ran with `signoff sim signoff/micpreamp.toml response --corner CORNER -j 1` and
+`signoff sim signoff/micpreamp.toml boost --corner CORNER -j 1`, and the crossing with
+`signoff sim signoff/crossings/micpreamp.toml response --corner ss_hot_low_supply --at code=0,31
+-j 1` and the same call for boost. Every operating point of those runs finished in dynamic gmin
+stepping.

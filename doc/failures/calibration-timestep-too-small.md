@@ -331,3 +331,10 @@ include sample 1.
 A maximum step of 1 us in place of 0.5 us, tried in commit fb4daf9 to shorten the runs, gave a
 second stop of the same kind. In the clean-clone run of that commit, the calibration at slow_cold,
 cpar 1.0 stopped at 87.06 us, during the ramp. The bench went back to 0.5 us.
+
+With the followers narrowed to 1600/0.75 um to meet the input capacitance budget, sample 1 finishes
+(-0.098 dB with the earlier 1 mOhm sensor links, -0.074 dB with the 1 kOhm links of the fixture),
+and the ten samples give -0.080 to -0.066 dB (`signoff sim signoff/micpreamp.toml calibration
+--corner typical --samples 10 --at cpar=1.0 --at sound=0`). The cause of the stop was not found, so
+the row gain_calibrated_mismatch is met on this circuit without a mended cause, and a later change
+of the circuit or the step can bring the stop back.

@@ -29,9 +29,9 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 976d34d, with an
-empty HOME, and are the same to the last digit as in the runs of commits fc260aa and 4811df8. Both runs ended in
-SIGNOFF OPEN for both configurations, and the four planted faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 0f6dd47, with an
+empty HOME, which passed in 948 s on 8 cores. The front end ended in SIGNOFF OPEN with one row
+open (offset_after_sound), fe_core in SIGNOFF PASS, and the four planted faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
 maximum. The follower core fe_core is
 simulated from its drawn and extracted layout in every bench of the front end, with its parallel
 fingers merged, and the other blocks from their schematics with estimated wire loads. signoff
@@ -43,60 +43,60 @@ Front end (signoff/micpreamp.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.31 | mVp | typical | 108.31 | 108.31 | met on the schematic |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 108.37 | mVp | slow_cold | 108.19 | 108.37 | met on the schematic |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.66821 | dB | typical cpar=0.7 | -0.28842 | 1.5264 | measured on the schematic (stretch) |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.25662 | dB | fast_hot cpar=0.7 | -0.25662 | -0.00038393 | met on the schematic |
-| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.08 | mVp | typical | 111.08 | 111.08 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111.08 | mVp | typical | 110.97 | 111.08 | met on the schematic |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.92169 | dB | typical cpar=0.7 | -0.021192 | 1.7491 | measured on the schematic (stretch) |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.1204 | dB | slow_cold cpar=1.3 | -0.1204 | -0.037911 | met on the schematic |
+| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.079877 | dB | typical cpar=1.0 sample 8 | -0.079877 | -0.066039 | met on the schematic |
 | Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.25 | uA | typical | 165.25 | 165.25 | met on the schematic |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.877 | dB | typical | 11.877 | 11.877 | met on the schematic |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1702.3 | GOhm | fast_hot | 1702.3 | 45195 | met on the schematic |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.43 | dBA | fast_hot | 60.43 | 61.511 | met on the schematic |
-| SNR at 1 Pa, stretch | at least 64 | 60.43 | dBA | fast_hot | 60.43 | 61.511 | missed on the schematic (stretch) |
-| THD at 10 Pa, 1 kHz | at most -40 | -76.352 | dB | slow_cold pa=10 | -77.689 | -76.352 | met on the schematic |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.581 | dB | slow_cold pa=20 | -55.688 | -45.581 | met on the schematic (stretch) |
-| Low -3 dB corner at both code extremes | at most 25 | 1.2213 | Hz | fast_hot code=0 | 0.12326 | 1.2213 | met on the schematic |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4855 | dB | slow_cold | 5.4855 | 5.5001 | met on the schematic |
-| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1609 | dB | slow_cold | 3.1609 | 3.1661 | met on the schematic |
-| Largest gain step between adjacent codes | at most 0.5 | 0.46686 | dB | typical | 0.46526 | 0.46686 | met on the schematic |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.18 | deg | typical code=31 | 89.18 | 89.623 | met on the schematic |
-| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.161 | deg | slow_cold code=0 | 63.161 | 67.748 | met on the schematic |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.968 | deg | fast_hot | 88.968 | 90.108 | met on the schematic |
-| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.00093521 | dB | fast_hot | -0.00093521 | -0.00036755 | met on the schematic |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.039 | dB | typical | 12.039 | 12.039 | met on the schematic |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710 | GOhm | fast_hot | 1710 | 45192 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.424 | dBA | fast_hot | 60.424 | 61.412 | met on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 60.424 | dBA | fast_hot | 60.424 | 61.412 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 | -88.383 | dB | fast_hot pa=10 | -88.815 | -88.383 | met on the schematic |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.236 | dB | slow_cold pa=20 | -51.125 | -45.236 | met on the schematic (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.2215 | Hz | fast_hot code=0 | 0.12168 | 1.2215 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4856 | dB | slow_cold | 5.4856 | 5.5002 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1608 | dB | slow_cold | 3.1608 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46696 | dB | typical | 0.46522 | 0.46696 | met on the schematic |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.227 | deg | typical code=31 | 89.227 | 89.642 | met on the schematic |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.163 | deg | slow_cold code=0 | 63.163 | 67.756 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.776 | deg | fast_hot | 88.776 | 89.926 | met on the schematic |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.00093902 | dB | fast_hot | -0.00093902 | -0.00048346 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3734 | ns | typical | 0.3734 | 0.3734 | met |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1288 | ns | typical | 0.1288 | 0.1288 | met |
-| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063796 | 1.7477 | met on the schematic |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.42 | GOhm | fast_hot | 515.42 | 31123 | met on the schematic |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.30363 | dB | slow_cold sound=-10 | -0.30363 | 0.12628 | met on the schematic |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.936 | mV | typical sound=-10 | -83.936 | 82.212 | missed on the schematic |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.26152 | % | slow_cold code=8 | 0.0010617 | 0.26152 | met on the schematic |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063798 | 1.7477 | met on the schematic |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.06 | GOhm | fast_hot | 515.06 | 29888 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.29455 | dB | slow_cold sound=-10 | -0.29455 | 0.12211 | met on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.119 | mV | typical sound=-10 | -83.119 | 82.825 | missed on the schematic |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.26425 | % | slow_cold code=8 | 0.0014775 | 0.26425 | met on the schematic |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57084 |  | fast_hot | 0.57084 | 0.63127 | met on the schematic |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57805 |  | fast_hot | 0.57805 | 0.61938 | met on the schematic |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21094 | met on the schematic |
 | dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84547 | 0.91394 | met on the schematic |
 
-Mismatch sample 1 stopped with "timestep too small" at 75.758 us, during the avdd ramp, so the
-mismatch row reads as not measured. The other nine samples gave code 19 and -0.082 to -0.067 dB.
-No calibration run stopped at a logic edge. The failure note on calibration runs that stop gives
-the counted runs and the analysis of the ramp stop, which is listed as a tool limit.
+Every mismatch sample finished. The stop of sample 1 during the avdd ramp went away when the
+followers were narrowed to 1600/0.75 um, and its cause was not found (failure note on calibration
+runs that stop).
 
 Follower core as drawn (signoff/fe_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99834 |  | fast_hot | 0.99834 | 0.99846 | met |
-| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.36488 | pF | slow_cold | 0.35839 | 0.36488 | missed |
-| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.068271 | % | fast_hot | -0.068271 | -0.04197 | met |
+| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99833 |  | fast_hot | 0.99833 | 0.99845 | met |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.33261 | pF | slow_cold | 0.32448 | 0.33261 | met |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.06787 | % | fast_hot | -0.06787 | -0.042281 | met |
 
-`signoff run --release` was tried on each configuration in the work tree of commit fbd14f5. Both
-end in SIGNOFF FAIL, because a release accepts no open row that is not shown out of reach. The
-front end fails on gain_calibrated_mismatch (sample 1 gives no value) and offset_after_sound (-84
-to +82 mV), and fe_core on input_capacitance (0.365 pF at slow_cold). Every planted fault was
-caught in those runs as well.
+`signoff run --release` was last tried on each configuration in the work tree of commit fbd14f5,
+before the followers were narrowed. Both ended in SIGNOFF FAIL, because a release accepts no open
+row that is not shown out of reach. The front end failed on gain_calibrated_mismatch (sample 1
+gave no value) and offset_after_sound (-84 to +82 mV), and fe_core on input_capacitance (0.365 pF
+at slow_cold). It was not tried again on commit 0f6dd47, where fe_core passes and the front end
+leaves offset_after_sound open.
 
 ## Use
 
@@ -144,7 +144,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine it took 1002 s in the run of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
+machine it took 948 s in the run of 0f6dd47, 1002 s in that of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
 700 s and its three planted faults 125 s, with fe_core's configuration beside them). On commit
 b9e9f7b, before the model, the logic testbenches and the flow were added, it took 841 s ("Run time
 of CI").

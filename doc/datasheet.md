@@ -85,7 +85,7 @@ worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 1.32 V, 70 C
 ## Electrical characteristics
 
 The figures below are the sign-off tables of the `.ci/run` run on a clean clone of commit
-4811df8, over the three corners. "Extracted" means that the follower core fe_core was simulated from
+0f6dd47, over the three corners. "Extracted" means that the follower core fe_core was simulated from
 its drawn layout with its extracted capacitances, and the other blocks from their schematics with
 estimated wire loads. "Model" means the Verilog-A model with the parameters fitted at that corner.
 Noise figures are estimates from .noise with the clock stopped, because ngspice has no periodic
@@ -97,44 +97,44 @@ typical corner. The logic rows come from the testbenches and the flow, which run
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 108.3 | 108.3 | 108.3 | mVp | transistors, fe_core extracted |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 108.2 | 108.3 | 108.4 | mVp | transistors, fe_core extracted |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) (stretch) | reported | -0.2884 | 0.6359 to 0.6929 | 1.526 | dB | transistors, fe_core extracted |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.2566 | -0.07653 to -0.0485 | -0.0003839 | dB | transistors, fe_core extracted |
-| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | | | | dB | not measured |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.1 | 111.1 | 111.1 | mVp | transistors, fe_core extracted |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111 | 111.1 | 111.1 | mVp | transistors, fe_core extracted |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) (stretch) | reported | -0.02119 | 0.9031 to 0.9217 | 1.749 | dB | transistors, fe_core extracted |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.1204 | -0.08423 to -0.06559 | -0.03791 | dB | transistors, fe_core extracted |
+| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.07988 | -0.07988 to -0.06604 | -0.06604 | dB | transistors, fe_core extracted |
 | Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.3 | 165.3 | 165.3 | uA | transistors, fe_core extracted |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 11.88 | 11.88 | 11.88 | dB | transistors, fe_core extracted |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1702 | 3.091e+04 | 4.519e+04 | GOhm | transistors, fe_core extracted |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.43 | 61.22 | 61.51 | dBA | transistors, fe_core extracted |
-| SNR at 1 Pa, stretch | at least 64 | 60.43 | 61.22 | 61.51 | dBA | transistors, fe_core extracted |
-| THD at 10 Pa, 1 kHz | at most -40 | -77.69 | -76.75 | -76.35 | dB | transistors, fe_core extracted |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -55.69 | -46.62 | -45.58 | dB | transistors, fe_core extracted |
-| Low -3 dB corner at both code extremes | at most 25 | 0.1233 | 0.1239 to 0.1288 | 1.221 | Hz | transistors, fe_core extracted |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.485 | 5.5 | 5.5 | dB | transistors, fe_core extracted |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.04 | 12.04 | 12.04 | dB | transistors, fe_core extracted |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710 | 3.269e+04 | 4.519e+04 | GOhm | transistors, fe_core extracted |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.42 | 61.15 | 61.41 | dBA | transistors, fe_core extracted |
+| SNR at 1 Pa, stretch | at least 64 | 60.42 | 61.15 | 61.41 | dBA | transistors, fe_core extracted |
+| THD at 10 Pa, 1 kHz | at most -40 | -88.82 | -88.82 | -88.38 | dB | transistors, fe_core extracted |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -51.13 | -46.2 | -45.24 | dB | transistors, fe_core extracted |
+| Low -3 dB corner at both code extremes | at most 25 | 0.1217 | 0.1236 to 0.1284 | 1.221 | Hz | transistors, fe_core extracted |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.486 | 5.5 | 5.5 | dB | transistors, fe_core extracted |
 | Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.161 | 3.166 | 3.166 | dB | transistors, fe_core extracted |
-| Largest gain step between adjacent codes | at most 0.5 | 0.4653 | 0.4669 | 0.4669 | dB | transistors, fe_core extracted |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.18 | 89.18 to 89.43 | 89.62 | deg | transistors, fe_core extracted |
-| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.16 | 63.21 to 67.16 | 67.75 | deg | transistors, fe_core extracted |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.97 | 89.79 | 90.11 | deg | transistors, fe_core extracted |
-| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.0009352 | -0.0006105 | -0.0003676 | dB | model against transistors |
+| Largest gain step between adjacent codes | at most 0.5 | 0.4652 | 0.467 | 0.467 | dB | transistors, fe_core extracted |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.23 | 89.23 to 89.46 | 89.64 | deg | transistors, fe_core extracted |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.16 | 63.21 to 67.17 | 67.76 | deg | transistors, fe_core extracted |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.78 | 89.62 | 89.93 | deg | transistors, fe_core extracted |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.000939 | -0.0006901 | -0.0004835 | dB | model against transistors |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3734 | 0.3734 | 0.3734 | ns | logic and flow |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1288 | 0.1288 | 0.1288 | ns | logic and flow |
 | Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 0.0638 | 0.114 | 1.748 | pA | transistors, fe_core extracted |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.4 | 1.413e+04 | 3.112e+04 | GOhm | transistors, fe_core extracted |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.3036 | -0.2689 to -0.03018 | 0.1263 | dB | transistors, fe_core extracted |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.94 | -83.94 to 82.21 | 82.21 | mV | transistors, fe_core extracted |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.001062 | 0.001062 to 0.2027 | 0.2615 | % | transistors, fe_core extracted |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.1 | 1.38e+04 | 2.989e+04 | GOhm | transistors, fe_core extracted |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.2945 | -0.2753 to -0.04565 | 0.1221 | dB | transistors, fe_core extracted |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.12 | -83.12 to 82.82 | 82.82 | mV | transistors, fe_core extracted |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.001478 | 0.001478 to 0.21 | 0.2643 | % | transistors, fe_core extracted |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.7553 | 0.7553 | 0.7746 |  | transistors, fe_core extracted |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.5708 | 0.6055 | 0.6313 |  | transistors, fe_core extracted |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.5781 | 0.6003 | 0.6194 |  | transistors, fe_core extracted |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.1267 | 0.1704 | 0.2109 | V | transistors, fe_core extracted |
 | dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.8455 | 0.8881 | 0.9139 | V | transistors, fe_core extracted |
 | Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.9983 | 0.9984 | 0.9985 |  | fe_core extracted |
-| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.3584 | 0.3615 | 0.3649 | pF | fe_core extracted |
-| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.06827 | -0.0539 | -0.04197 | % | fe_core extracted |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.3245 | 0.3284 | 0.3326 | pF | fe_core extracted |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.06787 | -0.05256 | -0.04228 | % | fe_core extracted |
 
 ## Calibration sequence
 
@@ -165,7 +165,7 @@ with the kit parameter cap_cpara, as the specification defines it.
 - Clock: 1 MHz. A faster clock shortens the 2 us between injection and strobe, which the PGA needs
   to settle within 0.5 percent at slow_cold.
 - Sound at power-up: a tone present during the search is averaged only by the search itself. A
-  10 Pa, 1 kHz tone moves the calibrated gain by at most 0.31 dB, and leaves up to 84 mV of output
+  10 Pa, 1 kHz tone moves the calibrated gain by at most 0.29 dB, and leaves up to 83 mV of output
   offset (below). Calibrate in a quiet moment where you can.
 - Loads: outp and outn drive the modulator's sampling capacitors (2 pF a side in the testbenches).
   mic_sub and mic_guard drive only the sensor.
@@ -178,16 +178,14 @@ in `signoff/pending` with its reason.
 
 | Item | Figure | Limit | Reason |
 |---|---|---|---|
-| Gain error after calibration over 10 mismatch samples | 9 samples give code 19 and -0.082 to -0.067 dB; sample 1 stops | within 0.5 dB | Sample 1 stops with "timestep too small" during the avdd ramp of the testbench, before the logic leaves reset. The stop arises in ngspice's solution and is listed as a tool limit. |
-| Output offset after a calibration with a 10 Pa tone present | -84 and +82 mV at typical, -76 and +76 mV at slow_cold | within 50 mV | The last autozero stores the instantaneous value of the tone. Three fading servos were tried and none was kept. |
-| Input capacitance of the follower core | 0.358 to 0.365 pF | 0.35 pF budget | The follower was enlarged to meet the SNR row. The boost row is still met (11.9 dB against 10 dB). |
-| Trim with a 10 Pa tone at 20 kHz during the search | moves the trim by 0.9 dB or more | 0.5 dB | The majority decision over repeated trials that would fix it is not built. |
-| SNR, stretch | 60.43 dBA at fast_hot | 64 dBA (stretch) | The follower's noise sits at its floor with a 1 pF sensor. |
+| Output offset after a calibration with a 10 Pa tone present | -83.1 to +82.8 mV at typical and slow_cold | within 50 mV | The last autozero stores the instantaneous value of the tone. Three fading servos were tried and none was kept. |
+| Trim with a 10 Pa tone at 20 kHz during the search | -1.32 to +2.29 dB on the model over 72 tone phases | 0.5 dB | Three majority and averaging schemes were tried on the model and none holds 0.5 dB from 19 to 21 kHz within the time of the search. Keep loud high-frequency sound below about 0.5 Pa at power-up. |
+| SNR, stretch | 60.42 dBA at fast_hot | 64 dBA (stretch) | The follower's noise sits at its floor with a 1 pF sensor. |
 
 The model's THD below 20 Pa is about 20 dB better than the transistors', whose second harmonic near
 -80 dB at 10 Pa the model does not carry, so use the transistor figures above for distortion.
-The crossings of the operating ranges (slow and hot at low supply, and the others named in the
-crossings document) were last run on older circuits and not on the merged core.
+The crossings of the operating ranges were run on commit b58a72d with the merged core, and every
+case met its rows.
 
 ## Plots
 

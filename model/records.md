@@ -90,7 +90,7 @@ lobe.
 | 1 | 58.5 / 61.3 | 58.8 / 61.6 | 57.3 / 60.6 |
 | 10 | 78.4 / 81.0 | 78.6 / 81.3 | 77.3 / 80.3 |
 
-The transistors' SNR at 1 Pa from .noise is 61.2 dBA at typical and 60.45 dBA at fast_hot. At
+The transistors' SNR at 1 Pa from .noise is 60.42 dBA at fast_hot in the clean-clone run of commit 0f6dd47. At
 10 Pa the model's SNDR is bound by its noise, and it would be lower on transistors, whose second
 harmonic lies near -80 dB.
 
@@ -108,6 +108,6 @@ transistor calibration bench, so the search and the last autozero meet the tone 
 | fast_hot | +10 | 16 | -0.010 | 94.7 |
 | fast_hot | -10 | 17 | -0.260 | -92.2 |
 
-On transistors the offset is -84 and +82 mV at typical and -76 and +76 mV at slow_cold, and the gain
-error lies between -0.30 and +0.13 dB. The model, like the transistors, misses the 50 mV limit of
+On transistors the offset lies between -83.1 and +82.8 mV at typical and slow_cold, and the gain
+error between -0.29 and +0.12 dB (clean-clone run of commit 0f6dd47). The model, like the transistors, misses the 50 mV limit of
 the offset row, because the last autozero stores the tone's instantaneous value.

@@ -87,13 +87,18 @@ def inline(path: Path, depth: int = 0) -> list[str]:
     return lines
 
 
-def build_deck(template: str, target: Path, preamble: list[str], tokens: dict[str, str]) -> Path:
-    lines = inline(ROOT / "benches" / template)
+def fill_tokens(lines: list[str], tokens: dict[str, str]) -> list[str]:
     body = []
-    for line in lines[1:]:
+    for line in lines:
         for token, value in tokens.items():
             line = line.replace(token, value)
         body.append(line)
+    return body
+
+
+def build_deck(template: str, target: Path, preamble: list[str], tokens: dict[str, str]) -> Path:
+    lines = inline(ROOT / "benches" / template)
+    body = fill_tokens(lines[1:], tokens)
     target.write_text("\n".join([lines[0], *preamble, *body]) + "\n")
     return target
 

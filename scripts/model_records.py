@@ -45,6 +45,17 @@ def read_card(path: Path) -> dict[str, float]:
     return params
 
 
+def corner_header(card: Path) -> list[str]:
+    """Corner lines of the header that the card's run used."""
+    path = card.resolve().parent / "header.spice"
+    if not path.is_file():
+        raise bench.BenchError(f"no header.spice beside {card}, so its corner is unknown")
+
+    # Leave out the sign-off options, because their rshunt of 1 POhm to ground moves the model's
+    # TOhm nodes after preset opens, and that drift leaks into the spectra
+    return [line for line in path.read_text().splitlines() if not line.lower().startswith(".option")]
+
+
 def noise_density(freq: np.ndarray, params: dict[str, float]) -> np.ndarray:
     """Input-referred density of the model's noise groups in V^2/Hz."""
     density = np.zeros_like(freq)
@@ -114,14 +125,7 @@ def main(argv: list[str] | None = None) -> int:
     osdi = args.out / "micpreamp.osdi"
     bench.compile_model(osdi)
 
-    # Take the corner from the header that the card's run used
-    corner_header = args.card.resolve().parent / "header.spice"
-    if not corner_header.is_file():
-        raise bench.BenchError(f"no header.spice beside {args.card}, so its corner is unknown")
-    # Leave out the sign-off options, because their rshunt of 1 POhm to ground moves the model's
-    # TOhm nodes after preset opens, and that drift leaks into the spectra
-    header = [line for line in corner_header.read_text().splitlines()
-              if not line.lower().startswith(".option")]
+    header = corner_header(args.card)
     tokens = {"$MODEL_CARD": str(args.card.resolve()), "$MODEL_OSDI": str(osdi)}
     rows = []
 

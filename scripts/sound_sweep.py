@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "scripts" / "model_bench.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
+RECORDS_SPEC = importlib.util.spec_from_file_location("model_records", ROOT / "scripts" / "model_records.py")
+records = importlib.util.module_from_spec(RECORDS_SPEC)
+RECORDS_SPEC.loader.exec_module(records)
 
 TOOL = "sound"
 PRESET_CYCLES = 128
@@ -182,16 +185,10 @@ def dense_edges(lines: list[str], cycles: int) -> list[str]:
 def write_deck(target: Path, header: list[str], tokens: dict[str, str], cycles: int,
                dense: bool) -> Path:
     lines = bench.inline(ROOT / "benches" / "model_calibration.spice")
-    body = []
-    used = dict.fromkeys(tokens, 0)
-    for line in lines[1:]:
-        for token, value in tokens.items():
-            used[token] += line.count(token)
-            line = line.replace(token, value)
-        body.append(line)
-    unused = [token for token, count in used.items() if count == 0]
+    unused = [token for token in tokens if not any(token in line for line in lines[1:])]
     if unused:
         raise bench.BenchError(f"the model deck holds no {', '.join(unused)}")
+    body = bench.fill_tokens(lines[1:], tokens)
     if dense:
         body = dense_edges(body, cycles)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -217,16 +214,8 @@ def main(argv: list[str] | None = None) -> int:
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     card = args.card.resolve()
-    params = {}
-    for line in card.read_text().splitlines():
-        if line.startswith("+"):
-            name, _, value = line[1:].strip().partition("=")
-            params[name] = float(value)
-    corner_header = card.parent / "header.spice"
-    if not corner_header.is_file():
-        raise bench.BenchError(f"no header.spice beside {card}, so its corner is unknown")
-    header = [line for line in corner_header.read_text().splitlines()
-              if not line.lower().startswith(".option")]
+    params = records.read_card(card)
+    header = records.corner_header(card)
     osdi = args.out / "micpreamp.osdi"
     bench.compile_model(osdi)
 

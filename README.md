@@ -212,7 +212,7 @@ Sound at the microphone during the calibration moves the trim. A 10 Pa tone at 1
 in either polarity, but a tone at 20 kHz must stay below about 0.5 Pa for the same error, and any
 loud sound at the end of the calibration leaves an output offset that decays with the PGA's
 feedback pseudo-resistor. That offset is the sound's instantaneous value at the last autozero times
-the gain, -84 and +82 mV after 10 Pa at typical in the calibration bench and about 1 V when the
+the gain, -83 and +83 mV after 10 Pa at typical in the calibration bench and about 1 V when the
 autozero opens at a peak of the tone. Keep the sensor quiet at power-up where you can.
 
 | Port | Direction | Domain | Function |

@@ -29,8 +29,8 @@ avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 0f6dd47, with an
-empty HOME, which passed in 948 s on 8 cores. The front end ended in SIGNOFF OPEN with one row
+configuration's build folder) in the `.ci/run` run on a clean clone of commit 9a5d706, with an
+empty HOME, which passed in 968 s on 8 cores and gave the same tables as the run of 0f6dd47. The front end ended in SIGNOFF OPEN with one row
 open (offset_after_sound), fe_core in SIGNOFF PASS, and the four planted faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
 maximum. The follower core fe_core is
 simulated from its drawn and extracted layout in every bench of the front end, with its parallel
@@ -144,7 +144,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine it took 948 s in the run of 0f6dd47, 1002 s in that of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
+machine it took 968 s in the run of 9a5d706, 948 s in that of 0f6dd47, 1002 s in that of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
 700 s and its three planted faults 125 s, with fe_core's configuration beside them). On commit
 b9e9f7b, before the model, the logic testbenches and the flow were added, it took 841 s ("Run time
 of CI").

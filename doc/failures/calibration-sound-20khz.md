@@ -32,6 +32,12 @@ it agrees with the transistors:
 The transistor runs were made with `signoff sim signoff/micpreamp.toml calibration --corner
 typical --samples 0 --at cpar=1.0 --at sound=10 --at ftone=20k` and the same at sound=-10.
 
+The change to the model's comparator broke the threshold run of the logic testbench at once
+(`signoff sim signoff/micpreamp.toml logic --corner typical` printed no flip of cmp). That run held
+strobe high through a slow ramp and relied on the decision tracking its input. It now strobes every
+40 ns through the ramp, and the step of each trial is read at the rising edge of strobe, where the
+comparator samples it. The testbench then gave 0 failures with a threshold of 1.0081 V.
+
 ## Margins of each bit
 
 With the silent search at typical and the follower of 2000/0.75 um (threshold at about code

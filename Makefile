@@ -68,9 +68,10 @@ plots:
 	python3 scripts/plots.py --run build/signoff/micpreamp --model-records build/model_records
 
 # Calibrate the front end at typical and print its figures
-# The rows with sound present run in make test, so sound=0 leaves them out here.
+# The rows with sound present have a bench of their own, calibration_sound, so only the quiet
+# calibration at nominal parasitics is judged here.
 sim: cosim merged
-	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0 --at sound=0
+	signoff sim $(CONFIG) calibration --corner typical --samples 0 --at cpar=1.0
 
 # Run the measurement tests, then the whole sign-off
 # The other configurations run beside the front end's, which prints as it goes, and their logs

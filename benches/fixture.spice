@@ -5,7 +5,10 @@ Ravdd avdd_src avdd 1
 Rdvdd dvdd_src dvdd 1
 Cavdd avdd 0 1n
 Cdvdd dvdd 0 1n
-Iref avdd iref 1u
+
+* Reference current, swept for the datasheet's iref range
+.param iref_current=1u
+Iref avdd iref {iref_current}
 
 * Sensor and its signal
 * V_M carries the tone in transient and unit magnitude in .ac and .noise.

@@ -16,8 +16,8 @@ RESULTS = ROOT / "build" / "crossings"
 SOURCES = ["circuit", "benches", "signoff", "layout", "rtl", "cosim"]
 
 # Shortest bench of each block, with the conditions it runs at
-# Calibration holds sound at 0 to leave out the second run that its sound row asks for.
-CALIBRATION = ["--at", "cpar=1.0", "--at", "sound=0", "--samples", "0"]
+# Calibration at nominal parasitics, without its mismatch samples
+CALIBRATION = ["--at", "cpar=1.0", "--samples", "0"]
 BENCHES = [
     ("calibration", "comparator, ladder, shifters", CALIBRATION),
     ("path", "bias, whole path", ["--at", "cpar=1.0"]),
@@ -43,7 +43,7 @@ VARIANTS = [
 STOP_PATTERN = re.compile(
     r"\berror\b|too small|transient op started|aborted|could not|\bnan\b", re.IGNORECASE)
 
-# Rows that the held conditions above leave without their own case
+# Sound rows, whose bench the crossings leave out
 LEFT_OUT = {"gain_calibrated_sound", "offset_after_sound"}
 
 BEGIN_MARK = "<!-- begin generated results -->"

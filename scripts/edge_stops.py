@@ -8,11 +8,10 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/micpreamp.toml"
-RUNS = Path("build/signoff/micpreamp.sim.calibration/spec/calibration")
 SETS = {
-    "samples": ["--corner", "typical", "--samples", "30", "--at", "cpar=1.0", "--at", "sound=0"],
-    "sound": ["--corner", "typical,slow_cold", "--samples", "0", "--at", "cpar=1.0",
-              "--at", "sound=10,-10"],
+    "samples": ("calibration", ["--corner", "typical", "--samples", "30", "--at", "cpar=1.0"]),
+    "sound": ("calibration_sound", ["--corner", "typical,slow_cold", "--samples", "0",
+                                    "--at", "sound=10,-10"]),
 }
 STOP = re.compile(r"Timestep too small.*?time\s*=\s*([0-9.eE+-]+)", re.I)
 FIGURE = re.compile(r"^(code|gain_error_db|offset_mv)\s*=\s*(\S+)", re.M)
@@ -40,16 +39,20 @@ def read_run(folder):
 
 def run_set(name, jobs, simulate=True):
     # Run the set through the sign-off's own simulation command
-    command = ["signoff", "sim", CONFIG, "calibration", *SETS[name], "-j", str(jobs)]
+    bench, conditions = SETS[name]
+    command = ["signoff", "sim", CONFIG, bench, *conditions, "-j", str(jobs)]
     if simulate:
         print(f"edge_stops: {' '.join(command)}", flush=True)
         subprocess.run(command, check=False)
 
-    folders = sorted((path for path in RUNS.iterdir() if path.is_dir()),
+    runs = Path(f"build/signoff/micpreamp.sim.{bench}/spec/{bench}")
+    if not runs.is_dir():
+        raise SystemExit(f"edge_stops: no run folder {runs}")
+    folders = sorted((path for path in runs.iterdir() if path.is_dir()),
                      key=lambda path: [int(part) if part.isdigit() else part
                                        for part in re.split(r"(\d+)", path.name)])
     if not folders:
-        raise SystemExit(f"edge_stops: no run folders under {RUNS}")
+        raise SystemExit(f"edge_stops: no run folders under {runs}")
     return [read_run(folder) for folder in folders]
 
 

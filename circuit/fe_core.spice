@@ -37,30 +37,45 @@ XCbf1 avdd pbias cap_cmim w=57.7u l=57.7u ; 10 pF in two, keeps XMbf's own noise
 XCbf2 avdd pbias cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 
 * Active follower
+* Every terminal of XMsrc follows avdd, so the follower's current does not move with the supply. Its
+* own Cgd to sub took pbias off avdd by 1.2 percent before the cascode, and bootstrapping multiplied
+* the follower's shift about five times. The cascode sits in a well on its source, and its gate on bd
+* keeps the Cgd to sub off the filtered pbias.
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
 XMsf vss mm sub sub sg13_hv_pmos w=1600u l=0.75u ng=80 ; Cp,in 0.33 pF drawn for 0.03 dB of SNR against 2000u, 20 um fingers keep every p+ within 20 um of a well tie
-XMsrc sub pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
+XMsrc csrc pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
 XRdeg avdd sdeg avdd rppd w=4u l=180u ; 11.7 kOhm, 0.7 V, wide for low flicker noise
+XMcas sub bd csrc csrc sg13_hv_pmos w=300u l=1u ng=15 ; weak inversion, its VSG below XMsrc's leaves XMsrc 0.25 V at slow_cold
 
 * Dummy follower
 XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=1600u l=0.75u ng=80 ; matches the active follower
-XMsrcd sf_d pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; 30 uA, half of XMsrc to save supply current
+XMsrcd csrcd pbias sdegd avdd sg13_hv_pmos w=300u l=4u ng=15 ; 30 uA, half of XMsrc to save supply current
 XRdegd avdd sdegd avdd rppd w=2u l=180u ; 23.4 kOhm, 0.7 V
+XMcasd sf_d bd csrcd csrcd sg13_hv_pmos w=150u l=1u ng=8 ; half of XMcas
+
+* Filter the sensing-node bias
+* vb_in follows avdd, and through the pseudo-resistors' middle nodes and wires it moved mm by about
+* 2 mV a volt, which bootstrapping multiplies. The filter's corner lies far below 1 Hz at every corner.
+* The preset switch charges it at power-up, as it does pbias.
+XMvfa pvf pvf vb_in vb_in sg13_hv_pmos w=0.3u l=10u ; pseudo-resistor pair, over 1 TOhm
+XMvfb pvf pvf vbf vbf sg13_hv_pmos w=0.3u l=10u
+XMvfs vbf preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u ; bypass while preset is high, minimum size for little charge
+XCvbf vss vbf cap_cmim w=36.5u l=36.5u ; 2 pF, holds the charge of the preset switches to about 1 mV
 
 * Sensing-node pseudo-resistors
 * Each well is tied to its own source. Wells on sub were tried and left mm floating, because the reverse body bias shuts the pair off for any DC offset.
 XMpra prm prm mm mm sg13_hv_pmos w=0.3u l=10u ; about 1.5 TOhm at fast_hot
-XMprb prm prm vb_in vb_in sg13_hv_pmos w=0.3u l=10u
+XMprb prm prm vbf vbf sg13_hv_pmos w=0.3u l=10u
 XMprda prd prd mm_d mm_d sg13_hv_pmos w=0.3u l=10u ; dummy copy
-XMprdb prd prd vb_in vb_in sg13_hv_pmos w=0.3u l=10u
+XMprdb prd prd vbf vbf sg13_hv_pmos w=0.3u l=10u
 
 * Guard pseudo-resistor
 XMpga prg prg sub sub sg13_hv_pmos w=0.3u l=10u ; holds guard at the sub level, invisible in band
 XMpgb prg prg guard guard sg13_hv_pmos w=0.3u l=10u
 
 * Preset switches
-XMpsm mm preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u ; minimum size, junction on mm below 1 fF
-XMpsd mm_d preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u
+XMpsm mm preset_h vbf vss sg13_hv_nmos w=0.3u l=0.45u ; minimum size, junction on mm below 1 fF
+XMpsd mm_d preset_h vbf vss sg13_hv_nmos w=0.3u l=0.45u
 XMpsg guard preset_h sub vss sg13_hv_nmos w=1u l=0.45u ; guard carries 4 pF, wider for settling
 
 * Dummy node capacitance

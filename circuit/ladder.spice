@@ -4,46 +4,31 @@
 * V_th is 76 units against 100 of injection step, 0.23 dB above 0.74, because the side wall of the
 * injection capacitor and its wire make C_inj about 2.6 percent larger than its area term.
 
-* inj_lo at 0.050 (12.5 units)
-XS1A inj_lo s1a vss ladder_unit5
-XS1B s1a s1b vss ladder_unit5
-XS1C s1b s1c vss rppd w=2e-6 l=10e-6 ; unit
-XS1D s1c s1d vss rppd w=2e-6 l=10e-6 ; unit
-XS1E s1d vss vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS1F s1d vss vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+* Park the injector on vss
+* The injector's idle plate couples into mm, where bootstrapping multiplies it, so the parking level
+* must not follow avdd. The unit carries no DC current and only passes the injector's charge.
+XS1A inj_lo vss vss rppd w=2e-6 l=10e-6 ; unit
 
-* vb_in at 0.320 (67.5 units)
+* vb_in at 0.320 (80 units)
 XS2A vb_in s2a vss ladder_unit25
 XS2B s2a s2b vss ladder_unit25
-XS2C s2b s2c vss ladder_unit5
-XS2D s2c s2d vss ladder_unit5
-XS2E s2d s2e vss ladder_unit5
-XS2F s2e s2f vss rppd w=2e-6 l=10e-6 ; unit
-XS2G s2f s2g vss rppd w=2e-6 l=10e-6 ; unit
-XS2H s2g inj_lo vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS2I s2g inj_lo vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS2C s2b s2c vss ladder_unit25
+XS2D s2c vss vss ladder_unit5
 
 * vth_n at 0.348 (7 units)
 XS3A vth_n s3a vss ladder_unit5
 XS3B s3a s3b vss rppd w=2e-6 l=10e-6 ; unit
 XS3C s3b vb_in vss rppd w=2e-6 l=10e-6 ; unit
 
-* inj_hi at 0.450 (25.5 units)
+* inj_hi at 0.400 (13 units), 100 units above inj_lo
 XS4A inj_hi s4a vss ladder_unit5
 XS4B s4a s4b vss ladder_unit5
-XS4C s4b s4c vss ladder_unit5
-XS4D s4c s4d vss ladder_unit5
-XS4E s4d s4e vss ladder_unit5
-XS4F s4e vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS4G s4e vth_n vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+XS4C s4b s4c vss rppd w=2e-6 l=10e-6 ; unit
+XS4D s4c s4d vss rppd w=2e-6 l=10e-6 ; unit
+XS4E s4d vth_n vss rppd w=2e-6 l=10e-6 ; unit
 
-* vcm at 0.500 (12.5 units)
-XS5A vcm s5a vss ladder_unit5
-XS5B s5a s5b vss ladder_unit5
-XS5C s5b s5c vss rppd w=2e-6 l=10e-6 ; unit
-XS5D s5c s5d vss rppd w=2e-6 l=10e-6 ; unit
-XS5E s5d inj_hi vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
-XS5F s5d inj_hi vss rppd w=2e-6 l=10e-6 ; half unit, parallel pair
+* vcm at 0.500 (25 units)
+XS5A vcm inj_hi vss ladder_unit25
 
 * vth_p at 0.652 (38 units)
 XS6A vth_p s6a vss ladder_unit25

@@ -16,17 +16,22 @@ MOS = {
     "Mbf": ("pmosHV", 0.3, 10, 1, "pbias", "br", "bd", "bd"),
     "Mbfs": ("nmosHV", 1, 0.45, 1, "pbias", "preset_h", "bd", "vss"),
     "Msf": ("pmosHV", 1600, 0.75, 80, "vss", "mm", "sub", "sub"),
-    "Msrc": ("pmosHV", 600, 4, 30, "sub", "pbias", "sdeg", "avdd"),
+    "Msrc": ("pmosHV", 600, 4, 30, "csrc", "pbias", "sdeg", "avdd"),
+    "Mcas": ("pmosHV", 300, 1, 15, "sub", "bd", "csrc", "csrc"),
     "Msfd": ("pmosHV", 1600, 0.75, 80, "vss", "mm_d", "sf_d", "sf_d"),
-    "Msrcd": ("pmosHV", 300, 4, 15, "sf_d", "pbias", "sdegd", "avdd"),
+    "Msrcd": ("pmosHV", 300, 4, 15, "csrcd", "pbias", "sdegd", "avdd"),
+    "Mcasd": ("pmosHV", 150, 1, 8, "sf_d", "bd", "csrcd", "csrcd"),
     "Mpra": ("pmosHV", 0.3, 10, 1, "prm", "prm", "mm", "mm"),
-    "Mprb": ("pmosHV", 0.3, 10, 1, "prm", "prm", "vb_in", "vb_in"),
+    "Mprb": ("pmosHV", 0.3, 10, 1, "prm", "prm", "vbf", "vbf"),
     "Mprda": ("pmosHV", 0.3, 10, 1, "prd", "prd", "mm_d", "mm_d"),
-    "Mprdb": ("pmosHV", 0.3, 10, 1, "prd", "prd", "vb_in", "vb_in"),
+    "Mprdb": ("pmosHV", 0.3, 10, 1, "prd", "prd", "vbf", "vbf"),
+    "Mvfa": ("pmosHV", 0.3, 10, 1, "pvf", "pvf", "vb_in", "vb_in"),
+    "Mvfb": ("pmosHV", 0.3, 10, 1, "pvf", "pvf", "vbf", "vbf"),
     "Mpga": ("pmosHV", 0.3, 10, 1, "prg", "prg", "sub", "sub"),
     "Mpgb": ("pmosHV", 0.3, 10, 1, "prg", "prg", "guard", "guard"),
-    "Mpsm": ("nmosHV", 0.3, 0.45, 1, "mm", "preset_h", "vb_in", "vss"),
-    "Mpsd": ("nmosHV", 0.3, 0.45, 1, "mm_d", "preset_h", "vb_in", "vss"),
+    "Mpsm": ("nmosHV", 0.3, 0.45, 1, "mm", "preset_h", "vbf", "vss"),
+    "Mpsd": ("nmosHV", 0.3, 0.45, 1, "mm_d", "preset_h", "vbf", "vss"),
+    "Mvfs": ("nmosHV", 0.3, 0.45, 1, "vbf", "preset_h", "vb_in", "vss"),
     "Mpsg": ("nmosHV", 1, 0.45, 1, "guard", "preset_h", "sub", "vss"),
     "Minv": ("nmosHV", 0.4, 2, 1, "inj_n", "inj_h", "vss", "vss"),
     "Minvp": ("pmosHV", 0.8, 2, 1, "inj_n", "inj_h", "avdd", "avdd"),
@@ -53,15 +58,19 @@ CAP = {
     "Cmd2": (57.7, 57.7, "vss", "mm_d"),
     "Cinj": (7.07, 7.07, "inj_bot", "mm"),
     "Cinjd": (7.07, 7.07, "injd_bot", "mm_d"),
+    "Cvbf": (36.5, 36.5, "vss", "vbf"),
 }
+# Draw an n-well tied to avdd under the filter capacitors
+# Their Metal5 plate sits on pbias, and over the substrate it took pbias 0.5 percent off avdd in band.
+SHIELDED = {"Cbf1", "Cbf2"}
 PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi",
          "preset_h", "inj_h", "ib_fe"]
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
-TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
-          "guard", "prg", "prm", "vb_in", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
-          "inj_hi", "inj_n", "inj_h", "preset_h", "vss"]
+TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
+          "guard", "prg", "prm", "vbf", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
+          "inj_hi", "pvf", "vb_in", "inj_n", "inj_h", "preset_h", "vss"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -378,6 +387,15 @@ def capacitor_group(kit, name, label):
     rect(cell, TOPVIA1, strap_x - 0.21, cy - 2.91, strap_x + 0.21, cy - 2.49)
     via_stack(cell, strap_x, cy - 3.7, 3, 5)
     group.drop(top, strap_x, cy - 3.7)
+
+    # Shield the bottom plate from the substrate with a well on avdd
+    if label in SHIELDED:
+        tie_x0, tie_x1, tie_y = cx + 4.0, cx + 20.0, cy - 2.0
+        tap_strip(cell, tie_x0, tie_x1, tie_y, False)
+        tie_x = snap((tie_x0 + tie_x1) / 2)
+        via_stack(cell, tie_x, tie_y + 0.25, 1, 3)
+        group.drop("avdd", tie_x, tie_y + 0.25)
+        rect(cell, NWELL, cx - 6.0, tie_y - 1.0, cx + w + 6.0, cy + l + 6.0)
     return group
 
 
@@ -410,24 +428,26 @@ def build(kit):
     # from mm and mm_d. A full-length inj_n track put 2.8 fF on mm_d.
     upper = [(transistor_group(kit, "switches", [part(label) for label in
                                                   ("Minjdh", "Minjdl", "Minjh", "Minjl", "Minv",
-                                                   "Mpsm", "Mpsg", "Mpsd", "Mbfs")]), False),
+                                                   "Mpsm", "Mpsg", "Mpsd", "Mbfs", "Mvfs")]), False),
              (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False)]
     for index, (device, mirror) in enumerate(followers):
         upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
 
     # Draw the pseudo-resistor pairs side by side, each device in the well of its source
-    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb"):
+    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb", "Mvfa", "Mvfb"):
         upper.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
     upper.append((transistor_group(kit, "filter", [part("Mbr"), part("Mbf")], "bd"), False))
 
     # Draw the capacitors, the resistors and the current sources below the channel
     lower = [(capacitor_group(kit, label.lower(), label), False)
-             for label in ("Cinj", "Cinjd", "Cbf1", "Cbf2", "Cmd1", "Cmd2")]
+             for label in ("Cinj", "Cinjd", "Cbf1", "Cbf2", "Cmd1", "Cmd2", "Cvbf")]
     order = (["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd"]
              + [f"Rf{index}" for index in range(1, FILTER_SEGMENTS + 1)] + ["dummy"])
     lower.append((resistor_group(kit, "resistors", order), False))
     sources = [part("Msrc"), part("Mbias"), part("Msrcd")]
     lower.append((transistor_group(kit, "sources", sources, sources[0][8]), False))
+    for label in ("Mcas", "Mcasd"):
+        lower.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
 
     connections = {}
     for row, side, base in ((upper, "upper", top_base), (lower, "lower", bottom_base)):
@@ -481,6 +501,16 @@ def build(kit):
             via_stack(top, port_x, y, 2, 4)
             rect(top, PIN_METAL2, port_x - PAD_W / 2, y - PAD_H / 2, port_x + PAD_W / 2, y + PAD_H / 2)
             top.add(gdstk.Label(net, (port_x, y), layer=PIN_METAL2[0], texttype=PIN_METAL2[1]))
+    # Shield the pbias track from the substrate with a well on avdd, tied at the left end
+    # Over the substrate the track took pbias 0.15 percent off avdd in band.
+    xs = [px for px, _ in connections["pbias"]]
+    tie_x0, tie_x1 = port_x - 3.5, port_x - 1.5
+    tap_strip(top, tie_x0, tie_x1, track_y["avdd"] - 0.25, False)
+    rect(top, VIA[1], tie_x1 - 0.3 - VIA_SIZE / 2, track_y["avdd"] - VIA_SIZE / 2,
+         tie_x1 - 0.3 + VIA_SIZE / 2, track_y["avdd"] + VIA_SIZE / 2)
+    rect(top, METAL[2], tie_x1 - 0.6, track_y["avdd"] - 0.15, port_x, track_y["avdd"] + 0.15)
+    rect(top, NWELL, tie_x0 - 0.6, track_y["avdd"] - 0.75, max(xs) + 1.0, track_y["pbias"] + 0.75)
+
     missing = [net for net in PORTS if net not in connections]
     if missing:
         raise SystemExit(f"layout: ports {missing} reach no device")

@@ -1,0 +1,90 @@
+Supply rejection at a fixed code
+.param cpar=1.0 code=16 pa=1
+.param vm_peak=0 vm_ac=0 ftone=1k tone_start=0
+
+* Supplies, with the ripple on avdd
+Vavdd avdd_src 0 dc {vdd} ac 1
+Vdvdd dvdd_src 0 {dvdd}
+
+* Front end, sensor and static logic
+.include $ROOT/circuit/micpreamp.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/fixed_code.spice
+
+* Hold mm and mm_d at a level that does not follow avdd
+* A hold to the vb_in tap would carry its own ripple into both nodes, about 2 mV a volt at the
+* output. This source has no ac part, and the 1 TOhm resistors make no noise.
+Vhold hold 0 {0.32*vdd}
+Rdc_mm mic_in hold 1e12 noisy=0
+Rdc_mm_d xdut.xcore.xfe.mm_d hold 1e12 noisy=0
+
+* Start the operating point from the levels that preset and autozero leave
+.nodeset v(mic_in)={0.32*vdd} v(xdut.xcore.xfe.mm_d)={0.32*vdd}
+.nodeset v(xdut.xcore.xpga.vgp)={0.5*vdd} v(xdut.xcore.xpga.vgn)={0.5*vdd}
+.nodeset v(xdut.xcore.xcmp.ip)={0.5*vdd} v(xdut.xcore.xcmp.in)={0.5*vdd}
+.nodeset v(xdut.xcore.xcmp.la)={0.5*vdd} v(xdut.xcore.xcmp.lb)={0.5*vdd}
+
+.option gmin=1e-15
+
+.control
+* Start each operating point with gmin stepping
+* From ngspice's own starting point Newton does not converge on the TOhm nodes of this bench.
+optran 0 1 1 0 0 0
+
+* Open preset and autozero from their operating point
+op
+alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
+alter @vaz_drive[pwl] = [ 0 0 1 0 ]
+ac dec 20 10 10k
+
+* Refer the differential output to the ripple on avdd
+let ripple = v(avdd)
+let out_db = db((v(outp) - v(outn)) / ripple)
+meas ac rejection_217_db find out_db at=217
+meas ac rejection_1k_db find out_db at=1k
+let rejection_db = max(rejection_217_db, rejection_1k_db)
+echo "rejection_db = $&rejection_db"
+
+* Report the node sensitivities in mV a volt
+let out_mv = mag(v(outp) - v(outn)) / mag(ripple) * 1000
+let mm_mv = mag(v(mic_in)) / mag(ripple) * 1000
+let sub_mv = mag(v(mic_sub)) / mag(ripple) * 1000
+let mm_d_mv = mag(v(xdut.xcore.xfe.mm_d)) / mag(ripple) * 1000
+let sf_d_mv = mag(v(xdut.xcore.sf_d)) / mag(ripple) * 1000
+let track_mv = mag(v(mic_sub) - v(xdut.xcore.sf_d)) / mag(ripple) * 1000
+let vb_in_mv = mag(v(xdut.xcore.vb_in)) / mag(ripple) * 1000
+let vcm_mv = mag(v(xdut.xcore.vcm)) / mag(ripple) * 1000
+let pbias_mv = mag(v(avdd) - v(xdut.xcore.xfe.pbias)) / mag(ripple) * 1000
+meas ac out_217_mv find out_mv at=217
+meas ac out_1k_mv find out_mv at=1k
+meas ac track_217_mv find track_mv at=217
+meas ac track_1k_mv find track_mv at=1k
+meas ac mm_1k_mv find mm_mv at=1k
+meas ac sub_1k_mv find sub_mv at=1k
+meas ac mm_d_1k_mv find mm_d_mv at=1k
+meas ac sf_d_1k_mv find sf_d_mv at=1k
+meas ac vb_in_1k_mv find vb_in_mv at=1k
+meas ac vcm_1k_mv find vcm_mv at=1k
+meas ac pbias_1k_mv find pbias_mv at=1k
+
+* Report the headroom of the active follower and its current source
+op
+let degeneration_v = v(avdd) - v(xdut.xcore.xfe.sdeg)
+let source_vsd_v = v(xdut.xcore.xfe.sdeg) - v(mic_sub)
+let follower_vsg_v = v(mic_sub) - v(mic_in)
+let br_v = v(avdd) - v(xdut.xcore.xfe.br)
+echo "degeneration_v = $&degeneration_v"
+echo "source_vsd_v = $&source_vsd_v"
+echo "follower_vsg_v = $&follower_vsg_v"
+echo "br_v = $&br_v"
+let bd_v = v(avdd) - v(xdut.xcore.xfe.bd)
+let ibfe_v = v(avdd) - v(xdut.xcore.ib_fe)
+let sdeg_bias_v = v(avdd) - v(xdut.xcore.xfe.sdeg_bias)
+let mm_v = v(mic_in)
+echo "bd_v = $&bd_v"
+echo "ibfe_v = $&ibfe_v"
+echo "sdb_v = $&sdeg_bias_v"
+echo "mm_v = $&mm_v"
+.endc
+.end

@@ -63,14 +63,18 @@ CAP = {
 # Draw an n-well tied to avdd under the filter capacitors
 # Their Metal5 plate sits on pbias, and over the substrate it took pbias 0.5 percent off avdd in band.
 SHIELDED = {"Cbf1", "Cbf2"}
+RIGHT_PORTS = {"avdd", "vb_in", "inj_lo", "inj_hi", "inj_h", "ib_fe"}
+QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf"}
+BUSY = {"avdd", "pbias", "bd", "br", "ib_fe", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd",
+        "inj_n", "inj_hi"}
 PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi",
          "preset_h", "inj_h", "ib_fe"]
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
-TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
-          "guard", "prg", "prm", "vbf", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
-          "inj_hi", "pvf", "vb_in", "inj_n", "inj_h", "preset_h", "vss"]
+TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d",
+          "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "pvf", "vb_in", "inj_lo", "inj_hi",
+          "inj_n", "inj_h", "inj_bot", "injd_bot", "preset_h", "vss"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -424,49 +428,78 @@ def build(kit):
 
     # Split both followers in halves, ABBA, each half in its own well
     followers = [(half("Msf"), False), (half("Msfd"), False), (half("Msfd"), True), (half("Msf"), True)]
-    # Keep the injector's inverter beside its switches, so inj_h and inj_n stay short and far
-    # from mm and mm_d. A full-length inj_n track put 2.8 fF on mm_d.
-    upper = [(transistor_group(kit, "switches", [part(label) for label in
-                                                  ("Minjdh", "Minjdl", "Minjh", "Minjl", "Minv",
-                                                   "Mpsm", "Mpsg", "Mpsd", "Mbfs", "Mvfs")]), False),
-             (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False)]
+
+    # Keep everything that follows avdd apart from the sensing nodes
+    # The quiet half on the left holds mm, mm_d and guard with everything that touches them. The
+    # other half holds the bias, the injector's switches and every net that moves with avdd, over a
+    # well on avdd, and its ports leave on the right. No track of one half then passes the other's
+    # drops. In band, 0.1 fF from avdd to mm moves the output by about 1 mV a volt.
+    quiet_upper = []
     for index, (device, mirror) in enumerate(followers):
-        upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
+        quiet_upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
+    quiet_upper.append((transistor_group(kit, "presets", [part(label) for label in ("Mpsm", "Mpsg", "Mpsd")]), False))
+    quiet_upper.append((transistor_group(kit, "mvfb", [part("Mvfb")], "vbf"), False))
+    quiet_upper.append((transistor_group(kit, "mvfs", [part("Mvfs")]), False))
+    quiet_lower = [(capacitor_group(kit, label.lower(), label), False)
+                   for label in ("Cmd1", "Cmd2", "Cvbf")]
+    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb"):
+        quiet_lower.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
 
-    # Draw the pseudo-resistor pairs side by side, each device in the well of its source
-    for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb", "Mvfa", "Mvfb"):
-        upper.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
-    upper.append((transistor_group(kit, "filter", [part("Mbr"), part("Mbf")], "bd"), False))
+    # Put the injector capacitors next to their switches, so inj_bot stays short
+    # A track of inj_bot along the quiet half put 10 fF on mm_d.
+    quiet_lower += [(capacitor_group(kit, label.lower(), label), False) for label in ("Cinj", "Cinjd")]
 
-    # Draw the capacitors, the resistors and the current sources below the channel
-    lower = [(capacitor_group(kit, label.lower(), label), False)
-             for label in ("Cinj", "Cinjd", "Cbf1", "Cbf2", "Cmd1", "Cmd2", "Cvbf")]
+    # Keep the injector's inverter beside its switches, so inj_h and inj_n stay short
+    busy_upper = [(transistor_group(kit, "mvfa", [part("Mvfa")], "vb_in"), False),
+                  (transistor_group(kit, "switches", [part(label) for label in
+                                                      ("Minjdh", "Minjdl", "Minjh", "Minjl", "Minv",
+                                                       "Mbfs")]), False),
+                  (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False),
+                  (transistor_group(kit, "filter", [part("Mbr"), part("Mbf")], "bd"), False)]
+    busy_upper += [(capacitor_group(kit, label.lower(), label), False) for label in ("Cbf1", "Cbf2")]
     order = (["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd"]
              + [f"Rf{index}" for index in range(1, FILTER_SEGMENTS + 1)] + ["dummy"])
-    lower.append((resistor_group(kit, "resistors", order), False))
+    busy_lower = [(resistor_group(kit, "resistors", order), False)]
     sources = [part("Msrc"), part("Mbias"), part("Msrcd")]
-    lower.append((transistor_group(kit, "sources", sources, sources[0][8]), False))
+    busy_lower.append((transistor_group(kit, "sources", sources, sources[0][8]), False))
     for label in ("Mcas", "Mcasd"):
-        lower.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
+        busy_lower.append((transistor_group(kit, label.lower(), [part(label)], MOS[label][7]), False))
 
+    # Place the quiet half of both rows, then start the busy half of both at one x
     connections = {}
-    for row, side, base in ((upper, "upper", top_base), (lower, "lower", bottom_base)):
+    spans = {"upper": [], "lower": []}
+    ends = {}
+    for side, base, quiet in (("upper", top_base, quiet_upper), ("lower", bottom_base, quiet_lower)):
         x = 0.0
-        spans = []
-        for group, mirror in row:
+        for group, mirror in quiet:
             start = x
             x, pins = place(top, group, x, base, side == "lower", mirror)
             (_, y0), (_, y1) = group.bbox()
-            spans.append((start, x, y1 - y0))
+            spans[side].append((start, x, y1 - y0))
+            x += WELL_GAP
+            for net, px in pins:
+                connections.setdefault(net, []).append((px, side))
+        ends[side] = x
+    busy_x = snap(max(ends.values()) + 2 * WELL_GAP)
+    for side, base, busy in (("upper", top_base, busy_upper), ("lower", bottom_base, busy_lower)):
+        x = busy_x
+        for group, mirror in busy:
+            start = x
+            x, pins = place(top, group, x, base, side == "lower", mirror)
+            (_, y0), (_, y1) = group.bbox()
+            spans[side].append((start, x, y1 - y0))
             x += WELL_GAP
             for net, px in pins:
                 connections.setdefault(net, []).append((px, side))
 
+    for side, base in (("upper", top_base), ("lower", bottom_base)):
+        row = spans[side]
+
         # Tie the substrate along the far side of the row, with a drop in every gap
-        depth = max(span[2] for span in spans) + 1.0
+        depth = max(span[2] for span in row) + 1.0
         tie_y = base + depth if side == "upper" else base - depth - 0.5
-        tap_strip(top, spans[0][0], spans[-1][1], tie_y, True)
-        for (_, end, _), (start, _, _) in zip(spans, spans[1:]):
+        tap_strip(top, row[0][0], row[-1][1], tie_y, True)
+        for (_, end, _), (start, _, _) in zip(row, row[1:]):
             gap_x = snap((end + start) / 2)
             via_stack(top, gap_x, tie_y + 0.25, 1, 3)
             rect(top, METAL[3], gap_x - DROP_W / 2, min(base, tie_y), gap_x + DROP_W / 2, max(base, tie_y + 0.25))
@@ -488,28 +521,35 @@ def build(kit):
                 rect(top, METAL[5], px - DROP_W / 2, step_y, px + DROP_W / 2, y)
                 via_stack(top, px, y, 4, 5)
 
-    # Draw the tracks, with the ports at their left ends
+    # Draw the tracks, with the ports of the busy half at their right ends
     port_x = -3.0
+    right_x = snap(max(max(px for px, _ in points) for points in connections.values()) + 3.0)
     for net, points in connections.items():
         xs = [px for px, _ in points]
         if len(xs) < 2 and net not in PORTS:
             raise SystemExit(f"layout: {net} reaches one device only")
-        x0 = port_x if net in PORTS else min(xs)
+        pin_x = (right_x if net in RIGHT_PORTS else port_x) if net in PORTS else None
+        x0 = min(xs + ([pin_x] if pin_x is not None else []))
+        x1 = max(xs + ([pin_x] if pin_x is not None else []))
+        if net in QUIET and x1 >= busy_x:
+            raise SystemExit(f"layout: {net} reaches the busy half")
+        if net in BUSY and x0 < busy_x - 20:
+            raise SystemExit(f"layout: {net} reaches the quiet half")
         y = track_y[net]
-        rect(top, METAL[4], x0 - PAD_W / 2, y - TRACK_W / 2, max(xs) + PAD_W / 2, y + TRACK_W / 2)
-        if net in PORTS:
-            via_stack(top, port_x, y, 2, 4)
-            rect(top, PIN_METAL2, port_x - PAD_W / 2, y - PAD_H / 2, port_x + PAD_W / 2, y + PAD_H / 2)
-            top.add(gdstk.Label(net, (port_x, y), layer=PIN_METAL2[0], texttype=PIN_METAL2[1]))
-    # Shield the pbias track from the substrate with a well on avdd, tied at the left end
-    # Over the substrate the track took pbias 0.15 percent off avdd in band.
-    xs = [px for px, _ in connections["pbias"]]
-    tie_x0, tie_x1 = port_x - 3.5, port_x - 1.5
+        rect(top, METAL[4], x0 - PAD_W / 2, y - TRACK_W / 2, x1 + PAD_W / 2, y + TRACK_W / 2)
+        if pin_x is not None:
+            via_stack(top, pin_x, y, 2, 4)
+            rect(top, PIN_METAL2, pin_x - PAD_W / 2, y - PAD_H / 2, pin_x + PAD_W / 2, y + PAD_H / 2)
+            top.add(gdstk.Label(net, (pin_x, y), layer=PIN_METAL2[0], texttype=PIN_METAL2[1]))
+
+    # Put a well on avdd under the busy half of the channel, tied beside the avdd port
+    # Over the substrate, pbias's wires took it 0.15 percent off avdd in band.
+    tie_x0, tie_x1 = right_x + 1.5, right_x + 3.5
     tap_strip(top, tie_x0, tie_x1, track_y["avdd"] - 0.25, False)
-    rect(top, VIA[1], tie_x1 - 0.3 - VIA_SIZE / 2, track_y["avdd"] - VIA_SIZE / 2,
-         tie_x1 - 0.3 + VIA_SIZE / 2, track_y["avdd"] + VIA_SIZE / 2)
-    rect(top, METAL[2], tie_x1 - 0.6, track_y["avdd"] - 0.15, port_x, track_y["avdd"] + 0.15)
-    rect(top, NWELL, tie_x0 - 0.6, track_y["avdd"] - 0.75, max(xs) + 1.0, track_y["pbias"] + 0.75)
+    rect(top, VIA[1], tie_x0 + 0.3 - VIA_SIZE / 2, track_y["avdd"] - VIA_SIZE / 2,
+         tie_x0 + 0.3 + VIA_SIZE / 2, track_y["avdd"] + VIA_SIZE / 2)
+    rect(top, METAL[2], right_x, track_y["avdd"] - 0.15, tie_x0 + 0.6, track_y["avdd"] + 0.15)
+    rect(top, NWELL, busy_x, bottom_base + 1.25, tie_x1 + 0.6, top_base - 1.25)
 
     missing = [net for net in PORTS if net not in connections]
     if missing:

@@ -19,6 +19,8 @@ MOS = {
     "Msrc": ("pmosHV", 600, 4, 30, "csrc", "pbias", "sdeg", "avdd"),
     "Mcas": ("pmosHV", 300, 1, 15, "sub", "bd", "csrc", "csrc"),
     "Msfd": ("pmosHV", 1600, 0.75, 80, "vss", "mm_d", "sf_d", "sf_d"),
+    "Mcf1": ("pmosHV", 160, 20, 8, "avdd", "pbias", "avdd", "avdd"),
+    "Mcf2": ("pmosHV", 160, 20, 8, "avdd", "pbias", "avdd", "avdd"),
     "Msrcd": ("pmosHV", 300, 4, 15, "csrcd", "pbias", "sdegd", "avdd"),
     "Mcasd": ("pmosHV", 150, 1, 8, "sf_d", "bd", "csrcd", "csrcd"),
     "Mpra": ("pmosHV", 0.3, 10, 1, "prm", "prm", "mm", "mm"),
@@ -52,17 +54,14 @@ for index in range(1, BIAS_STRING + 1):
     RES[f"Rb{index}"] = (1, 90, "avdd" if index == 1 else f"rb{index - 1}",
                          "sdeg_bias" if index == BIAS_STRING else f"rb{index}")
 CAP = {
-    "Cbf1": (57.7, 57.7, "avdd", "pbias"),
-    "Cbf2": (57.7, 57.7, "avdd", "pbias"),
     "Cmd1": (57.7, 57.7, "vss", "mm_d"),
     "Cmd2": (57.7, 57.7, "vss", "mm_d"),
     "Cinj": (7.07, 7.07, "inj_bot", "mm"),
     "Cinjd": (7.07, 7.07, "injd_bot", "mm_d"),
     "Cvbf": (36.5, 36.5, "vss", "vbf"),
 }
-# Draw an n-well tied to avdd under the filter capacitors
-# Their Metal5 plate sits on pbias, and over the substrate it took pbias 0.5 percent off avdd in band.
-SHIELDED = {"Cbf1", "Cbf2"}
+# Gate capacitors, drawn as transistors with drain and source on one net
+GATE_CAPACITORS = {"Mcf1", "Mcf2"}
 RIGHT_PORTS = {"avdd", "vb_in", "inj_lo", "inj_hi", "inj_h", "ib_fe"}
 QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf"}
 BUSY = {"avdd", "pbias", "bd", "br", "ib_fe", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd",
@@ -73,8 +72,8 @@ PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
 TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d",
-          "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "pvf", "vb_in", "inj_lo", "inj_hi",
-          "inj_n", "inj_h", "inj_bot", "injd_bot", "preset_h", "vss"]
+          "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "vss", "preset_h", "pvf", "vb_in",
+          "inj_lo", "inj_hi", "inj_n", "inj_h", "inj_bot", "injd_bot"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -200,7 +199,7 @@ def transistor_group(kit, name, parts, well_net=None, dummies=False):
     single_tied = pmos and len(parts) == 1 and parts[0][7] == well_net
     for label, pcell, w, l, ng, drain, gate, source, bulk in parts:
         DRAWN.add(label)
-        if drain == source:
+        if drain == source and label not in GATE_CAPACITORS:
             raise SystemExit(f"layout: {label} has its drain on its source")
         if bulk != (well_net if pmos else "vss"):
             raise SystemExit(f"layout: {label} has its bulk on {bulk}, not on the well or substrate it is drawn in")
@@ -216,6 +215,8 @@ def transistor_group(kit, name, parts, well_net=None, dummies=False):
             raise SystemExit(f"layout: {label} drew {len(strips)} strips and {len(polys)} fingers")
         nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
         members = {drain: list(strips[1::2]), source: list(strips[0::2])}
+        if drain == source:
+            members = {drain: list(strips)}
 
         # Add a dummy finger at each end, all of its terminals on the net of the strip it shares
         if dummies:
@@ -392,14 +393,6 @@ def capacitor_group(kit, name, label):
     via_stack(cell, strap_x, cy - 3.7, 3, 5)
     group.drop(top, strap_x, cy - 3.7)
 
-    # Shield the bottom plate from the substrate with a well on avdd
-    if label in SHIELDED:
-        tie_x0, tie_x1, tie_y = cx + 4.0, cx + 20.0, cy - 2.0
-        tap_strip(cell, tie_x0, tie_x1, tie_y, False)
-        tie_x = snap((tie_x0 + tie_x1) / 2)
-        via_stack(cell, tie_x, tie_y + 0.25, 1, 3)
-        group.drop("avdd", tie_x, tie_y + 0.25)
-        rect(cell, NWELL, cx - 6.0, tie_y - 1.0, cx + w + 6.0, cy + l + 6.0)
     return group
 
 
@@ -456,7 +449,7 @@ def build(kit):
                                                        "Mbfs")]), False),
                   (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False),
                   (transistor_group(kit, "filter", [part("Mbr"), part("Mbf")], "bd"), False)]
-    busy_upper += [(capacitor_group(kit, label.lower(), label), False) for label in ("Cbf1", "Cbf2")]
+    busy_upper += [(transistor_group(kit, label.lower(), [part(label)], "avdd"), False) for label in ("Mcf1", "Mcf2")]
     order = (["dummy", "Rdeg"] + [f"Rb{index}" for index in range(1, BIAS_STRING + 1)] + ["Rdegd"]
              + [f"Rf{index}" for index in range(1, FILTER_SEGMENTS + 1)] + ["dummy"])
     busy_lower = [(resistor_group(kit, "resistors", order), False)]

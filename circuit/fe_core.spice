@@ -35,8 +35,8 @@ XMbf pbias br bd bd sg13_hv_pmos w=0.3u l=10u ; 1/1000 of the replica's W/L
 XMbfs pbias preset_h bd vss sg13_hv_nmos w=1u l=0.45u ; bypass while preset is high
 * Gate capacitors hold pbias to avdd in band. A MIM plate over the substrate took pbias 0.1
 * percent off avdd per 5 pF, even over a well, and bootstrapping multiplies the sources' ripple.
-XMcf1 avdd pbias avdd avdd sg13_hv_pmos w=160u l=20u ng=8 ; about 10 pF of inverted gate, keeps XMbf's own noise below 0.3 uV at V_M
-XMcf2 avdd pbias avdd avdd sg13_hv_pmos w=160u l=20u ng=8 ; matches XMcf1
+XMcf1 avdd pbias avdd avdd sg13_hv_pmos w=288u l=20u ng=8 ; about 17 pF of inverted gate, 36 um fingers keep every p+ within 20 um of a well tie
+XMcf2 avdd pbias avdd avdd sg13_hv_pmos w=288u l=20u ng=8 ; matches XMcf1
 
 * Active follower
 * Every terminal of XMsrc follows avdd, so the follower's current does not move with the supply. Its

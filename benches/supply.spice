@@ -54,6 +54,7 @@ let mm_d_mv = mag(v(xdut.xcore.xfe.mm_d)) / mag(ripple) * 1000
 let sf_d_mv = mag(v(xdut.xcore.sf_d)) / mag(ripple) * 1000
 let track_mv = mag(v(mic_sub) - v(xdut.xcore.sf_d)) / mag(ripple) * 1000
 let vb_in_mv = mag(v(xdut.xcore.vb_in)) / mag(ripple) * 1000
+let vbf_mv = mag(v(xdut.xcore.xfe.vbf)) / mag(ripple) * 1000
 let vcm_mv = mag(v(xdut.xcore.vcm)) / mag(ripple) * 1000
 let pbias_mv = mag(v(avdd) - v(xdut.xcore.xfe.pbias)) / mag(ripple) * 1000
 meas ac out_217_mv find out_mv at=217
@@ -65,26 +66,25 @@ meas ac sub_1k_mv find sub_mv at=1k
 meas ac mm_d_1k_mv find mm_d_mv at=1k
 meas ac sf_d_1k_mv find sf_d_mv at=1k
 meas ac vb_in_1k_mv find vb_in_mv at=1k
+meas ac vbf_1k_mv find vbf_mv at=1k
 meas ac vcm_1k_mv find vcm_mv at=1k
 meas ac pbias_1k_mv find pbias_mv at=1k
 
-* Report the headroom of the active follower and its current source
+* Report the headroom of the active follower, its current source and the cascode
 op
 let degeneration_v = v(avdd) - v(xdut.xcore.xfe.sdeg)
-let source_vsd_v = v(xdut.xcore.xfe.sdeg) - v(mic_sub)
+let source_vsd_v = v(xdut.xcore.xfe.sdeg) - v(xdut.xcore.xfe.csrc)
+let cascode_vsd_v = v(xdut.xcore.xfe.csrc) - v(mic_sub)
 let follower_vsg_v = v(mic_sub) - v(mic_in)
-let br_v = v(avdd) - v(xdut.xcore.xfe.br)
+let dummy_source_vsd_v = v(xdut.xcore.xfe.sdegd) - v(xdut.xcore.xfe.csrcd)
+let dummy_cascode_vsd_v = v(xdut.xcore.xfe.csrcd) - v(xdut.xcore.sf_d)
+let vbf_offset_mv = (v(xdut.xcore.xfe.vbf) - v(xdut.xcore.vb_in)) * 1000
 echo "degeneration_v = $&degeneration_v"
 echo "source_vsd_v = $&source_vsd_v"
+echo "cascode_vsd_v = $&cascode_vsd_v"
 echo "follower_vsg_v = $&follower_vsg_v"
-echo "br_v = $&br_v"
-let bd_v = v(avdd) - v(xdut.xcore.xfe.bd)
-let ibfe_v = v(avdd) - v(xdut.xcore.ib_fe)
-let sdeg_bias_v = v(avdd) - v(xdut.xcore.xfe.sdeg_bias)
-let mm_v = v(mic_in)
-echo "bd_v = $&bd_v"
-echo "ibfe_v = $&ibfe_v"
-echo "sdb_v = $&sdeg_bias_v"
-echo "mm_v = $&mm_v"
+echo "dummy_source_vsd_v = $&dummy_source_vsd_v"
+echo "dummy_cascode_vsd_v = $&dummy_cascode_vsd_v"
+echo "vbf_offset_mv = $&vbf_offset_mv"
 .endc
 .end

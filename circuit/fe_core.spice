@@ -57,10 +57,12 @@ XMcasd sf_d bd csrcd csrcd sg13_hv_pmos w=150u l=1u ng=8 ; half of XMcas
 
 * Filter the sensing-node bias
 * vb_in follows avdd, and through the pseudo-resistors' middle nodes and wires it moved mm by about
-* 2 mV a volt, which bootstrapping multiplies. The filter's corner lies far below 1 Hz at every corner.
-* The preset switch charges it at power-up, as it does pbias.
-XMvfa pvf pvf vb_in vb_in sg13_hv_pmos w=0.3u l=10u ; pseudo-resistor pair, over 1 TOhm
-XMvfb pvf pvf vbf vbf sg13_hv_pmos w=0.3u l=10u
+* 2 mV a volt, which bootstrapping multiplies. The pair is 67 times wider than the sensing pair, so
+* the operating point's rshunt moves vbf by 1 mV at fast_hot and 35 mV at typical. At slow_cold the
+* pair conducts less than rshunt, and vbf sits 0.27 V low in the small-signal benches. The preset
+* switch charges the filter at power-up, as it does pbias.
+XMvfa pvf pvf vb_in vb_in sg13_hv_pmos w=2u l=1u ; pseudo-resistor pair, 25 GOhm at fast_hot, 3 Hz with XCvbf
+XMvfb pvf pvf vbf vbf sg13_hv_pmos w=2u l=1u
 XMvfs vbf preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u ; bypass while preset is high, minimum size for little charge
 XCvbf vss vbf cap_cmim w=36.5u l=36.5u ; 2 pF, holds the charge of the preset switches to about 1 mV
 

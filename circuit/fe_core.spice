@@ -39,15 +39,15 @@ XMcf1 avdd pbias avdd avdd sg13_hv_pmos w=288u l=20u ng=8 ; about 17 pF of inver
 XMcf2 avdd pbias avdd avdd sg13_hv_pmos w=288u l=20u ng=8 ; matches XMcf1
 
 * Active follower
-* Every terminal of XMsrc follows avdd, so the follower's current does not move with the supply. Its
-* own Cgd to sub took pbias off avdd by 1.2 percent before the cascode, and bootstrapping multiplied
-* the follower's shift about five times. The cascode sits in a well on its source, and its gate on bd
-* keeps the Cgd to sub off the filtered pbias.
+* Every terminal of XMsrc follows avdd, so the follower's current does not move with the supply.
+* Without the cascode, its Cgd to sub took pbias 1.2 percent off avdd, and bootstrapping multiplied
+* the follower's shift about four times. The cascode sits in a well on its source, and its gate on
+* bd keeps its own Cgd to sub off the filtered pbias.
 * The bulk is tied to the source, so gate-bulk and gate-source charge both move with the signal.
 XMsf vss mm sub sub sg13_hv_pmos w=1600u l=0.75u ng=80 ; Cp,in 0.33 pF drawn for 0.03 dB of SNR against 2000u, 20 um fingers keep every p+ within 20 um of a well tie
 XMsrc csrc pbias sdeg avdd sg13_hv_pmos w=600u l=4u ng=30 ; 60 uA, gm/ID 10
 XRdeg avdd sdeg avdd rppd w=4u l=180u ; 11.7 kOhm, 0.7 V, wide for low flicker noise
-XMcas sub bd csrc csrc sg13_hv_pmos w=300u l=1u ng=15 ; weak inversion, its VSG below XMsrc's leaves XMsrc 0.25 V at slow_cold
+XMcas sub bd csrc csrc sg13_hv_pmos w=300u l=1u ng=15 ; weak inversion, its VSG below XMsrc's leaves 0.40 V on XMsrc and 0.21 V on itself at slow_cold
 
 * Dummy follower
 XMsfd vss mm_d sf_d sf_d sg13_hv_pmos w=1600u l=0.75u ng=80 ; matches the active follower
@@ -61,7 +61,7 @@ XMcasd sf_d bd csrcd csrcd sg13_hv_pmos w=150u l=1u ng=8 ; half of XMcas
 * the operating point's rshunt moves vbf by 1 mV at fast_hot and 35 mV at typical. At slow_cold the
 * pair conducts less than rshunt, and vbf sits 0.27 V low in the small-signal benches. The preset
 * switch charges the filter at power-up, as it does pbias.
-XMvfa pvf pvf vb_in vb_in sg13_hv_pmos w=2u l=1u ; pseudo-resistor pair, 25 GOhm at fast_hot, 3 Hz with XCvbf
+XMvfa pvf pvf vb_in vb_in sg13_hv_pmos w=2u l=1u ; pseudo-resistor pair, W/L 67 times the sensing pair's
 XMvfb pvf pvf vbf vbf sg13_hv_pmos w=2u l=1u
 XMvfs vbf preset_h vb_in vss sg13_hv_nmos w=0.3u l=0.45u ; bypass while preset is high, minimum size for little charge
 XCvbf vss vbf cap_cmim w=36.5u l=36.5u ; 2 pF, holds the charge of the preset switches to about 1 mV

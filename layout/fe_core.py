@@ -62,6 +62,8 @@ CAP = {
 }
 # Gate capacitors, drawn as transistors with drain and source on one net
 GATE_CAPACITORS = {"Mcf1", "Mcf2"}
+
+# Nets of the two halves of the floorplan, and the ports that leave on the right
 RIGHT_PORTS = {"avdd", "vb_in", "inj_lo", "inj_hi", "inj_h", "ib_fe"}
 QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf"}
 BUSY = {"avdd", "pbias", "bd", "br", "ib_fe", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd",
@@ -392,7 +394,6 @@ def capacitor_group(kit, name, label):
     rect(cell, TOPVIA1, strap_x - 0.21, cy - 2.91, strap_x + 0.21, cy - 2.49)
     via_stack(cell, strap_x, cy - 3.7, 3, 5)
     group.drop(top, strap_x, cy - 3.7)
-
     return group
 
 
@@ -526,7 +527,7 @@ def build(kit):
         x1 = max(xs + ([pin_x] if pin_x is not None else []))
         if net in QUIET and x1 >= busy_x:
             raise SystemExit(f"layout: {net} reaches the busy half")
-        if net in BUSY and x0 < busy_x - 20:
+        if net in BUSY and x0 < busy_x:
             raise SystemExit(f"layout: {net} reaches the quiet half")
         y = track_y[net]
         rect(top, METAL[4], x0 - PAD_W / 2, y - TRACK_W / 2, x1 + PAD_W / 2, y + TRACK_W / 2)

@@ -49,8 +49,9 @@ Each step was run with `signoff sim signoff/micpreamp.toml supply --corner C --s
 More MIM did not help, because each plate brings its own coupling to the substrate. The gate
 capacitors are inverted PMOS devices in a well on avdd, so their gate charge faces avdd alone and
 they give about twice the capacitance of a MIM plate for their area. The wide vb_in filter pair
-holds vbf within 35 mV of vb_in at typical and 1 mV at fast_hot in the operating point. The
-sensing pair's size left vbf 0.22 V low at typical and 0.46 V low at slow_cold.
+holds vbf within 35 mV of vb_in at typical and 1 mV at fast_hot in the operating point. At
+slow_cold it conducts less than rshunt and vbf sits 0.27 V low, against 0.46 V with the sensing
+pair's size. The calibration bench charges vbf through the preset switch, so it is not affected.
 
 ## Result
 

@@ -10,7 +10,7 @@ MODEL_RUN := build/signoff/micpreamp.sim.model/spec/model
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout merged picture gmid model model-records sound-sweep plots sim test signoff edge-stops crossings clean
+.PHONY: all cosim layout merged picture gmid model model-records settle-record sound-sweep plots sim test signoff edge-stops crossings clean
 
 all: cosim
 
@@ -62,6 +62,27 @@ model-records: cosim merged
 		python3 scripts/model_records.py --card $(MODEL_RUN)/$$corner/micpreamp_fitted.model \
 			--out build/model_records/$$corner || exit 1; \
 	done
+
+# Run power-ups with a loud tone through the settle mode on the fitted model, outside CI
+# Each case runs over the bump that the sensing node returns, tens of seconds at slow_cold, so the
+# target takes about 20 minutes on two cores. The typical corner runs once more with the mode off,
+# for the offset that the mode clears. The tables go into model/records.md.
+SETTLE_RECORD := build/settle_record
+
+settle-record: cosim merged
+	for corner in typical slow_cold; do \
+		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		rm -rf $(SETTLE_RECORD)/$$corner && mkdir -p $(SETTLE_RECORD)/$$corner || exit 1; \
+		cp $(MODEL_RUN)/$$corner/micpreamp_fitted.model $(MODEL_RUN)/$$corner/header.spice \
+			$(SETTLE_RECORD)/$$corner/ || exit 1; \
+		python3 scripts/loud_powerup.py record --card $(SETTLE_RECORD)/$$corner/micpreamp_fitted.model \
+			--out $(SETTLE_RECORD)/$$corner/runs --phases 8 --span 2 || exit 1; \
+	done
+	python3 scripts/loud_powerup.py record --card $(SETTLE_RECORD)/typical/micpreamp_fitted.model \
+		--out $(SETTLE_RECORD)/typical/without_mode --phases 8 --span 2 --without-mode
+	python3 scripts/loud_powerup.py document $(SETTLE_RECORD)/typical/runs/record.json \
+		$(SETTLE_RECORD)/slow_cold/runs/record.json $(SETTLE_RECORD)/typical/without_mode/record.json \
+		--command "make settle-record"
 
 # Draw the datasheet plots from the last whole sign-off run of the front end and the model's records
 plots:

@@ -17,7 +17,7 @@ Vrst rst_n 0 pwl(0 0 {release} 0 {release + 10n} {dvdd} {pulse_at} {dvdd} {pulse
 .endif
 
 * Front end
-Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 front_end
+Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 cal_done front_end
 .model front_end micpreamp_model cpar={cpar} gain_scale={gain_scale} avdd={vdd}
 
 * Calibration logic through the co-simulation bridges
@@ -36,7 +36,7 @@ abridge_out [clk_d done_d c4_d c3_d c2_d c1_d c0_d preset_d az_d inj_d strobe_d]
 
 .csparam stop_time={stop}
 .save v(clk) v(cmp) v(preset) v(az) v(inj) v(strobe) v(cal_done)
-+ v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(c4) v(c3) v(c2) v(c1) v(c0) v(nfront#settle)
 
 .control
 pre_osdi micpreamp.osdi

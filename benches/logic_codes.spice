@@ -17,10 +17,11 @@ Vc0 c0 0 pulse(0 {dvdd} {preset_end + trial} 5n 5n {trial - 5n} {2 * trial})
 Vc1 c1 0 pulse(0 {dvdd} {preset_end + 2 * trial} 5n 5n {2 * trial - 5n} {4 * trial})
 Vc2 c2 0 pulse(0 {dvdd} {preset_end + 4 * trial} 5n 5n {4 * trial - 5n} {8 * trial})
 Vc3 c3 0 pulse(0 {dvdd} {preset_end + 8 * trial} 5n 5n {8 * trial - 5n} {16 * trial})
+Vdone cal_done 0 0
 Vc4 c4 0 pulse(0 {dvdd} {preset_end + 16 * trial} 5n 5n {16 * trial - 5n} {32 * trial})
 
 * Front end
-Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 front_end
+Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 cal_done front_end
 .model front_end micpreamp_model cpar={cpar} gain_scale={gain_scale} avdd={vdd}
 
 .csparam preset_end={preset_end}

@@ -13,6 +13,7 @@ Vpreset preset 0 pwl(0 {dvdd} {preset_end} {dvdd} {preset_end + 5n} 0)
 Vaz az 0 pwl(0 {dvdd} {preset_end + 8u} {dvdd} {preset_end + 8u + 5n} 0)
 Vinj inj 0 pwl(0 0 {preset_end + 9u} 0 {preset_end + 9u + 5n} {dvdd})
 Vstrobe strobe 0 pulse(0 {dvdd} {preset_end + 11u} 5n 5n 15n 40n)
+Vdone cal_done 0 0
 Vc4 c4 0 {dvdd}
 Vc3 c3 0 0
 Vc2 c2 0 0
@@ -20,7 +21,7 @@ Vc1 c1 0 0
 Vc0 c0 0 0
 
 * Front end
-Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 front_end
+Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 cal_done front_end
 .model front_end micpreamp_model cpar={cpar} gain_scale={gain_scale} avdd={vdd}
 
 .csparam preset_end={preset_end}

@@ -14,7 +14,7 @@ Rrst rst_src rst_n 1k
 * Sensor signal and the model
 * The model holds the sensor, so V_M is driven from an ideal source against ground.
 Vm vm 0 dc 0 sin(0 {vm_peak} {ftone} {tone_start} 0 {phase})
-Nfront vm outp outn cmp preset az inj strobe code4 code3 code2 code1 code0 dvdd 0 micpreamp
+Nfront vm outp outn cmp preset az inj strobe code4 code3 code2 code1 code0 dvdd 0 cal_done micpreamp
 + cpar={cpar} gain_scale={gain_scale}
 .include $MODEL_CARD
 
@@ -57,22 +57,24 @@ Vdvdd_level dvdd_level 0 {dvdd}
 
 .control
 pre_osdi $MODEL_OSDI
-tran 1u 2.1m
+tran 1u 32.1m
 
 * Read the code that the search kept
 let high = v(dvdd_level)[0]
 meas tran done_at when v(cal_done)=0.6 rise=1
-meas tran code4_level find v(code4) at=2.1m
-meas tran code3_level find v(code3) at=2.1m
-meas tran code2_level find v(code2) at=2.1m
-meas tran code1_level find v(code1) at=2.1m
-meas tran code0_level find v(code0) at=2.1m
+meas tran code4_level find v(code4) at=32.1m
+meas tran code3_level find v(code3) at=32.1m
+meas tran code2_level find v(code2) at=32.1m
+meas tran code1_level find v(code1) at=32.1m
+meas tran code0_level find v(code0) at=32.1m
 let code = 16 * (code4_level gt high / 2) + 8 * (code3_level gt high / 2) + 4 * (code2_level gt high / 2) + 2 * (code1_level gt high / 2) + (code0_level gt high / 2)
 
 * Tone amplitude over the last whole millisecond
+* cal_done rises near 0.54 ms, and the settle mode's high-pass takes about 0.4 dB of a 1 kHz tone
+* in the millisecond after it, so the tone is measured 30 ms later.
 let vdiff = v(outp) - v(outn)
-meas tran vdiff_max max vdiff from=1.1m to=2.1m
-meas tran vdiff_min min vdiff from=1.1m to=2.1m
+meas tran vdiff_max max vdiff from=31.1m to=32.1m
+meas tran vdiff_min min vdiff from=31.1m to=32.1m
 let vout_mvp = (vdiff_max - vdiff_min) / 2 * 1000
 let offset_mv = (vdiff_max + vdiff_min) / 2 * 1000
 let target_mvp = v(pa_level)[0] * 100 / v(cpara_level)[0]

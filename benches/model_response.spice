@@ -7,6 +7,7 @@ Vpreset preset 0 0
 Vaz az 0 0
 Vinj inj 0 0
 Vstrobe strobe 0 0
+Vdone cal_done 0 0
 Vbit4 code4 0 {dvdd*(floor(code/16)-2*floor(code/32))}
 Vbit3 code3 0 {dvdd*(floor(code/8)-2*floor(code/16))}
 Vbit2 code2 0 {dvdd*(floor(code/4)-2*floor(code/8))}
@@ -15,7 +16,7 @@ Vbit0 code0 0 {dvdd*(code-2*floor(code/2))}
 
 * Model with its sensor, driven with unit V_M
 Vm vm 0 dc 0 ac 1
-Nfront vm outp outn cmp preset az inj strobe code4 code3 code2 code1 code0 dvdd 0 micpreamp
+Nfront vm outp outn cmp preset az inj strobe code4 code3 code2 code1 code0 dvdd 0 cal_done micpreamp
 + cpar={cpar} gain_scale={gain_scale}
 .include $MODEL_CARD
 Cloadp outp 0 2p

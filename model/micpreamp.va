@@ -3,12 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss);
-    inout vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss;
-    electrical vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss;
+module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss,
+        cal_done);
+    inout vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss, cal_done;
+    electrical vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2, c1, c0, dvdd, vss, cal_done;
 
     // Sensor and bootstrapped follower
-    electrical vmi, mm, sub, guard, inj_bot;
+    electrical vmi, mm, mm_charge, sub, guard, inj_bot;
     // Dummy path
     electrical mm_d, sf_d;
     // PGA
@@ -17,6 +18,8 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     electrical stored, sample, decision, cmp_i;
     // Noise of each group, one volt per ampere
     electrical noise_fe, noise_pr, noise_pga, noise_other;
+    // Settle mode control
+    electrical settle;
 
     // Conditions of the bench
     parameter real avdd = 3.3 from (0:inf);
@@ -66,6 +69,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     parameter real knee_width = 0.01 from (0:inf);
     parameter real r_feedback = 1.3738e+13 from (0:inf);
     parameter real v_feedback = 0.33296 from (0:inf);
+    parameter real ota_offset = 0 from (-inf:inf);
     parameter real r_az = 2e3 from (0:inf);
     parameter real r_out = 100 from (0:inf);
 
@@ -74,6 +78,16 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     parameter real cmp_smooth = 2e-3 from (0:inf);
     parameter real cmp_clear = 0.1 from (0:inf);
     parameter real tau_track = 10e-9 from (0:inf);
+
+    // Settle mode, a conductance that fades as t1/(t + t1) from the rising edge of cal_done
+    parameter real settle_t1 = 100e-6 from (0:inf);
+    parameter real settle_g_pga = 1.2e-8 from [0:inf);
+    parameter real settle_pga_skew = 0 from (-2:2);
+    parameter real settle_g_mm = 2.8e-8 from [0:inf);
+    parameter real settle_kick = 1.0 from (0:inf);
+    parameter real settle_slope = 0.05 from (0:inf);
+    parameter real settle_c = 1e-9 from (0:inf);
+    parameter real settle_r_clear = 100 from (0:inf);
 
     // Logic levels
     parameter real v_logic = 0.03 from (0:inf);
@@ -101,6 +115,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     real cf_fixed, cf_on, cf_off, q_gp, q_gn, plate_p, plate_n;
     real vd_out, vin_cmp, hold_leak;
     real swing, magnitude, knee_arg, knee;
+    real s_done, fade, fade_arg, g_settle_p, g_settle_n;
 
     analog begin
         // Read the logic inputs
@@ -117,6 +132,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         b2 = released * 0.5 * (1 + tanh((V(c2, vss) - level) / v_logic));
         b1 = released * 0.5 * (1 + tanh((V(c1, vss) - level) / v_logic));
         b0 = released * 0.5 * (1 + tanh((V(c0, vss) - level) / v_logic));
+        s_done = released * 0.5 * (1 + tanh((V(cal_done, vss) - level) / v_logic));
 
         // Ladder taps
         vb = vb_frac * avdd;
@@ -155,9 +171,32 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
 
         // Sensing node: core capacitance, pseudo-resistor and preset switch
         // The junctions and the gate make the core capacitance rise by cp_slope per volt above vb_in.
-        I(mm, vss) <+ ddt((cp_in - c_inj) * V(mm, vss) + 0.5 * cp_slope * (V(mm, vss) - vb) * (V(mm, vss) - vb));
+        // The charge is carried on its own node, in volts per pF, because ngspice integrates the
+        // ddt of a nonlinear charge of an OSDI model with an error of first order in the step,
+        // which moved mm by 0.35 mV a second under a 10 Pa tone at a 20 us step.
+        I(mm_charge, vss) <+ V(mm_charge, vss) - 1e12 * ((cp_in - c_inj) * V(mm, vss)
+            + 0.5 * cp_slope * (V(mm, vss) - vb) * (V(mm, vss) - vb));
+        I(mm, vss) <+ 1e-12 * ddt(V(mm_charge, vss));
         I(mm, vss) <+ (V(mm, vss) - vb) / r_mm;
         I(mm, vss) <+ s_preset * (V(mm, vss) - vb) / r_preset;
+
+        // Settle mode control
+        // The rising cal_done kicks the control node up by settle_kick through settle_c, and a
+        // discharge that grows exponentially with the node's level brings it down, so the
+        // conductance exp((V - settle_kick)/settle_slope) fades as t1/(t + t1). Preset clears the
+        // node, so a calibration during the mode finds the feedback at its normal resistance. The
+        // falling cal_done of a reset kicks the node below zero, where the mode is off.
+        I(settle, vss) <+ ddt(settle_c * (V(settle, vss) - settle_kick * s_done));
+        fade_arg = (V(settle, vss) - settle_kick) / settle_slope;
+        if (fade_arg > 40)
+            fade_arg = 40;
+        fade = exp(fade_arg);
+        I(settle, vss) <+ settle_c * settle_slope / settle_t1 * (fade - exp(-settle_kick / settle_slope));
+        I(settle, vss) <+ s_preset * V(settle, vss) / settle_r_clear;
+        I(settle, vss) <+ 1e-12 * V(settle, vss);
+
+        // Settle mode on the sensing node
+        I(mm, vss) <+ settle_g_mm * fade * (V(mm, vss) - vb);
 
         // Injector
         // inj_gain carries the side wall and the switch charge that the step adds to the area term.
@@ -204,6 +243,12 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         I(vgp, outn_i) <+ s_az * V(vgp, outn_i) / r_az;
         I(vgn, outp_i) <+ s_az * V(vgn, outp_i) / r_az;
 
+        // Settle mode across each feedback network
+        g_settle_p = settle_g_pga * (1 + 0.5 * settle_pga_skew) * fade;
+        g_settle_n = settle_g_pga * (1 - 0.5 * settle_pga_skew) * fade;
+        I(vgp, outn_i) <+ g_settle_p * V(vgp, outn_i);
+        I(vgn, outp_i) <+ g_settle_n * V(vgn, outp_i);
+
         // OTA, differential output state
         // The input error is a rising odd function of the output, so the compression terms lower
         // the gain at large swing. Past knee_v the CMFB pairs saturate and the error rises by
@@ -216,7 +261,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         else
             knee = ln(1 + exp(knee_arg));
         I(vod, vss) <+ swing / a0 + comp3 * pow(swing, 3) + comp5 * pow(swing, 5)
-            + knee_gain * knee_width * knee * swing / magnitude - V(vgp, vgn);
+            + knee_gain * knee_width * knee * swing / magnitude + ota_offset - V(vgp, vgn);
         I(vod, vss) <+ ddt(V(vod, vss)) / (2 * `M_PI * gbw);
 
         // Outputs about vcm, common mode held by the CMFB

@@ -27,10 +27,12 @@ ABOVE_RANGE = 1.4
 
 # Reset timing, in the low phase of the clock, whose rising edges fall at 0.5 us past each us
 RELEASE = 10.2e-6
-# Pulses land in the strobe of the second trial and just after the decision edge of the fourth
+# Pulses land in the strobe of the second trial, just after the decision edge of the fourth, and
+# 100 us into the settle mode, where its feedback conductance would still cost the search a code
 PULSES = {"reset_in_strobe": (16, checks.PRESET_CYCLES + checks.TRIAL_CYCLES + 12),
           "reset_after_decision": (26, checks.PRESET_CYCLES + 3 * checks.TRIAL_CYCLES
-                                + checks.DECIDE + 1)}
+                                + checks.DECIDE + 1),
+          "reset_in_settle": (21, checks.DONE_COUNT + 100)}
 PULSE_WIDTH = 4e-6
 TAIL = 10e-6
 
@@ -150,10 +152,12 @@ def measure_steps(simulator, case, gain_scale, threshold):
 def read_waves(folder, dvdd):
     try:
         plot = read_plot(folder / "logic.raw", "transient")
+        names = ["clk", "cmp", *checks.OUTPUTS]
+        signals = {name: plot.vector(f"v({name})") for name in names}
+        signals["settle"] = plot.vector("v(nfront#settle)")
     except RawFileError as error:
         raise BenchError(str(error)) from error
-    names = ["clk", "cmp", *checks.OUTPUTS]
-    return checks.Waves(plot.axis, {name: plot.vector(f"v({name})") for name in names}, dvdd)
+    return checks.Waves(plot.axis, signals, dvdd)
 
 
 def judge(results, name, problems):
@@ -186,6 +190,10 @@ def run_case(simulator, case, gain_scale, pulse=None):
         judge(results, "before the pulse", checks.check_sequence(before))
         judge(results, "in the pulse", checks.check_reset_state(
             waves, [pulse_at + 0.2e-6, pulse_at + 0.5 * PULSE_WIDTH, start - 0.1e-6]))
+        done_at = checks.done_time(waves, RELEASE)
+        if done_at is not None and done_at < pulse_at:
+            judge(results, "settle mode", checks.check_settle(
+                waves.time, waves.signal("settle"), done_at, pulse_at, checks.done_time(waves, start)))
 
     run = checks.calibration(waves, start, end)
     judge(results, "sequence", checks.check_sequence(run))

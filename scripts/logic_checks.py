@@ -30,6 +30,10 @@ WRAP_WATCH = 512 - DONE_COUNT + PRESET_CYCLES + 8
 SAMPLE_DELAY = 0.25e-6
 DECISION_LEAD = 0.1e-6
 
+# Settle mode control of the model: armed above this level after cal_done, cleared below the other
+SETTLE_ARMED = 0.5
+SETTLE_CLEARED = 0.01
+
 
 class CheckError(Exception):
     """A check that cannot be evaluated on the run given."""
@@ -231,6 +235,36 @@ def check_reset_state(waves: Waves, instants: list[float]) -> list[str]:
                  if state[name] != value]
         if wrong:
             problems.append(f"in reset at {at * 1e6:.3f} us: " + ", ".join(wrong))
+    return problems
+
+
+def check_settle(time: np.ndarray, control: np.ndarray, done_at: float, pulse_at: float,
+                 restart_done: float | None) -> list[str]:
+    """Check that cal_done arms the settle mode and that reset clears it until the next cal_done."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if time.shape != control.shape or not np.all(np.isfinite(control)):
+        raise CheckError("the settle control is missing points or holds non-finite ones")
+    armed = (time > done_at + SAMPLE_DELAY) & (time < pulse_at)
+    if not armed.any():
+        raise CheckError("no point of the settle control between cal_done and the reset pulse")
+    problems = []
+    if control[armed].min() < SETTLE_ARMED:
+        problems.append(f"the settle control fell to {control[armed].min():.3f} V before the reset pulse")
+    if restart_done is None:
+        return problems + ["cal_done did not rise again after the pulse"]
+
+    # From a microsecond into the pulse until the next cal_done
+    cleared = (time > pulse_at + 1e-6) & (time < restart_done)
+    if not cleared.any():
+        raise CheckError("no point of the settle control between the pulse and the next cal_done")
+    worst = float(np.abs(control[cleared]).max())
+    if worst > SETTLE_CLEARED:
+        at = time[cleared][int(np.argmax(np.abs(control[cleared])))]
+        problems.append(f"the settle control read {worst:.3f} V at {at * 1e6:.3f} us, in the new calibration")
+    rearmed = time > restart_done + SAMPLE_DELAY
+    if rearmed.any() and control[rearmed].max() < SETTLE_ARMED:
+        problems.append("the second cal_done did not arm the settle mode")
     return problems
 
 

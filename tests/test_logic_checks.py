@@ -129,3 +129,43 @@ def test_best_code_is_nearest_the_threshold():
     del steps[5]
     with pytest.raises(checks.CheckError, match="every code"):
         checks.best_code(steps, 0.5)
+
+
+def settle_control(time, done_at, pulse_at, restart_done, cleared=True, armed=True):
+    """Settle control of the model: kicked at each cal_done, fading, cleared by the pulse."""
+    control = np.where(time > done_at, 1.0 - 0.05 * np.log1p(np.clip(time - done_at, 0, None) / 1e-4), 0.0)
+    if not armed:
+        control = np.zeros_like(time)
+    if cleared:
+        control = np.where(time > pulse_at + 0.5e-6, 0.0, control)
+    return np.where(time > restart_done, 1.0, control)
+
+
+def test_settle_mode_armed_and_cleared_passes():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    control = settle_control(time, 300e-6, 400e-6, 700e-6)
+    assert checks.check_settle(time, control, 300e-6, 400e-6, 700e-6) == []
+
+
+def test_settle_mode_left_on_by_reset_is_caught():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    control = settle_control(time, 300e-6, 400e-6, 700e-6, cleared=False)
+    problems = checks.check_settle(time, control, 300e-6, 400e-6, 700e-6)
+    assert len(problems) == 1 and "new calibration" in problems[0]
+
+
+def test_settle_mode_never_armed_is_caught():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    control = settle_control(time, 300e-6, 400e-6, 2e-3, armed=False)
+    problems = checks.check_settle(time, control, 300e-6, 400e-6, None)
+    assert len(problems) == 2 and "fell to 0.000" in problems[0]
+
+
+def test_settle_control_with_a_gap_cannot_be_judged():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    control = settle_control(time, 300e-6, 400e-6, 700e-6)
+    control[5000] = np.nan
+    with pytest.raises(checks.CheckError):
+        checks.check_settle(time, control, 300e-6, 400e-6, 700e-6)
+    with pytest.raises(checks.CheckError):
+        checks.check_settle(time, control[:-1], 300e-6, 400e-6, 700e-6)

@@ -16,6 +16,17 @@ at large swing, and whose capacitance sets the unity-gain frequency. The outputs
 behind a small resistance. The injector moves the bottom plate of C_inj from inj_lo to inj_hi, and
 the comparator compares the output step since the last autozero with the ladder threshold.
 
+The settle mode clears what the last autozero and the release of preset store of a loud sound.
+A rising cal_done kicks a control node up by `settle_kick`, and a discharge that grows
+exponentially with the node's level brings it down, as the diode-connected device of the circuit
+does. The mode's conductance follows exp((V - settle_kick)/settle_slope), so it fades as
+t1/(t + t1) from cal_done without a clock. It acts across each feedback network, from the virtual
+ground to the output, with `settle_g_pga` at cal_done, and from mm to vb_in with `settle_g_mm`. A
+charge stored on either node then falls as (t1/(t + t1))^n, where n is the conductance at
+cal_done times t1 over the node's capacitance, and the node's time constant grows as (t + t1)/n.
+Preset clears the control node, so a calibration started during the mode finds the feedback at
+its normal resistance.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -27,6 +38,7 @@ the comparator compares the output step since the last autozero with the ladder 
 | c4 to c0 | input | gain code, 16 nominal, a higher code gives a lower gain |
 | dvdd | input | logic supply, sets the logic threshold at half its level |
 | vss | ground | reference of every port |
+| cal_done | input | end of the calibration from the logic, 0 to V(dvdd); its rising edge arms the settle mode |
 
 The logic inputs are read with a tanh of width `v_logic` about half of V(dvdd). Until dvdd passes
 `v_release`, preset and az read as high and the other inputs as low, as the level shifters give
@@ -57,11 +69,27 @@ whose default is the typical fit.
 | `a0`, `comp3`, `comp5` | OTA input error = v/a0 + comp3 v^3 + comp5 v^5 + knee | OTA in resistive feedback |
 | `knee_gain`, `knee_v`, `knee_width` | extra error per volt past the CMFB's saturation, a softplus knee | same sweep |
 | `gbw` | OTA unity-gain frequency | PGA upper corner at code 16 |
+| `ota_offset` | OTA input error at zero output, which the output keeps after autozero | OTA in resistive feedback |
 | `r_feedback`, `v_feedback` | feedback pseudo-resistor, I = v_feedback/r_feedback sinh(V/v_feedback) | 10 mV and 0.75 V across it |
 | `white_*`, `flicker_*`, `exponent_*` | noise of fe_core, pseudo_r, pga and other, referred to V_M | front-end .noise at the calibrated code |
+| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 100 us |
+| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, n = 2 at code 16 |
+| `settle_g_mm` | settle conductance from mm to vb_in at cal_done | fading law, n = 2 on mm's capacitance |
+| `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear` | kick and exponential slope of the control node, its capacitance and its clearing resistance under preset | not fitted |
+
+The settle parameters are not fitted on transistors. The settle element of the circuit is not
+simulated yet, so the model bench computes `settle_g_pga` and `settle_g_mm` from the fading law
+with t1 = 100 us and n = 2 on the fitted feedback capacitance at code 16 and the capacitance of
+mm, and says so in the card. With these values the time constant of either node reaches 6 ms
+12 ms after cal_done and 15 ms at 30 ms. The conductance falls below 1/20 of the feedback
+pseudo-resistor's at fast_hot (515 GOhm) about 11 s after cal_done, which is the mode's end time
+under this law. `settle_pga_skew` is 0 until the element's mismatch is known.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
-estimates and are not fitted. The noise of every group is referred to V_M at the calibrated code
+estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried
+on an internal node. ngspice integrates the ddt of a nonlinear charge of an OSDI model with an
+error of first order in the step, which moved mm by 0.35 mV a second under a 10 Pa tone at a
+20 us step, and that drift came back through the PGA as a slow output offset. The noise of every group is referred to V_M at the calibrated code
 with `cpar` at 1, so it does not follow `cpar`, `gain_scale` or the code. The comparator has no
 offset of its own and takes its threshold straight from the ladder taps. The model holds no
 mismatch, and it has no second harmonic beyond that of the core capacitance, so it reads the THD
@@ -79,7 +107,7 @@ openvaf model/micpreamp.va -o build/model/micpreamp.osdi
 .control
 pre_osdi build/model/micpreamp.osdi
 .endc
-Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 micpreamp cpar=1.0
+Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 cal_done micpreamp cpar=1.0
 .model micpreamp micpreamp_model
 ```
 
@@ -92,3 +120,12 @@ that code. `benches/model_calibration.spice` is the calibration deck, and the de
 
 `scripts/model_records.py` runs the long records on a fitted card and writes
 `build/model_records/summary.md`.
+
+Tie cal_done low in a deck at a fixed code, as the small-signal decks do, and the mode stays off.
+`scripts/loud_powerup.py` runs power-ups with a 10 Pa tone through the settle mode
+(`benches/model_settle.spice`). `make settle-record` runs every phase at typical and slow_cold over
+the bump from the sensing node and writes the tables into the records. The front end's
+configuration runs the same script as two benches: `settle`, which fits the follower core, the PGA
+and the OTA at each corner and mismatch sample and runs the worst phases of the record for the
+row offset_after_sound, and `tone_20khz`, which runs the search against a 10 Pa, 20 kHz tone for
+the row sound_20khz.

@@ -111,3 +111,20 @@ transistor calibration bench, so the search and the last autozero meet the tone 
 On transistors the offset lies between -83.1 and +82.8 mV at typical and slow_cold, and the gain
 error between -0.29 and +0.12 dB (clean-clone run of commit 0f6dd47). The model, like the transistors, misses the 50 mV limit of
 the offset row, because the last autozero stores the tone's instantaneous value.
+
+## Offset after a loud power-up
+
+A 10 Pa, 1 kHz tone is present from t = 0, so the release of preset and the last autozero store
+its value at the phase that the tone has against the clock. Eight phases from 0 to 157.5 degrees,
+each in both polarities, cover the period in steps of 22.5 degrees. Each run calibrates the model
+with mic_cal through d_cosim and goes on through the settle mode at a step of 20 us, and the mean
+of the differential output over each period of the tone is taken from its running integral. The
+offset is the largest of those means from 30 ms after cal_done to the end of the run. The bump is
+the largest move of the mean away from its value at 30 ms, which is where a charge left on mm
+shows, and the charge left on mm is its mean at 30 ms less vb_in.
+
+A charge left on mm peaks at the output after ln(a/b) ab/(a - b), where a is mm's time constant
+and b the PGA's at the silent code, both without the settle mode. Each run lasts twice that time
+after cal_done. That is less than several of mm's time constants at these corners (44 s at
+typical), and it reaches the bump's peak. The settle mode uses the parameters of the fading law
+(see the model's user guide), because its element is not yet simulated on transistors.

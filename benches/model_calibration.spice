@@ -70,8 +70,8 @@ meas tran code0_level find v(code0) at=32.1m
 let code = 16 * (code4_level gt high / 2) + 8 * (code3_level gt high / 2) + 4 * (code2_level gt high / 2) + 2 * (code1_level gt high / 2) + (code0_level gt high / 2)
 
 * Tone amplitude over the last whole millisecond
-* cal_done rises near 0.54 ms, and the settle mode's high-pass takes about 0.4 dB of a 1 kHz tone
-* in the millisecond after it, so the tone is measured 30 ms later.
+* cal_done rises near 0.54 ms, and the settle mode's high-pass is still fast in the milliseconds
+* after it, so the tone and the offset are measured 30 ms later.
 let vdiff = v(outp) - v(outn)
 meas tran vdiff_max max vdiff from=31.1m to=32.1m
 meas tran vdiff_min min vdiff from=31.1m to=32.1m

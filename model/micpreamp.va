@@ -79,11 +79,14 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     parameter real cmp_clear = 0.1 from (0:inf);
     parameter real tau_track = 10e-9 from (0:inf);
 
-    // Settle mode, a conductance that fades as t1/(t + t1) from the rising edge of cal_done
-    parameter real settle_t1 = 100e-6 from (0:inf);
-    parameter real settle_g_pga = 1.2e-8 from [0:inf);
+    // Settle mode, a conductance that fades as t1/(t + t1) from the rising edge of cal_done and
+    // switches off at settle_end of its start
+    parameter real settle_t1 = 25e-3 from (0:inf);
+    parameter real settle_g_pga = 3e-10 from [0:inf);
     parameter real settle_pga_skew = 0 from (-2:2);
-    parameter real settle_g_mm = 2.8e-8 from [0:inf);
+    parameter real settle_g_mm = 3.6e-10 from [0:inf);
+    parameter real settle_end = 0.09 from [0:1);
+    parameter real settle_end_width = 1e-4 from (0:inf);
     parameter real settle_kick = 1.0 from (0:inf);
     parameter real settle_slope = 0.05 from (0:inf);
     parameter real settle_c = 1e-9 from (0:inf);
@@ -115,7 +118,7 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     real cf_fixed, cf_on, cf_off, q_gp, q_gn, plate_p, plate_n;
     real vd_out, vin_cmp, hold_leak;
     real swing, magnitude, knee_arg, knee;
-    real s_done, fade, fade_arg, g_settle_p, g_settle_n;
+    real s_done, fade, fade_arg, running, g_settle_p, g_settle_n;
 
     analog begin
         // Read the logic inputs
@@ -195,8 +198,18 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         I(settle, vss) <+ s_preset * V(settle, vss) / settle_r_clear;
         I(settle, vss) <+ 1e-12 * V(settle, vss);
 
-        // Settle mode on the sensing node
-        I(mm, vss) <+ settle_g_mm * fade * (V(mm, vss) - vb);
+        // End of the mode
+        // The elements switch off when the conductance has faded to settle_end of its start, as the
+        // circuit's end detector opens their switches.
+        if (settle_end > 0)
+            running = 0.5 * (1 + tanh((V(settle, vss) - settle_kick - settle_slope * ln(settle_end))
+                / settle_end_width));
+        else
+            running = 1;
+
+        // Settle mode on both sensing nodes
+        I(mm, vss) <+ settle_g_mm * running * fade * (V(mm, vss) - vb);
+        I(mm_d, vss) <+ settle_g_mm * running * fade * (V(mm_d, vss) - vb);
 
         // Injector
         // inj_gain carries the side wall and the switch charge that the step adds to the area term.
@@ -244,8 +257,8 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         I(vgn, outp_i) <+ s_az * V(vgn, outp_i) / r_az;
 
         // Settle mode across each feedback network
-        g_settle_p = settle_g_pga * (1 + 0.5 * settle_pga_skew) * fade;
-        g_settle_n = settle_g_pga * (1 - 0.5 * settle_pga_skew) * fade;
+        g_settle_p = settle_g_pga * (1 + 0.5 * settle_pga_skew) * running * fade;
+        g_settle_n = settle_g_pga * (1 - 0.5 * settle_pga_skew) * running * fade;
         I(vgp, outn_i) <+ g_settle_p * V(vgp, outn_i);
         I(vgn, outp_i) <+ g_settle_n * V(vgn, outp_i);
 

@@ -28,7 +28,7 @@ ABOVE_RANGE = 1.4
 # Reset timing, in the low phase of the clock, whose rising edges fall at 0.5 us past each us
 RELEASE = 10.2e-6
 # Pulses land in the strobe of the second trial, just after the decision edge of the fourth, and
-# 100 us into the settle mode, where its feedback conductance would still cost the search a code
+# 100 us into the settle mode, which the reset must clear until the next cal_done
 PULSES = {"reset_in_strobe": (16, checks.PRESET_CYCLES + checks.TRIAL_CYCLES + 12),
           "reset_after_decision": (26, checks.PRESET_CYCLES + 3 * checks.TRIAL_CYCLES
                                 + checks.DECIDE + 1),

@@ -55,12 +55,15 @@ SWITCHED_UNITS = 31
 OTA_FIT_SWING = 2.2
 
 # Settle mode law until the circuit's own element is simulated
-# The conductance fades as t1/(t + t1) from cal_done, so a stored charge falls as
-# (t1/(t + t1))^order and the time constant grows as (t + t1)/order.
-SETTLE_T1 = 100e-6
-SETTLE_ORDER_PGA = 2.0
-SETTLE_ORDER_MM = 2.0
-SETTLE_CODE = 16
+# The conductance fades as t1/(t + t1) from cal_done, so the PGA's time constant grows as
+# alpha (t + t1), with alpha taken at code 20. The section on mm has a sink of 1/10 of the timer's
+# diode, and the PGA's chain of six sections a sink of 1/4 each, so mm gets 1.2 times the chain's
+# conductance. The elements switch off when the timer current has fallen to 0.09 of its start.
+SETTLE_T1 = 25e-3
+SETTLE_ALPHA_PGA = 0.08
+SETTLE_CODE = 20
+SETTLE_MM_RATIO = 1.2
+SETTLE_END = 0.09
 
 
 class BenchError(Exception):
@@ -370,19 +373,17 @@ def fit_feedback(resistance: float, current_at_075: float) -> dict[str, float]:
     return {"r_feedback": resistance, "v_feedback": math.sqrt(low * high)}
 
 
-def settle_law(params: dict[str, float], mm_per_vm: float, t1: float = SETTLE_T1,
-               order_pga: float = SETTLE_ORDER_PGA, order_mm: float = SETTLE_ORDER_MM) -> dict[str, float]:
-    """Settle mode conductances at cal_done from the fading law and the fitted capacitances."""
-    if not t1 > 0 or not order_pga > 0 or not order_mm > 0:
-        raise BenchError(f"settle law t1 {t1} s, orders {order_pga} and {order_mm}")
-    if not 0 < mm_per_vm < 1:
-        raise BenchError(f"mm over V_M {mm_per_vm} out of range")
+def settle_law(params: dict[str, float], t1: float = SETTLE_T1, alpha: float = SETTLE_ALPHA_PGA,
+               mm_ratio: float = SETTLE_MM_RATIO, end: float = SETTLE_END) -> dict[str, float]:
+    """Settle mode conductances at cal_done from the fading law and the fitted feedback capacitance."""
+    if not t1 > 0 or not alpha > 0 or not mm_ratio > 0 or not 0 <= end < 1:
+        raise BenchError(f"settle law t1 {t1} s, alpha {alpha}, mm ratio {mm_ratio}, end {end}")
     c_feedback = (FIXED_UNITS + SETTLE_CODE) * params["c_unit"] + params.get("c_f_extra", 0.0)
-    c_sensing = SENSOR_CM / mm_per_vm
     if not c_feedback > 0:
         raise BenchError(f"feedback capacitance {c_feedback} F")
-    return {"settle_t1": t1, "settle_g_pga": order_pga * c_feedback / t1,
-            "settle_g_mm": order_mm * c_sensing / t1, "settle_pga_skew": 0.0}
+    g_pga = c_feedback / (alpha * t1)
+    return {"settle_t1": t1, "settle_g_pga": g_pga, "settle_g_mm": mm_ratio * g_pga,
+            "settle_pga_skew": 0.0, "settle_end": end}
 
 
 def fit_noise(freq: np.ndarray, density: np.ndarray, exponents=np.arange(0.5, 2.501, 0.05),
@@ -425,9 +426,9 @@ MODEL_ORDER = [
     "comp5", "knee_gain", "knee_v", "knee_width", "r_feedback", "v_feedback", "white_fe", "flicker_fe", "exponent_fe", "white_pr",
     "flicker_pr", "exponent_pr", "white_pga", "flicker_pga", "exponent_pga", "white_other",
     "flicker_other", "exponent_other", "ota_offset", "settle_t1", "settle_g_pga", "settle_pga_skew",
-    "settle_g_mm",
+    "settle_g_mm", "settle_end",
 ]
-SETTLE_NOTE = ("* settle_t1, settle_g_pga and settle_g_mm follow the fading law of the settle mode, "
+SETTLE_NOTE = ("* settle_t1, settle_g_pga, settle_g_mm and settle_end follow the fading law of the settle mode, "
                "not a transistor run.")
 
 
@@ -494,7 +495,7 @@ def fit_blocks(folder: Path, transistors: list[str],
                       pga["f_closed_hz"], params)
     params["c_f_extra"] = pga_fit["c_f_extra"]
     params["gbw"] = pga_fit["gbw"]
-    params.update(settle_law(params, follower["mm_per_vm"]))
+    params.update(settle_law(params))
     return params, pga_fit, follower
 
 

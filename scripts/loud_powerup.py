@@ -8,6 +8,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,8 +36,8 @@ SECTION = "## Offset after a loud power-up"
 # Worst phases of the long record at each corner, as (sound in Pa, phase in degrees)
 # Each polarity keeps the phase whose offset from 30 ms on was largest in `make settle-record`.
 WORST_CASES = {
-    "typical": [(10, 90), (-10, 90)],
-    "slow_cold": [(10, 90), (-10, 90)],
+    "typical": [(10, 135), (-10, 135)],
+    "slow_cold": [(10, 135), (-10, 135)],
 }
 
 # Bump span of the offset bench, as a multiple of the bump's peak time
@@ -283,7 +284,7 @@ def document(args: argparse.Namespace) -> int:
         raise bench.BenchError(f"{args.document} has no section '{SECTION}'")
     head, _, rest = text.partition(SECTION)
     body, heading, tail = rest.partition("\n## ")
-    intro = body.split("\n| Corner | Sound", 1)[0].rstrip("\n")
+    intro = re.split(r"\n(?:Made by `|\| Corner \|)", body, maxsplit=1)[0].rstrip("\n")
     corners = ["| Corner | Settle mode | mm (s) | PGA (s) | Run to (s) | Worst offset from 30 ms (mV) "
                "| Worst bump (mV) |", "|---|---|---|---|---|---|---|"]
     for summary in records:

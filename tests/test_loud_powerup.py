@@ -159,6 +159,10 @@ def test_document_section_is_replaced_and_the_rest_kept(tmp_path):
     assert "| slow_cold | on | 44.0 | 8.2 | 34.0 | -2.50 | 0.50 |" in text
     assert text.rstrip().endswith("## Later\n\nAfter.")
 
+    # A second run replaces its own tables
+    loud.main(["document", *map(str, paths), "--document", str(document), "--command", "make settle-record"])
+    assert document.read_text() == text
+
 
 def test_document_without_the_section_fails(tmp_path):
     document = tmp_path / "records.md"

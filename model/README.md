@@ -16,16 +16,18 @@ at large swing, and whose capacitance sets the unity-gain frequency. The outputs
 behind a small resistance. The injector moves the bottom plate of C_inj from inj_lo to inj_hi, and
 the comparator compares the output step since the last autozero with the ladder threshold.
 
-The settle mode clears what the last autozero and the release of preset store of a loud sound.
-A rising cal_done kicks a control node up by `settle_kick`, and a discharge that grows
-exponentially with the node's level brings it down, as the diode-connected device of the circuit
-does. The mode's conductance follows exp((V - settle_kick)/settle_slope), so it fades as
-t1/(t + t1) from cal_done without a clock. It acts across each feedback network, from the virtual
-ground to the output, with `settle_g_pga` at cal_done, and from mm to vb_in with `settle_g_mm`. A
-charge stored on either node then falls as (t1/(t + t1))^n, where n is the conductance at
-cal_done times t1 over the node's capacitance, and the node's time constant grows as (t + t1)/n.
-Preset clears the control node, so a calibration started during the mode finds the feedback at
-its normal resistance.
+The settle mode clears what the last autozero and the release of preset store of a loud sound
+("Settle mode", section "Control law"). A rising cal_done kicks a control node up by
+`settle_kick`, and a discharge that grows exponentially with the node's level brings it down, as
+the timer's diode does in the circuit. The mode's conductance follows
+exp((V - settle_kick)/settle_slope), so it fades as t1/(t + t1) from cal_done without a clock. It
+acts across each feedback network, from the virtual ground to the output, with `settle_g_pga` at
+cal_done, and from mm and mm_d to vb_in with `settle_g_mm`. The time constant of each node then
+grows as alpha (t + t1), where alpha is the node's capacitance over the conductance at cal_done
+times t1, and a charge stored on the node falls as (t1/(t + t1))^(1/alpha). When the conductance
+has faded to `settle_end` of its start, the elements switch off within about a millisecond, as
+the circuit's end detector opens their switches. Preset clears the control node,
+so a calibration started during the mode finds the feedback at its normal resistance.
 
 ## Ports
 
@@ -72,18 +74,23 @@ whose default is the typical fit.
 | `ota_offset` | OTA input error at zero output, which the output keeps after autozero | OTA in resistive feedback |
 | `r_feedback`, `v_feedback` | feedback pseudo-resistor, I = v_feedback/r_feedback sinh(V/v_feedback) | 10 mV and 0.75 V across it |
 | `white_*`, `flicker_*`, `exponent_*` | noise of fe_core, pseudo_r, pga and other, referred to V_M | front-end .noise at the calibrated code |
-| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 100 us |
-| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, n = 2 at code 16 |
-| `settle_g_mm` | settle conductance from mm to vb_in at cal_done | fading law, n = 2 on mm's capacitance |
-| `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear` | kick and exponential slope of the control node, its capacitance and its clearing resistance under preset | not fitted |
+| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 25 ms |
+| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, alpha 0.08 at code 20 |
+| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | fading law, 1.2 times `settle_g_pga` |
+| `settle_end` | fraction of the starting conductance at which the elements switch off | fading law, 0.09 |
+| `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear`, `settle_end_width` | kick and exponential slope of the control node, its capacitance, its clearing resistance under preset and the width of the switch-off in its level | not fitted |
 
-The settle parameters are not fitted on transistors. The settle element of the circuit is not
-simulated yet, so the model bench computes `settle_g_pga` and `settle_g_mm` from the fading law
-with t1 = 100 us and n = 2 on the fitted feedback capacitance at code 16 and the capacitance of
-mm, and says so in the card. With these values the time constant of either node reaches 6 ms
-12 ms after cal_done and 15 ms at 30 ms. The conductance falls below 1/20 of the feedback
-pseudo-resistor's at fast_hot (515 GOhm) about 11 s after cal_done, which is the mode's end time
-under this law. `settle_pga_skew` is 0 until the element's mismatch is known.
+The settle parameters are not fitted on transistors. The settle element is not part of the circuit
+that the model bench simulates, so the bench computes them from the law that "Settle mode" states.
+t1 is 25 ms, and `settle_g_pga` gives alpha = 0.08 with the fitted feedback capacitance at code 20
+(about 0.3 nS at typical). The section on mm has a sink of 1/10 of the timer's diode where each of
+the PGA's six sections in series has 1/4, so `settle_g_mm` is 1.2 times `settle_g_pga`, which gives
+mm an alpha of about 0.15. The end detector trips when the timer current has fallen to 0.09 of its
+start, about 250 ms after cal_done, where the PGA's time constant is about 22 ms and mm's about 42
+ms. The card says that these parameters come from the law. The model's elements are linear
+conductances, while each section of the circuit is linear only up to about 2 Ut across it, and
+the model holds no leakage of the elements once they are off. `settle_pga_skew` is 0 until the
+elements' mismatch is known.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
 estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried

@@ -90,3 +90,8 @@ No attempt meets 0.5 dB over every phase and frequency tried, so the logic is un
 comes nearest, but only because its 99 us of trials a bit span two periods of 20 kHz and near two
 of 19 kHz. It misses at 21 kHz, and its search is 335 cycles longer than today's. The integration
 limit of about 0.5 Pa at 20 kHz at power-up stays.
+
+## Row on the model
+
+The row sound_20khz runs in CI on the model fitted at typical (bench tone_20khz of the front end's configuration, `scripts/loud_powerup.py sound`). It calibrates the model with today's logic against a 10 Pa, 20 kHz tone at 0, 30, 60, 90, 120 and 150 degrees in both polarities, and judges the gain error from the code found, as above. `signoff sim signoff/micpreamp.toml tone_20khz --corner typical --samples 0` gave -1.32 to +2.29 dB (silent code 20), the same range as the 72 phases of today's logic, in 43 s. The row holds the three attempts above as out of reach and stays open.
+

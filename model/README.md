@@ -17,17 +17,17 @@ behind a small resistance. The injector moves the bottom plate of C_inj from inj
 the comparator compares the output step since the last autozero with the ladder threshold.
 
 The settle mode clears what the last autozero and the release of preset store of a loud sound
-("Settle mode", section "Control law"). A rising cal_done kicks a control node up by
-`settle_kick`, and a discharge that grows exponentially with the node's level brings it down, as
-the timer's diode does in the circuit. The mode's conductance follows
-exp((V - settle_kick)/settle_slope), so it fades as t1/(t + t1) from cal_done without a clock. It
-acts across each feedback network, from the virtual ground to the output, with `settle_g_pga` at
-cal_done, and from mm and mm_d to vb_in with `settle_g_mm`. The time constant of each node then
-grows as alpha (t + t1), where alpha is the node's capacitance over the conductance at cal_done
-times t1, and a charge stored on the node falls as (t1/(t + t1))^(1/alpha). When the conductance
-has faded to `settle_end` of its start, the elements switch off within about a millisecond, as
-the circuit's end detector opens their switches. Preset clears the control node,
-so a calibration started during the mode finds the feedback at its normal resistance.
+("Settle mode", section "Control law"). A rising cal_done kicks a control node up by `settle_kick`,
+and a discharge that grows exponentially with the node's level brings it down, as the timer's diode
+does in the circuit. The mode's conductance follows exp((V - settle_kick)/settle_slope), so it
+fades as t1/(t + t1) from cal_done without a clock. It acts across each feedback network, from the
+virtual ground to the output, with `settle_g_pga` at cal_done, and from mm and mm_d to vb_in with
+`settle_g_mm`. The time constant of each node then grows as alpha (t + t1), where alpha is the
+node's capacitance over the conductance at cal_done times t1, and a charge stored on the node falls
+as (t1/(t + t1))^(1/alpha). When the conductance has faded to `settle_end` of its start, the
+elements switch off within about a millisecond, as the circuit's end detector opens their switches.
+Preset clears the control node, so a calibration started during the mode finds the feedback at its
+normal resistance.
 
 ## Ports
 
@@ -93,14 +93,16 @@ the model holds no leakage of the elements once they are off. `settle_pga_skew` 
 elements' mismatch is known.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
-estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried
-on an internal node. ngspice integrates the ddt of a nonlinear charge of an OSDI model with an
-error of first order in the step, which moved mm by 0.35 mV a second under a 10 Pa tone at a
-20 us step, and that drift came back through the PGA as a slow output offset. The noise of every group is referred to V_M at the calibrated code
-with `cpar` at 1, so it does not follow `cpar`, `gain_scale` or the code. The comparator has no
-offset of its own and takes its threshold straight from the ladder taps. The model holds no
-mismatch, and it has no second harmonic beyond that of the core capacitance, so it reads the THD
-at 10 Pa about 20 dB better than the transistors (see "Records on the Verilog-A model").
+estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried on
+an internal node. ngspice integrates the ddt of a nonlinear charge of an OSDI model with an error
+of first order in the step, which moved mm by 0.35 mV a second under a 10 Pa tone at a 20 us step,
+and that drift came back through the PGA as a slow output offset. The noise of every group is
+referred to V_M at the calibrated code with `cpar` at 1, so it does not follow `cpar`, `gain_scale`
+or the code. The comparator has no offset of its own and takes its threshold straight from the
+ladder taps. The model's two sides differ only by `ota_offset` and `settle_pga_skew`, so a mismatch
+sample reaches it through the parameters fitted on that sample. The model has no second harmonic
+beyond that of the core capacitance, so it reads the THD at 10 Pa about 20 dB better than the
+transistors (see "Records on the Verilog-A model").
 
 ## Use
 

@@ -137,7 +137,7 @@ typical, 66 s at slow_cold), and it reaches the bump's peak. The settle mode use
 of its fading law (see the model's user guide), because the circuit that the model bench
 simulates has no settle element yet, so the figures hold for that law and not yet for the circuit.
 
-Made by `make settle-record`.
+Made by `make settle-record` on the model, deck and scripts of commit 650c86e.
 
 | Corner | Settle mode | mm (s) | PGA (s) | Run to (s) | Worst offset from 30 ms (mV) | Worst bump (mV) |
 |---|---|---|---|---|---|---|

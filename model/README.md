@@ -16,6 +16,19 @@ at large swing, and whose capacitance sets the unity-gain frequency. The outputs
 behind a small resistance. The injector moves the bottom plate of C_inj from inj_lo to inj_hi, and
 the comparator compares the output step since the last autozero with the ladder threshold.
 
+The settle mode clears what the last autozero and the release of preset store of a loud sound
+("Settle mode", section "Control law"). A rising cal_done kicks a control node up by `settle_kick`,
+and a discharge that grows exponentially with the node's level brings it down, as the timer's diode
+does in the circuit. The mode's conductance follows exp((V - settle_kick)/settle_slope), so it
+fades as t1/(t + t1) from cal_done without a clock. It acts across each feedback network, from the
+virtual ground to the output, with `settle_g_pga` at cal_done, and from mm and mm_d to vb_in with
+`settle_g_mm`. The time constant of each node then grows as alpha (t + t1), where alpha is the
+node's capacitance over the conductance at cal_done times t1, and a charge stored on the node falls
+as (t1/(t + t1))^(1/alpha). When the conductance has faded to `settle_end` of its start, the
+elements switch off within about a millisecond, as the circuit's end detector opens their switches.
+Preset clears the control node, so a calibration started during the mode finds the feedback at its
+normal resistance.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -27,6 +40,7 @@ the comparator compares the output step since the last autozero with the ladder 
 | c4 to c0 | input | gain code, 16 nominal, a higher code gives a lower gain |
 | dvdd | input | logic supply, sets the logic threshold at half its level |
 | vss | ground | reference of every port |
+| cal_done | input | end of the calibration from the logic, 0 to V(dvdd); its rising edge arms the settle mode |
 
 The logic inputs are read with a tanh of width `v_logic` about half of V(dvdd). Until dvdd passes
 `v_release`, preset and az read as high and the other inputs as low, as the level shifters give
@@ -57,15 +71,38 @@ whose default is the typical fit.
 | `a0`, `comp3`, `comp5` | OTA input error = v/a0 + comp3 v^3 + comp5 v^5 + knee | OTA in resistive feedback |
 | `knee_gain`, `knee_v`, `knee_width` | extra error per volt past the CMFB's saturation, a softplus knee | same sweep |
 | `gbw` | OTA unity-gain frequency | PGA upper corner at code 16 |
+| `ota_offset` | OTA input error at zero output, which the output keeps after autozero | OTA in resistive feedback |
 | `r_feedback`, `v_feedback` | feedback pseudo-resistor, I = v_feedback/r_feedback sinh(V/v_feedback) | 10 mV and 0.75 V across it |
 | `white_*`, `flicker_*`, `exponent_*` | noise of fe_core, pseudo_r, pga and other, referred to V_M | front-end .noise at the calibrated code |
+| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 25 ms |
+| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, alpha 0.08 at code 20 |
+| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | fading law, 1.2 times `settle_g_pga` |
+| `settle_end` | fraction of the starting conductance at which the elements switch off | fading law, 0.09 |
+| `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear`, `settle_end_width` | kick and exponential slope of the control node, its capacitance, its clearing resistance under preset and the width of the switch-off in its level | not fitted |
+
+The settle parameters are not fitted on transistors. The settle element is not part of the circuit
+that the model bench simulates, so the bench computes them from the law that "Settle mode" states.
+t1 is 25 ms, and `settle_g_pga` gives alpha = 0.08 with the fitted feedback capacitance at code 20
+(about 0.3 nS at typical). The section on mm has a sink of 1/10 of the timer's diode where each of
+the PGA's six sections in series has 1/4, so `settle_g_mm` is 1.2 times `settle_g_pga`, which gives
+mm an alpha of about 0.15. The end detector trips when the timer current has fallen to 0.09 of its
+start, about 250 ms after cal_done, where the PGA's time constant is about 22 ms and mm's about 42
+ms. The card says that these parameters come from the law. The model's elements are linear
+conductances, while each section of the circuit is linear only up to about 2 Ut across it, and
+the model holds no leakage of the elements once they are off. `settle_pga_skew` is 0 until the
+elements' mismatch is known.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
-estimates and are not fitted. The noise of every group is referred to V_M at the calibrated code
-with `cpar` at 1, so it does not follow `cpar`, `gain_scale` or the code. The comparator has no
-offset of its own and takes its threshold straight from the ladder taps. The model holds no
-mismatch, and it has no second harmonic beyond that of the core capacitance, so it reads the THD
-at 10 Pa about 20 dB better than the transistors (see "Records on the Verilog-A model").
+estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried on
+an internal node. ngspice integrates the ddt of a nonlinear charge of an OSDI model with an error
+of first order in the step, which moved mm by 0.35 mV a second under a 10 Pa tone at a 20 us step,
+and that drift came back through the PGA as a slow output offset. The noise of every group is
+referred to V_M at the calibrated code with `cpar` at 1, so it does not follow `cpar`, `gain_scale`
+or the code. The comparator has no offset of its own and takes its threshold straight from the
+ladder taps. The model's two sides differ only by `ota_offset` and `settle_pga_skew`, so a mismatch
+sample reaches it through the parameters fitted on that sample. The model has no second harmonic
+beyond that of the core capacitance, so it reads the THD at 10 Pa about 20 dB better than the
+transistors (see "Records on the Verilog-A model").
 
 ## Use
 
@@ -79,7 +116,7 @@ openvaf model/micpreamp.va -o build/model/micpreamp.osdi
 .control
 pre_osdi build/model/micpreamp.osdi
 .endc
-Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 micpreamp cpar=1.0
+Nfront vm outp outn cmp preset az inj strobe c4 c3 c2 c1 c0 dvdd 0 cal_done micpreamp cpar=1.0
 .model micpreamp micpreamp_model
 ```
 
@@ -92,3 +129,12 @@ that code. `benches/model_calibration.spice` is the calibration deck, and the de
 
 `scripts/model_records.py` runs the long records on a fitted card and writes
 `build/model_records/summary.md`.
+
+Tie cal_done low in a deck at a fixed code, as the small-signal decks do, and the mode stays off.
+`scripts/loud_powerup.py` runs power-ups with a 10 Pa tone through the settle mode
+(`benches/model_settle.spice`). `make settle-record` runs every phase at typical and slow_cold over
+the bump from the sensing node and writes the tables into the records. The front end's
+configuration runs the same script as two benches: `settle`, which fits the follower core, the PGA
+and the OTA at each corner and mismatch sample and runs the worst phases of the record for the
+row offset_after_sound, and `tone_20khz`, which runs the search against a 10 Pa, 20 kHz tone for
+the row sound_20khz.

@@ -115,6 +115,21 @@ def plot_response(run, label, out, commit):
     save(figure, out, "response.png")
 
 
+# Plot the supply rejection against frequency
+def plot_supply(run, label, out, commit):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        plot = read_plot(need(run / "spec" / "supply" / corner / "supply.raw"))
+        freq = np.real(plot.axis)
+        gain = plot.vector("v(outp)") - plot.vector("v(outn)")
+        axes.semilogx(freq, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
+    axes.plot([217, 1e3], [-54, -54], "o", color="0.3", label="limit at 217 Hz and 1 kHz")
+    axes.axvspan(20, 20e3, color="0.92", zorder=0)
+    finish(figure, axes, "Frequency (Hz)", "Differential output per volt of avdd (dB)",
+           "Supply rejection, transistors with the extracted core", label, commit)
+    save(figure, out, "supply.png")
+
+
 # Plot the A-weighted noise density with each group's share
 def plot_noise(run, label, out, commit, corner):
     noise = load_noise(str(need(run / "spec" / "noise" / corner / "noise.raw")))
@@ -210,6 +225,7 @@ def main():
     label = "/".join(run.parts[-3:])
 
     plot_response(run, label, args.out, commit)
+    plot_supply(run, label, args.out, commit)
     plot_noise(run, label, args.out, commit, args.noise_corner)
     plot_thd(values, label, args.out, commit, args.model_records)
     plot_gain_error(values, label, args.out, commit)

@@ -37,6 +37,7 @@ op
 alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
 alter @vaz_drive[pwl] = [ 0 0 1 0 ]
 ac dec 20 10 10k
+write supply.raw v(outp) v(outn) v(avdd)
 
 * Refer the differential output to the ripple on avdd
 let ripple = v(avdd)

@@ -121,7 +121,7 @@ def plot_supply(run, label, out, commit):
     for corner in CORNERS:
         plot = read_plot(need(run / "spec" / "supply" / corner / "supply.raw"))
         freq = np.real(plot.axis)
-        gain = plot.vector("v(outp)") - plot.vector("v(outn)")
+        gain = (plot.vector("v(outp)") - plot.vector("v(outn)")) / plot.vector("v(avdd)")
         axes.semilogx(freq, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
     axes.plot([217, 1e3], [-54, -54], "o", color="0.3", label="limit at 217 Hz and 1 kHz")
     axes.axvspan(20, 20e3, color="0.92", zorder=0)

@@ -14,6 +14,7 @@ RUNS = (
     ("signoff/fe_core.toml", "fe_core", "fe_core extracted"),
 )
 MODEL_FIGURES = ("model.",)
+RECORD_FIGURES = ("settle.", "tone_20khz.")
 DIGITAL_FIGURES = ("logic.", "reset.", "flow.")
 
 
@@ -66,6 +67,8 @@ def source(row, default):
     figure = row["figure"]
     if figure.startswith(MODEL_FIGURES):
         return "model against transistors"
+    if figure.startswith(RECORD_FIGURES):
+        return "model fitted on transistors"
     if figure.startswith(DIGITAL_FIGURES):
         return "logic and flow"
     return default

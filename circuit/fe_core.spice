@@ -1,6 +1,6 @@
 * Bootstrapped follower front end
 
-.subckt fe_core avdd vss mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe
+.subckt fe_core avdd vss mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l
 
 * Bias replica for the follower current sources
 * The leg carries 2 uA through fifteen series units, so the active source mirrors 30 times that and the dummy source 15 times at equal drop.
@@ -82,5 +82,22 @@ XMinjl inj_bot inj_n inj_lo vss sg13_hv_nmos w=1u l=0.45u
 XCinjd injd_bot mm_d cap_cmim w=7.07u l=7.07u ; matches the active injector
 XMinjdh injd_bot vss inj_hi vss sg13_hv_nmos w=1u l=0.45u ; always off, matches parasitics
 XMinjdl injd_bot avdd inj_lo vss sg13_hv_nmos w=1u l=0.45u ; always on
+
+* Settle element
+* One section of the PGA's settle element from each sensing node to vb_in clears the charge that
+* the release of preset stores on mm. The section on mm_d matches it, so the offset of about Ut/40
+* that a section leaves on its node appears on both sides of the path.
+XMsms mm run_h settle_end vss sg13_hv_nmos w=0.3u l=0.45u ; minimum, junction on mm below 1 fF
+XMsma settle_end settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u ; 40 times XMsmd
+XMsmb vb_in settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u ; matches XMsma
+XMsmd settle_gate settle_gate settle_common settle_common sg13_hv_pmos w=0.3u l=24u ; reference of the pair
+XMsmk settle_gate settle_n vss vss sg13_hv_nmos w=0.3u l=20u ; 1/10 of the timer's NMOS diode
+XMsmh settle_common run_l vb_in vss sg13_hv_nmos w=0.3u l=2u ; bias from vb_in between modes
+XMsds mm_d run_h settle_end_d vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsms
+XMsda settle_end_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
+XMsdb vb_in settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
+XMsdd settle_gate_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=0.3u l=24u ; matches XMsmd
+XMsdk settle_gate_d settle_n vss vss sg13_hv_nmos w=0.3u l=20u ; matches XMsmk
+XMsdh settle_common_d run_l vb_in vss sg13_hv_nmos w=0.3u l=2u ; matches XMsmh
 
 .ends fe_core

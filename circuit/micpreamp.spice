@@ -1,24 +1,26 @@
 * MEMS microphone front end, analog top level
 
 .subckt micpreamp avdd dvdd vss iref mic_in mic_sub mic_guard outp outn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp
++ preset az inj strobe code4 code3 code2 code1 code0 cmp cal_done
 Xcore avdd dvdd vss iref mic_in mic_sub mic_guard outp outn outp outn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp_core
++ preset az inj strobe code4 code3 code2 code1 code0 cmp cal_done micpreamp_core
 .ends micpreamp
 
 * Front end with the OTA outputs on ports of their own
 * The stability testbench opens the tie between drvp and outp to probe the loops with every load in place.
 .subckt micpreamp_core avdd dvdd vss iref mic_in mic_sub mic_guard outp outn drvp drvn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp
++ preset az inj strobe code4 code3 code2 code1 code0 cmp cal_done
 
 * Blocks
 Xbias avdd vss iref ib_fe ib_ota ib_cmp bias
 Xladder avdd vss vb_in vcm vth_p vth_n inj_lo inj_hi ladder
-Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe fe_core
-Xpga avdd vss mic_sub sf_d outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota pga
+Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
+Xpga avdd vss mic_sub sf_d outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
++ settle_n run_h run_l pga
+Xsettle avdd vss ib_ota done_h settle_n run_h run_l settle_timer
 Xcmp avdd vss outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
 Xshift avdd dvdd vss preset az inj strobe code4 code3 code2 code1 code0
-+ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
++ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp cal_done done_h shifters
 
 * Estimated wire loads
 * Lengths are from the floorplan sketch: the follower beside the PGA inputs, the ladder and comparator beside the PGA outputs, the shifters at the logic edge.
@@ -43,5 +45,9 @@ XWc1 code_h1 vss cparasitic c=15f
 XWc0 code_h0 vss cparasitic c=15f
 XWcmph cmp_h vss cparasitic c=10f
 XWcmp cmp vss cparasitic c=10f
+XWdone done_h vss cparasitic c=15f ; shifter to timer, beside the PGA
+XWsettle settle_n vss cparasitic c=40f ; timer to both feedback arrays and the follower core
+XWrunh run_h vss cparasitic c=40f
+XWrunl run_l vss cparasitic c=40f
 
 .ends micpreamp_core

@@ -1,6 +1,7 @@
 * Programmable gain amplifier
 
 .subckt pga avdd vss inp inn outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
++ settle_n run_h run_l
 
 * OTA with its bias and CMFB
 * The OTA drives drvp and drvn, which the top level ties to outp and outn. A testbench can open
@@ -26,8 +27,10 @@ XMi0p code_l0 code_h0 avdd avdd sg13_hv_pmos w=1u l=0.45u ; matches XMi4p
 
 * Feedback networks
 * vgp is the inverting input of outn, so its network returns from outn.
-XFp vgp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd vss pga_feedback
-XFn vgn outp vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd vss pga_feedback
+XFp vgp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd vss
++ settle_n run_h run_l pga_feedback
+XFn vgn outp vcm code_h4 code_h3 code_h2 code_h1 code_h0 code_l4 code_l3 code_l2 code_l1 code_l0 az_h avdd vss
++ settle_n run_h run_l pga_feedback
 
 .ends pga
 
@@ -93,7 +96,7 @@ XRcy scy vss vss rppd w=0.5u l=369u ; lifts cmy by the sink degeneration drop
 .ends pga_ota
 
 * Feedback array, pseudo-resistor and autozero switch of one side
-.subckt pga_feedback vg out vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b az avdd vss
+.subckt pga_feedback vg out vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b az avdd vss settle_n run_h run_l
 
 * Fixed feedback, 18 units
 XCf0 out vg cap_cmim w=3.18u l=3.18u ; 15.7 fF unit, square so every unit has the same edge share
@@ -181,6 +184,19 @@ XMoff4p p4 c4 vcm avdd sg13_hv_pmos w=1u l=0.45u ; matches XMon0p
 * Pseudo-resistor
 XR vg out pga_pseudo_r
 
+* Settle element
+* Six sections in series spread a 0.5 V swing to about 80 mV each, inside the range where a section
+* still conducts in proportion to its voltage. The switches at both ends open the chain between
+* modes, while each section keeps its bias from vcm.
+XMsi vg run_h c0 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum, about 1 fC into vg when it switches
+XS1 c0 c1 settle_n run_l vcm avdd vss settle_section
+XS2 c1 c2 settle_n run_l vcm avdd vss settle_section
+XS3 c2 c3 settle_n run_l vcm avdd vss settle_section
+XS4 c3 c4 settle_n run_l vcm avdd vss settle_section
+XS5 c4 c5 settle_n run_l vcm avdd vss settle_section
+XS6 c5 c6 settle_n run_l vcm avdd vss settle_section
+XMso out run_h c6 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
+
 * Autozero switch
 * NMOS only, because a PMOS junction in an avdd well leaks about 0.4 pA into vg at fast_hot and lifts it 0.5 V through the pseudo-resistor.
 XMazn out az vg vss sg13_hv_nmos w=4u l=0.45u ; 1.1 kOhm at slow_cold with vg at vcm
@@ -204,3 +220,62 @@ XMr6a r6 r6 r56 r56 sg13_hv_pmos w=0.3u l=1u ; matches XMr1a
 XMr6b r6 r6 b b sg13_hv_pmos w=0.3u l=1u ; matches XMr1a
 
 .ends pga_pseudo_r
+
+* Settle section
+* The sink draws the timer's current from x through XMd, so XMa and XMb share the gate drive of XMd
+* at that current, whichever end is higher. The current enters from a and b through XMa and XMb,
+* which leaves x about Ut/40 below them. No junction on x or g sits in an avdd well, whose leakage
+* of about 0.4 pA at fast_hot would flow on to a and b.
+.subckt settle_section a b settle_n run_l hold avdd vss
+XMa a g x x sg13_hv_pmos w=2u l=4u ; 40 times XMd
+XMb b g x x sg13_hv_pmos w=2u l=4u ; matches XMa
+XMd g g x x sg13_hv_pmos w=0.3u l=24u ; reference of the pair
+XMsnk g settle_n vss vss sg13_hv_nmos w=0.5u l=14u ; 1/4 of the timer's NMOS diode, sets the time constant
+
+* Bias from the hold level between modes
+* g then stays at its running level, because its few picoamperes would take tens of milliseconds
+* to move it.
+XMxh x run_l hold vss sg13_hv_nmos w=0.3u l=2u ; small, opens once at the start of the mode
+.ends settle_section
+
+* Settle mode timer
+* cap_cmim MINUS faces vc, the high-impedance node.
+.subckt settle_timer avdd vss ib_ota done_h settle_n run_h run_l
+
+* Start current from the OTA bias
+XMst nb ib_ota avdd avdd sg13_hv_pmos w=1u l=20u ; 1/57 of the 2 uA unit in strong inversion
+XMna nb nb vss vss sg13_hv_nmos w=10u l=1u ; wide diode
+XMnb vstart nb vss vss sg13_hv_nmos w=1u l=40u ; 1/400 of XMna
+XMr vstart vstart avdd avdd sg13_hv_pmos w=27u l=20u ; nine times XMc
+
+* Timing capacitor and its diode
+* XMc charges vc toward avdd on its own subthreshold current, which then falls as Ct n Ut / (t + t1).
+XCt1 avdd vc cap_cmim w=57.7u l=57.7u ; 20 pF in four, t1 about 25 ms
+XCt2 avdd vc cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
+XCt3 avdd vc cap_cmim w=57.7u l=57.7u
+XCt4 avdd vc cap_cmim w=57.7u l=57.7u
+XMc vc vc avdd avdd sg13_hv_pmos w=3u l=20u ; timer diode
+
+* Hold vc at the start level until cal_done
+XMarm vc done_h vstart avdd sg13_hv_pmos w=0.5u l=2u ; on while cal_done is low
+
+* Detect the end of the fade
+* XMdet carries a hundred times the timer current against a copy of XMnb, so det falls a few
+* hundred milliseconds after cal_done.
+XMdet det vc avdd avdd sg13_hv_pmos w=30u l=2u ; W/L 100 times XMc
+XMload det nb vss vss sg13_hv_nmos w=1u l=40u ; matches XMnb
+XCdet det vss cap_cmim w=5u l=5u ; 37 fF
+
+* Run while cal_done is high and the fade has not ended
+* det moves slowly, so the gate is long to limit its through current.
+XMn1 run_l done_h n12 vss sg13_hv_nmos w=0.5u l=4u ; long, det crosses slowly
+XMn2 n12 det vss vss sg13_hv_nmos w=0.5u l=4u ; matches XMn1
+XMp1 run_l done_h avdd avdd sg13_hv_pmos w=1u l=4u ; twice N
+XMp2 run_l det avdd avdd sg13_hv_pmos w=1u l=4u ; twice N
+XMi run_h run_l vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
+XMip run_h run_l avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
+
+* Copy the timer current to the sinks
+XMfeed settle_n vc avdd avdd sg13_hv_pmos w=3u l=20u ; copy of XMc
+XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks
+.ends settle_timer

@@ -1,6 +1,7 @@
 * Level shifters
 
 .subckt shifters avdd dvdd vss preset az inj strobe code4 code3 code2 code1 code0 preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp
++ cal_done done_h
 
 * Detect missing dvdd
 * The pull-up is kept weak so that it costs well under 1 uA once dvdd is present.
@@ -12,7 +13,7 @@ XCD det avdd cap_cmim w=5e-6 l=5e-6 ; 37 fF, det follows avdd up while XDP is st
 XDI1 present det vss vss sg13_hv_nmos w=0.6e-6 l=0.45e-6 ; minimum-size logic
 XDI2 present det avdd avdd sg13_hv_pmos w=1.2e-6 l=0.45e-6 ; twice N for a centred trip
 XCP present vss cap_cmim w=5e-6 l=5e-6 ; holds present low during the ramp
-XDI3 absent present vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ; drives nine force gates
+XDI3 absent present vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ; drives ten force gates
 XDI4 absent present avdd avdd sg13_hv_pmos w=2e-6 l=0.45e-6 ; twice N for a centred trip
 XCA absent avdd cap_cmim w=5e-6 l=5e-6 ; absent follows avdd from 0 V on, against the force gates
 
@@ -21,6 +22,7 @@ XUP avdd dvdd vss preset preset_h absent shifters_up_high
 XUA avdd dvdd vss az az_h absent shifters_up_high
 XUI avdd dvdd vss inj inj_h absent shifters_up_low
 XUS avdd dvdd vss strobe strobe_h absent shifters_up_low
+XUD avdd dvdd vss cal_done done_h absent shifters_up_low
 
 * Shift code up, forced low without dvdd
 XUC4 avdd dvdd vss code4 code_h4 absent shifters_up_low

@@ -1,17 +1,30 @@
 Power-up calibration with the logic in the loop, then a 1 Pa tone
-.param cpar=1.0 code=16 pa=1 sound=0 avdd_delay=0
+.param cpar=1.0 code=16 pa=1 sound=0 avdd_delay=0 sound_phase=0 recal=0 settle_check=0
 
 * Tone after calibration, or a louder tone present from power-up on
 * A negative sound inverts the tone, so both slopes meet the decisions of the search.
 .param level={max(pa, abs(sound))}
 .param vm_peak={sound < 0 ? -0.01*level : 0.01*level} vm_ac=0 ftone=1k
-.param tone_start={sound != 0 ? 0 : 600u}
+.param tone_start={sound != 0 ? 0 : 600u + restart}
+
+* Second calibration, started by a reset pulse 130 us after the first cal_done
+* The pulse ends a whole number of clock periods after the first release, so the second search meets
+* the clock as the first did, and every time of the measurement moves by that amount.
+.param restart={recal != 0 ? 455u : 0}
+
+* Settle check, run on to 35 ms after cal_done
+.param window_start={1.1m + restart} window_end={2.1m + restart}
+.param stop_time={settle_check != 0 ? 35.6m : window_end}
 
 * Power-up order: avdd, then dvdd, then reset release
 .if (avdd_delay == 0)
 Vavdd avdd_src 0 pwl(0 0 10u 0 110u {vdd})
 Vdvdd dvdd_src 0 pwl(0 0 150u 0 200u {dvdd})
+.if (recal == 0)
 Vrst rst_src 0 pwl(0 0 250u 0 250.01u {dvdd})
+.else
+Vrst rst_src 0 pwl(0 0 250u 0 250.01u {dvdd} 700u {dvdd} 700.01u 0 705u 0 705.01u {dvdd})
+.endif
 .else
 * Reverse order: dvdd, then reset release, then avdd on its own ramp delayed by avdd_delay
 * The search starts 128 us after the release whether avdd is there or not, so a delay above
@@ -57,6 +70,15 @@ Vedges11 edges11 edges9 pulse(0 1 {search_from + 11u} 1n 1n 1n 32u 5)
 Vedges13 edges13 edges11 pulse(0 1 {search_from + 13u} 1n 1n 1n 32u 5)
 Vedges30 edges30 edges13 pulse(0 1 {search_from + 30u} 1n 1n 1n 32u 5)
 Redges edges30 0 1k
+.if (recal != 0)
+Vrecal0 recal0 0 pulse(0 1 {search_from + restart} 1n 1n 1n 32u 6)
+Vrecal8 recal8 recal0 pulse(0 1 {search_from + restart + 8u} 1n 1n 1n 32u 5)
+Vrecal9 recal9 recal8 pulse(0 1 {search_from + restart + 9u} 1n 1n 1n 32u 5)
+Vrecal11 recal11 recal9 pulse(0 1 {search_from + restart + 11u} 1n 1n 1n 32u 5)
+Vrecal13 recal13 recal11 pulse(0 1 {search_from + restart + 13u} 1n 1n 1n 32u 5)
+Vrecal30 recal30 recal13 pulse(0 1 {search_from + restart + 30u} 1n 1n 1n 32u 5)
+Rrecal recal30 0 1k
+.endif
 
 * Drive the front end from logic buffers on dvdd
 XBpreset preset preset_a dvdd 0 sg13g2_buf_1
@@ -78,23 +100,41 @@ Vdvdd_level dvdd_level 0 {dvdd}
 * Polarisation ramp of the sensor, for the tone fit below
 .csparam polarisation_ramp={pol_ramp}
 
+* Times and tone phase for the control section
+.csparam window_start={window_start}
+.csparam window_end={window_end}
+.csparam stop_time={stop_time}
+.csparam settle_check={settle_check}
+.csparam sound_phase={sound_phase}
+.csparam vm_peak={vm_peak}
+
 .option gmin=1e-15
 .save v(outp) v(outn) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
 
 .control
-tran 0.5u 2.1m
+* Shift the phase of a tone present from power-up on
+* alter replaces every coefficient of the source, so the delay and damping are given again.
+if sound_phase ne 0
+  alter @vm[sin] = [ 0 $&vm_peak 1k 0 0 $&sound_phase ]
+end
+tran 0.5u $&stop_time
 
 * Check that calibration finished before the tone
+* The measured calibration is the last one, so after a reset pulse it is the second.
 let high = v(dvdd_level)[0]
-meas tran done_at when v(cal_done)=0.6 rise=1
+if window_start > 1.5e-3
+  meas tran done_at when v(cal_done)=0.6 rise=2
+else
+  meas tran done_at when v(cal_done)=0.6 rise=1
+end
 
 * Read the code that the search kept
-meas tran code4_level find v(code4) at=2.1m
-meas tran code3_level find v(code3) at=2.1m
-meas tran code2_level find v(code2) at=2.1m
-meas tran code1_level find v(code1) at=2.1m
-meas tran code0_level find v(code0) at=2.1m
+meas tran code4_level find v(code4) at=$&window_end
+meas tran code3_level find v(code3) at=$&window_end
+meas tran code2_level find v(code2) at=$&window_end
+meas tran code1_level find v(code1) at=$&window_end
+meas tran code0_level find v(code0) at=$&window_end
 let code = 16 * (code4_level gt high / 2) + 8 * (code3_level gt high / 2) + 4 * (code2_level gt high / 2) + 2 * (code1_level gt high / 2) + (code0_level gt high / 2)
 
 * Average supply current with the clock gated, before the tone
@@ -104,8 +144,8 @@ let supply_ua = supply_avg * 1e6
 
 * Tone amplitude over the last whole millisecond
 let vdiff = v(outp) - v(outn)
-meas tran vdiff_max max vdiff from=1.1m to=2.1m
-meas tran vdiff_min min vdiff from=1.1m to=2.1m
+meas tran vdiff_max max vdiff from=$&window_start to=$&window_end
+meas tran vdiff_min min vdiff from=$&window_start to=$&window_end
 let vout_mvp = (vdiff_max - vdiff_min) / 2 * 1000
 let offset_mv = (vdiff_max + vdiff_min) / 2 * 1000
 
@@ -163,5 +203,18 @@ echo "supply_ua = $&supply_ua"
 echo "vout_mvp = $&vout_mvp"
 echo "offset_mv = $&offset_mv"
 echo "gain_error_db = $&gain_error_db"
+
+* Average the output over five periods from 30 ms after cal_done
+if settle_check ne 0
+  let settled_from = done_at + 30m
+  let settled_to = done_at + 35m
+  meas tran settled_avg avg vdiff from=$&settled_from to=$&settled_to
+  meas tran settled_max max vdiff from=$&settled_from to=$&settled_to
+  meas tran settled_min min vdiff from=$&settled_from to=$&settled_to
+  let settled_offset_mv = settled_avg * 1000
+  let settled_peak_mv = (settled_max - settled_min) / 2 * 1000
+  echo "settled_offset_mv = $&settled_offset_mv"
+  echo "settled_peak_mv = $&settled_peak_mv"
+end
 .endc
 .end

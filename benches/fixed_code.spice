@@ -11,4 +11,9 @@ XBaz az az_drive dvdd 0 sg13g2_buf_1
 XTinj inj dvdd 0 sg13g2_tielo
 XTstrobe strobe dvdd 0 sg13g2_tielo
 
+* Leave cal_done low, so the settle mode is held off with its timer at the start level
+* A bench that drives done_drive to dvdd starts from the end of the mode instead.
+Rdone_drive done_drive 0 1k
+XBdone cal_done done_drive dvdd 0 sg13g2_buf_1
+
 .include $ROOT/benches/code_bits.spice

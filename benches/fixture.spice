@@ -20,7 +20,7 @@ Vm vmem bp dc 0 ac {vm_ac} sin(0 {vm_peak} {ftone} {tone_start})
 
 * Front end
 Xdut avdd dvdd 0 iref mic_in mic_sub mic_guard outp outn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp
++ preset az inj strobe code4 code3 code2 code1 code0 cmp cal_done micpreamp
 
 * Modulator sampling load, 2 pF a side
 XCloadp outp 0 cap_cmim w=36.5u l=36.5u

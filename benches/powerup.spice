@@ -14,7 +14,7 @@ Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
 Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xcmp avdd 0 vcm vcm vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
 Xshift avdd dvdd 0 preset az inj strobe code4 code3 code2 code1 code0
-+ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
++ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp cal_done done_h shifters
 
 * Wire loads of the top level
 XWpre preset_h 0 cparasitic c=15f
@@ -28,6 +28,7 @@ XWc1 code_h1 0 cparasitic c=15f
 XWc0 code_h0 0 cparasitic c=15f
 XWcmph cmp_h 0 cparasitic c=10f
 XWcmp cmp 0 cparasitic c=10f
+XWdone done_h 0 cparasitic c=15f
 
 * Logic outputs in the reset state, from kit buffers on dvdd
 XBpreset preset dvdd dvdd 0 sg13g2_buf_1
@@ -39,6 +40,7 @@ XBcode3 code3 0 dvdd 0 sg13g2_buf_1
 XBcode2 code2 0 dvdd 0 sg13g2_buf_1
 XBcode1 code1 0 dvdd 0 sg13g2_buf_1
 XBcode0 code0 0 dvdd 0 sg13g2_buf_1
+XBdone cal_done 0 dvdd 0 sg13g2_buf_1
 
 .option gmin=1e-15
 .save v(avdd) v(dvdd) v(xshift.absent) v(xshift.xua.a) v(xshift.xua.b) v(xshift.xus.a) v(xshift.xus.b)

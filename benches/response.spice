@@ -1,6 +1,6 @@
 Frequency response at a fixed code
 .param cpar=1.0 code=16 pa=1
-.param vm_peak=0 vm_ac=1 ftone=1k tone_start=0
+.param vm_peak=0 vm_ac=1 ftone=1k tone_start=0 settle=0
 
 * Supplies
 Vavdd avdd_src 0 {vdd}
@@ -12,6 +12,14 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/fixed_code.spice
 .include $ROOT/benches/sensing_dc.spice
+
+* End state of the settle mode
+* cal_done is high and the timer current is drawn down to 0.5 pA, which the timer reaches about
+* 1.6 s after cal_done at typical. Its end detector has then switched the elements off.
+.if (settle == 1)
+Vdone_force done_drive 0 {dvdd}
+Isettle xdut.xcore.xpga.xsettle.vc 0 0.5p
+.endif
 
 .option gmin=1e-15
 

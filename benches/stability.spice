@@ -22,7 +22,7 @@ Vm vmem bp 0
 * Every block, wire load and the comparator stay on outp and outn as in the product.
 .include $ROOT/circuit/micpreamp.spice
 Xdut avdd dvdd 0 iref mic_in mic_sub mic_guard outp outn drvp drvn
-+ preset az inj strobe code4 code3 code2 code1 code0 cmp micpreamp_core
++ preset az inj strobe code4 code3 code2 code1 code0 cmp cal_done micpreamp_core
 .include $ROOT/benches/fixed_code.spice
 Vdvdd_level dvdd_level 0 {dvdd}
 

@@ -17,7 +17,7 @@ Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
 Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xcmp avdd 0 outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
 Xshift avdd dvdd 0 preset az inj strobe code4 code3 code2 code1 code0
-+ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp shifters
++ preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp cal_done done_h shifters
 
 * Wire loads of the top level
 XWoutp outp 0 cparasitic c=30f
@@ -33,6 +33,7 @@ XWc1 code_h1 0 cparasitic c=15f
 XWc0 code_h0 0 cparasitic c=15f
 XWcmph cmp_h 0 cparasitic c=10f
 XWcmp cmp 0 cparasitic c=10f
+XWdone done_h 0 cparasitic c=15f
 
 * Stand in for the PGA with an output step that follows inj
 * The step stays below the threshold, so every bit is set and cleared and each code line moves twice.

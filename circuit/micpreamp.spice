@@ -16,8 +16,7 @@ Xbias avdd vss iref ib_fe ib_ota ib_cmp bias
 Xladder avdd vss vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 Xpga avdd vss mic_sub sf_d outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
-+ settle_n run_h run_l pga
-Xsettle avdd vss ib_ota done_h settle_n run_h run_l settle_timer
++ done_h settle_n run_h run_l pga
 Xcmp avdd vss outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
 Xshift avdd dvdd vss preset az inj strobe code4 code3 code2 code1 code0
 + preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp cal_done done_h shifters

@@ -1,12 +1,15 @@
 * Programmable gain amplifier
 
 .subckt pga avdd vss inp inn outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
-+ settle_n run_h run_l
++ done_h settle_n run_h run_l
 
 * OTA with its bias and CMFB
 * The OTA drives drvp and drvn, which the top level ties to outp and outn. A testbench can open
 * that tie to probe both loops with everything that the outputs drive in place.
 XA avdd vss vgp vgn drvp drvn outp outn vcm ib_ota pga_ota
+
+* Settle mode timer, which also drives the follower core's settle element
+Xsettle avdd vss ib_ota done_h settle_n run_h run_l settle_timer
 
 * Input capacitors
 * MINUS faces the virtual ground here and in the array. The 55 mOhm series resistor on PLUS leaves rounding currents that float a TOhm node in the operating point.
@@ -185,17 +188,7 @@ XMoff4p p4 c4 vcm avdd sg13_hv_pmos w=1u l=0.45u ; matches XMon0p
 XR vg out pga_pseudo_r
 
 * Settle element
-* Six sections in series spread a 0.5 V swing to about 80 mV each, inside the range where a section
-* still conducts in proportion to its voltage. The switches at both ends open the chain between
-* modes, while each section keeps its bias from vcm.
-XMsi vg run_h c0 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum, about 1 fC into vg when it switches
-XS1 c0 c1 settle_n run_l vcm avdd vss settle_section
-XS2 c1 c2 settle_n run_l vcm avdd vss settle_section
-XS3 c2 c3 settle_n run_l vcm avdd vss settle_section
-XS4 c3 c4 settle_n run_l vcm avdd vss settle_section
-XS5 c4 c5 settle_n run_l vcm avdd vss settle_section
-XS6 c5 c6 settle_n run_l vcm avdd vss settle_section
-XMso out run_h c6 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
+XS vg out settle_n run_h run_l vcm avdd vss settle_element
 
 * Autozero switch
 * NMOS only, because a PMOS junction in an avdd well leaks about 0.4 pA into vg at fast_hot and lifts it 0.5 V through the pseudo-resistor.
@@ -221,6 +214,21 @@ XMr6b r6 r6 b b sg13_hv_pmos w=0.3u l=1u ; matches XMr1a
 
 .ends pga_pseudo_r
 
+* Settle element of one side
+* Six sections in series spread a 0.5 V swing to about 80 mV each, inside the range where a section
+* still conducts in proportion to its voltage. The switches at both ends open the chain between
+* modes, while each section keeps its bias from vcm.
+.subckt settle_element vg out settle_n run_h run_l hold avdd vss
+XMsi vg run_h chain0 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum, about 1 fC into vg when it switches
+XS1 chain0 chain1 settle_n run_l hold avdd vss settle_section
+XS2 chain1 chain2 settle_n run_l hold avdd vss settle_section
+XS3 chain2 chain3 settle_n run_l hold avdd vss settle_section
+XS4 chain3 chain4 settle_n run_l hold avdd vss settle_section
+XS5 chain4 chain5 settle_n run_l hold avdd vss settle_section
+XS6 chain5 chain6 settle_n run_l hold avdd vss settle_section
+XMso out run_h chain6 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
+.ends settle_element
+
 * Settle section
 * The sink draws the timer's current from x through XMd, so XMa and XMb share the gate drive of XMd
 * at that current, whichever end is higher. The current enters from a and b through XMa and XMb,
@@ -245,8 +253,8 @@ XMxh x run_l hold vss sg13_hv_nmos w=0.3u l=2u ; small, opens once at the start 
 * Start current from the OTA bias
 XMst nb ib_ota avdd avdd sg13_hv_pmos w=1u l=20u ; 1/57 of the 2 uA unit in strong inversion
 XMna nb nb vss vss sg13_hv_nmos w=10u l=1u ; wide diode
-XMnb vstart nb vss vss sg13_hv_nmos w=1u l=40u ; 1/400 of XMna
-XMr vstart vstart avdd avdd sg13_hv_pmos w=27u l=20u ; nine times XMc
+XMnb vstart nb vss vss sg13_hv_nmos w=10u l=1u ; matches XMna, pulls vc down from avdd within 0.3 ms
+XMr vstart vstart avdd avdd sg13_hv_pmos w=50u l=4u ; W/L 1000 times XMc, so vc starts near 35 pA
 
 * Timing capacitor and its diode
 * XMc charges vc toward avdd on its own subthreshold current, which then falls as Ct n Ut / (t + t1).
@@ -254,16 +262,17 @@ XCt1 avdd vc cap_cmim w=57.7u l=57.7u ; 20 pF in four, t1 about 25 ms
 XCt2 avdd vc cap_cmim w=57.7u l=57.7u ; a MIM device may not exceed 5625 um2
 XCt3 avdd vc cap_cmim w=57.7u l=57.7u
 XCt4 avdd vc cap_cmim w=57.7u l=57.7u
-XMc vc vc avdd avdd sg13_hv_pmos w=3u l=20u ; timer diode
+XMc vc vc avdd avdd sg13_hv_pmos w=0.5u l=40u ; timer diode
 
 * Hold vc at the start level until cal_done
+* Ct follows avdd up at power-up, so XMnb's 35 nA pulls vc down to XMr's level long before cal_done.
 XMarm vc done_h vstart avdd sg13_hv_pmos w=0.5u l=2u ; on while cal_done is low
 
 * Detect the end of the fade
-* XMdet carries a hundred times the timer current against a copy of XMnb, so det falls a few
+* XMdet carries a hundred times the timer current against 90 pA from XMload, so det falls a few
 * hundred milliseconds after cal_done.
-XMdet det vc avdd avdd sg13_hv_pmos w=30u l=2u ; W/L 100 times XMc
-XMload det nb vss vss sg13_hv_nmos w=1u l=40u ; matches XMnb
+XMdet det vc avdd avdd sg13_hv_pmos w=5u l=4u ; W/L 100 times XMc
+XMload det nb vss vss sg13_hv_nmos w=1u l=40u ; 1/400 of XMna, about 90 pA
 XCdet det vss cap_cmim w=5u l=5u ; 37 fF
 
 * Run while cal_done is high and the fade has not ended
@@ -276,6 +285,13 @@ XMi run_h run_l vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
 XMip run_h run_l avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
 
 * Copy the timer current to the sinks
-XMfeed settle_n vc avdd avdd sg13_hv_pmos w=3u l=20u ; copy of XMc
-XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks
+XMfeed settle_n vc avdd avdd sg13_hv_pmos w=0.5u l=40u ; copy of XMc
+XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks, carries the timer current
+
+* Bias the sinks a hundred times harder until cal_done
+* A sink alone would take milliseconds to pull its gate node down from power-up. With the boost the
+* nodes sit at their level within microseconds, and after cal_done each XMd relaxes to the timer
+* current within about 0.2 ms.
+XMbss boost done_h avdd avdd sg13_hv_pmos w=0.5u l=0.45u ; on while cal_done is low
+XMbst settle_n ib_ota boost avdd sg13_hv_pmos w=0.3u l=60u ; about 3.5 nA, 1/600 of the 2 uA unit
 .ends settle_timer

@@ -35,6 +35,18 @@ MOS = {
     "Minjdh": ("nmosHV", 1, 0.45, 1, "injd_bot", "vss", "inj_hi", "vss"),
     "Minjdl": ("nmosHV", 1, 0.45, 1, "injd_bot", "avdd", "inj_lo", "vss"),
 }
+
+# Settle element, one section on each sensing node
+for side, node, suffix in (("m", "mm", ""), ("d", "mm_d", "_d")):
+    end, gate, common = f"settle_end{suffix}", f"settle_gate{suffix}", f"settle_common{suffix}"
+    MOS.update({
+        f"Ms{side}s": ("nmosHV", 0.3, 0.45, 1, node, "run_h", end, "vss"),
+        f"Ms{side}a": ("pmosHV", 2, 4, 1, end, gate, common, common),
+        f"Ms{side}b": ("pmosHV", 2, 4, 1, "vb_in", gate, common, common),
+        f"Ms{side}d": ("pmosHV", 0.3, 24, 1, gate, gate, common, common),
+        f"Ms{side}k": ("nmosHV", 0.3, 20, 1, gate, "settle_n", "vss", "vss"),
+        f"Ms{side}h": ("nmosHV", 0.3, 2, 1, common, "run_l", "vb_in", "vss"),
+    })
 BIAS_STRING = 15
 RES = {"Rdeg": (4, 180, "avdd", "sdeg"), "Rdegd": (2, 180, "avdd", "sdegd")}
 
@@ -55,13 +67,14 @@ CAP = {
     "Cinjd": (7.07, 7.07, "injd_bot", "mm_d"),
 }
 PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi",
-         "preset_h", "inj_h", "ib_fe"]
+         "preset_h", "inj_h", "ib_fe", "settle_n", "run_h", "run_l"]
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
 TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
           "guard", "prg", "prm", "vb_in", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
-          "inj_hi", "inj_n", "inj_h", "preset_h", "vss"]
+          "inj_hi", "inj_n", "inj_h", "preset_h", "settle_end", "settle_end_d", "settle_common",
+          "settle_common_d", "settle_gate", "settle_gate_d", "settle_n", "run_h", "run_l", "vss"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -381,6 +394,18 @@ def capacitor_group(kit, name, label):
     return group
 
 
+# Settle element
+def settle_groups(kit):
+    """The two sections' PMOS pairs, each in the well of its common source, and their NMOS devices."""
+    groups = []
+    for side, suffix in (("m", ""), ("d", "_d")):
+        pair = [part(f"Ms{side}{role}") for role in "abd"]
+        groups.append(transistor_group(kit, f"settle_pair{suffix}", pair, f"settle_common{suffix}"))
+    switches = [part(f"Ms{side}{role}") for side in "md" for role in "skh"]
+    groups.append(transistor_group(kit, "settle_switches", switches))
+    return [(group, False) for group in groups]
+
+
 # Floorplan
 def place(top, group, x, base, below, mirror=False):
     """Put a group's channel edge on y = base, facing up if below the channel. Returns the right edge."""
@@ -414,6 +439,8 @@ def build(kit):
              (transistor_group(kit, "minvp", [part("Minvp")], "avdd"), False)]
     for index, (device, mirror) in enumerate(followers):
         upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
+
+    upper.extend(settle_groups(kit))
 
     # Draw the pseudo-resistor pairs side by side, each device in the well of its source
     for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb"):

@@ -10,7 +10,7 @@ MODEL_RUN := build/signoff/micpreamp.sim.model/spec/model
 # The layout scripts need the interpreter that has KLayout's module
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout merged picture gmid model model-records sound-sweep plots sim test signoff edge-stops crossings clean
+.PHONY: all cosim layout merged picture gmid model model-records sound-sweep plots sim test signoff edge-stops settle-check crossings clean
 
 all: cosim
 
@@ -104,6 +104,22 @@ sound-sweep: cosim merged
 
 edge-stops: cosim merged
 	python3 scripts/edge_stops.py
+
+# Calibrate with 10 Pa of either polarity at one phase of the tone, run on to 35 ms after cal_done,
+# and print the offset from 30 ms on, at typical and slow_cold, outside CI
+# Each signoff sim empties the bench's folder, so the corners run one after the other. signoff sim
+# also judges the bench's rows, which miss here by design, so only a run without the figure fails.
+SETTLE_PHASE ?= 0
+settle-check: cosim merged
+	mkdir -p build/settle_check
+	for corner in typical slow_cold; do \
+		signoff sim $(CONFIG) calibration --corner $$corner --samples 0 --at cpar=1.0 --at sound=10,-10 \
+			--at sound_phase=$(SETTLE_PHASE) --at settle_check=1 --at recal=0 \
+			> build/settle_check/$$corner.log 2>&1; \
+		grep -q settled_offset_mv build/settle_check/$$corner.log || exit 1; \
+		grep -o "^calibration [^:]*\|settled_offset_mv=[^,]*\|settled_peak_mv=[^,]*\|code=[^,]*" \
+			build/settle_check/$$corner.log | paste -d ' ' - - - -; \
+	done
 
 # Run each block's shortest bench once at every range crossing, outside CI
 # A case reruns only when a source it depends on changes; remove build/crossings to rerun them all.

@@ -97,9 +97,6 @@ Vpa pa_level 0 {level}
 Vcpara cpara_level 0 {cap_cpara}
 Vdvdd_level dvdd_level 0 {dvdd}
 
-* Polarisation ramp of the sensor, for the tone fit below
-.csparam polarisation_ramp={pol_ramp}
-
 * Times and tone phase for the control section
 .csparam window_start={window_start}
 .csparam window_end={window_end}
@@ -142,58 +139,55 @@ let supply = -(i(vavdd) + i(vdvdd))
 meas tran supply_avg avg supply from=560u to=600u
 let supply_ua = supply_avg * 1e6
 
-* Tone amplitude over the last whole millisecond
+* Fit the tone over the last whole millisecond with the drift of the output
+* The settle mode clears the offset that the last autozero and the release of preset leave while the
+* window runs, and bp still rises in the window when the polarisation ramps. A peak to peak reads
+* either drift as gain, so the fit takes an offset, a slope, a curvature and the 1 kHz sine
+* instead, because a slope alone left 1.5 mV rms of the drift's bend. linearize resamples at the
+* 0.5 us step of tran, so the 2000 points from the window's start are exactly one period. Only the
+* slope and the sine term, and the curvature and the cosine term, are then correlated, and each pair
+* is solved on its own.
 let vdiff = v(outp) - v(outn)
-meas tran vdiff_max max vdiff from=$&window_start to=$&window_end
-meas tran vdiff_min min vdiff from=$&window_start to=$&window_end
-let vout_mvp = (vdiff_max - vdiff_min) / 2 * 1000
-let offset_mv = (vdiff_max + vdiff_min) / 2 * 1000
-
-* Fit the tone with the drift of a rising polarisation
-* bp still rises in the window when the polarisation ramps, and the output follows it with the gain of
-* the signal, so the peak to peak above reads that drift as gain. The fit takes an offset, a slope, a
-* curvature and the 1 kHz sine instead, because a slope alone left 1.5 mV rms of the drift's bend.
-* linearize resamples at the 0.5 us step of tran, so points 2200 to 4199 are exactly one period
-* centred on the window. Only the slope and the sine term, and the curvature and the cosine term,
-* are then correlated, and each pair is solved on its own.
-if polarisation_ramp > 0
-  set tran_plot = $curplot
-  linearize vdiff
-  set fit_plot = $curplot
-  let fit_time = time[2200,4199]
-  let fit_v = vdiff[2200,4199]
-  let fit_u = fit_time - mean(fit_time)
-  let fit_q = fit_u * fit_u - mean(fit_u * fit_u)
-  let fit_cos = cos(2 * pi * 1k * fit_u)
-  let fit_sin = sin(2 * pi * 1k * fit_u)
+let fit_first = floor(window_start / 0.5e-6 + 0.5)
+let fit_last = fit_first + 1999
+set fit_from = $&fit_first
+set fit_to = $&fit_last
+set tran_plot = $curplot
+linearize vdiff
+set fit_plot = $curplot
+let fit_time = time[$fit_from,$fit_to]
+let fit_v = vdiff[$fit_from,$fit_to]
+let fit_u = fit_time - mean(fit_time)
+let fit_q = fit_u * fit_u - mean(fit_u * fit_u)
+let fit_cos = cos(2 * pi * 1k * fit_u)
+let fit_sin = sin(2 * pi * 1k * fit_u)
 
 * Solve the odd pair
-  let s_uu = mean(fit_u * fit_u)
-  let s_us = mean(fit_u * fit_sin)
-  let s_ss = mean(fit_sin * fit_sin)
-  let s_vu = mean(fit_v * fit_u)
-  let s_vs = mean(fit_v * fit_sin)
-  let odd_determinant = s_uu * s_ss - s_us * s_us
-  let slope = (s_vu * s_ss - s_vs * s_us) / odd_determinant
-  let sin_amplitude = (s_uu * s_vs - s_us * s_vu) / odd_determinant
+let s_uu = mean(fit_u * fit_u)
+let s_us = mean(fit_u * fit_sin)
+let s_ss = mean(fit_sin * fit_sin)
+let s_vu = mean(fit_v * fit_u)
+let s_vs = mean(fit_v * fit_sin)
+let odd_determinant = s_uu * s_ss - s_us * s_us
+let slope = (s_vu * s_ss - s_vs * s_us) / odd_determinant
+let sin_amplitude = (s_uu * s_vs - s_us * s_vu) / odd_determinant
 
 * Solve the even pair
-  let s_qq = mean(fit_q * fit_q)
-  let s_qc = mean(fit_q * fit_cos)
-  let s_cc = mean(fit_cos * fit_cos)
-  let s_vq = mean(fit_v * fit_q)
-  let s_vc = mean(fit_v * fit_cos)
-  let even_determinant = s_qq * s_cc - s_qc * s_qc
-  let cos_amplitude = (s_qq * s_vc - s_qc * s_vq) / even_determinant
+let s_qq = mean(fit_q * fit_q)
+let s_qc = mean(fit_q * fit_cos)
+let s_cc = mean(fit_cos * fit_cos)
+let s_vq = mean(fit_v * fit_q)
+let s_vc = mean(fit_v * fit_cos)
+let even_determinant = s_qq * s_cc - s_qc * s_qc
+let cos_amplitude = (s_qq * s_vc - s_qc * s_vq) / even_determinant
 
-  let amplitude = sqrt(cos_amplitude * cos_amplitude + sin_amplitude * sin_amplitude)
-  let center = mean(fit_v)
-  setplot $tran_plot
-  let vout_mvp = {$fit_plot}.amplitude * 1000
-  let offset_mv = {$fit_plot}.center * 1000
-  let drift_mv_per_ms = {$fit_plot}.slope
-  echo "drift_mv_per_ms = $&drift_mv_per_ms"
-end
+let amplitude = sqrt(cos_amplitude * cos_amplitude + sin_amplitude * sin_amplitude)
+let center = mean(fit_v)
+setplot $tran_plot
+let vout_mvp = {$fit_plot}.amplitude * 1000
+let offset_mv = {$fit_plot}.center * 1000
+let drift_mv_per_ms = {$fit_plot}.slope
+echo "drift_mv_per_ms = $&drift_mv_per_ms"
 let target_mvp = v(pa_level)[0] * 100 / v(cpara_level)[0]
 let gain_error_db = 20 * log10(vout_mvp / target_mvp)
 let done_us = done_at * 1e6

@@ -42,6 +42,7 @@ Xfeedback_small feedback_low feedback_small pga_pseudo_r
 Xfeedback_small_low feedback_low feedback_small_low pga_pseudo_r
 
 * Settle elements beside them in the state after the mode, switches open and sinks near 0.1 pA
+.csparam settle_state={settle}
 .if (settle == 1)
 Vsettle_run_h settle_run_h 0 0
 Vsettle_run_l settle_run_l 0 {vdd}

@@ -16,6 +16,7 @@ Vdvdd dvdd_src 0 {dvdd}
 * End state of the settle mode
 * cal_done is high and the timer current is drawn down to 0.5 pA, which the timer reaches about
 * 1.6 s after cal_done at typical. Its end detector has then switched the elements off.
+.csparam settle_state={settle}
 .if (settle == 1)
 Vdone_force done_drive 0 {dvdd}
 Isettle xdut.xcore.xpga.xsettle.vc 0 0.5p

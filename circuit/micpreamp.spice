@@ -16,7 +16,7 @@ Xbias avdd vss iref ib_fe ib_ota ib_cmp bias
 Xladder avdd vss vb_in vcm vth_p vth_n inj_lo inj_hi ladder
 Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 Xpga avdd vss mic_sub sf_d outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
-+ done_h settle_n run_h run_l pga
++ preset_h done_h settle_n run_h run_l pga
 Xcmp avdd vss outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator
 Xshift avdd dvdd vss preset az inj strobe code4 code3 code2 code1 code0
 + preset_h az_h inj_h strobe_h code_h4 code_h3 code_h2 code_h1 code_h0 cmp_h cmp cal_done done_h shifters
@@ -33,7 +33,7 @@ XWvthp vth_p vss cparasitic c=10f
 XWvthn vth_n vss cparasitic c=10f
 XWinjlo inj_lo vss cparasitic c=20f
 XWinjhi inj_hi vss cparasitic c=20f
-XWpre preset_h vss cparasitic c=15f ; shifter to follower, 100 um
+XWpre preset_h vss cparasitic c=30f ; shifter to follower and settle timer, 200 um
 XWinj inj_h vss cparasitic c=15f
 XWaz az_h vss cparasitic c=20f ; reaches PGA and comparator
 XWstb strobe_h vss cparasitic c=10f

@@ -1,7 +1,7 @@
 * Programmable gain amplifier
 
 .subckt pga avdd vss inp inn outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
-+ done_h settle_n run_h run_l
++ preset_h done_h settle_n run_h run_l
 
 * OTA with its bias and CMFB
 * The OTA drives drvp and drvn, which the top level ties to outp and outn. A testbench can open
@@ -9,7 +9,7 @@
 XA avdd vss vgp vgn drvp drvn outp outn vcm ib_ota pga_ota
 
 * Settle mode timer, which also drives the follower core's settle element
-Xsettle avdd vss ib_ota done_h settle_n run_h run_l settle_timer
+Xsettle avdd vss ib_ota preset_h done_h settle_n run_h run_l settle_timer
 
 * Input capacitors
 * MINUS faces the virtual ground here and in the array. The 55 mOhm series resistor on PLUS leaves rounding currents that float a TOhm node in the operating point.
@@ -248,13 +248,13 @@ XMxh x run_l hold vss sg13_hv_nmos w=0.3u l=2u ; small, opens once at the start 
 
 * Settle mode timer
 * cap_cmim MINUS faces vc, the high-impedance node.
-.subckt settle_timer avdd vss ib_ota done_h settle_n run_h run_l
+.subckt settle_timer avdd vss ib_ota preset_h done_h settle_n run_h run_l
 
 * Start current from the OTA bias
 XMst nb ib_ota avdd avdd sg13_hv_pmos w=1u l=20u ; 1/57 of the 2 uA unit in strong inversion
 XMna nb nb vss vss sg13_hv_nmos w=10u l=1u ; wide diode
 XMnb vstart nb vss vss sg13_hv_nmos w=10u l=1u ; matches XMna, pulls vc down from avdd within 0.3 ms
-XMr vstart vstart avdd avdd sg13_hv_pmos w=50u l=4u ; W/L 1000 times XMc, so vc starts near 35 pA
+XMr vstart vstart avdd avdd sg13_hv_pmos w=100u l=4u ; W/L 2000 times XMc, t1 about 19 ms at typical
 
 * Timing capacitor and its diode
 * XMc charges vc toward avdd on its own subthreshold current, which then falls as Ct n Ut / (t + t1).
@@ -269,10 +269,10 @@ XMc vc vc avdd avdd sg13_hv_pmos w=0.5u l=40u ; timer diode
 XMarm vc done_h vstart avdd sg13_hv_pmos w=0.5u l=2u ; on while cal_done is low
 
 * Detect the end of the fade
-* XMdet carries a hundred times the timer current against 90 pA from XMload, so det falls a few
-* hundred milliseconds after cal_done.
+* XMdet carries a hundred times the timer current against 27 pA from XMload, so det falls
+* about a second after cal_done.
 XMdet det vc avdd avdd sg13_hv_pmos w=5u l=4u ; W/L 100 times XMc
-XMload det nb vss vss sg13_hv_nmos w=1u l=40u ; 1/400 of XMna, about 90 pA
+XMload det nb vss vss sg13_hv_nmos w=0.3u l=40u ; 1/1300 of XMna, about 27 pA
 XCdet det vss cap_cmim w=5u l=5u ; 37 fF
 
 * Run while cal_done is high and the fade has not ended
@@ -288,10 +288,12 @@ XMip run_h run_l avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
 XMfeed settle_n vc avdd avdd sg13_hv_pmos w=0.5u l=40u ; copy of XMc
 XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks, carries the timer current
 
-* Bias the sinks a hundred times harder until cal_done
+* Bias the sinks a hundred times harder while preset is high
 * A sink alone would take milliseconds to pull its gate node down from power-up. With the boost the
-* nodes sit at their level within microseconds, and after cal_done each XMd relaxes to the timer
-* current within about 0.2 ms.
-XMbss boost done_h avdd avdd sg13_hv_pmos w=0.5u l=0.45u ; on while cal_done is low
+* nodes sit at their level within microseconds, and in the 160 us of the search each XMd relaxes
+* to the timer current.
+XMpi preset_l preset_h vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
+XMpip preset_l preset_h avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
+XMbss boost preset_l avdd avdd sg13_hv_pmos w=0.5u l=0.45u ; on while preset is high
 XMbst settle_n ib_ota boost avdd sg13_hv_pmos w=0.3u l=60u ; about 3.5 nA, 1/600 of the 2 uA unit
 .ends settle_timer

@@ -34,6 +34,7 @@ MOS = {
     "Mpsm": ("nmosHV", 0.3, 0.45, 1, "mm", "preset_h", "vbf", "vss"),
     "Mpsd": ("nmosHV", 0.3, 0.45, 1, "mm_d", "preset_h", "vbf", "vss"),
     "Mvfs": ("nmosHV", 0.3, 0.45, 1, "vbf", "preset_h", "vb_in", "vss"),
+    "Mvfr": ("nmosHV", 0.3, 0.45, 1, "vbf", "run_h", "vb_in", "vss"),
     "Mpsg": ("nmosHV", 1, 0.45, 1, "guard", "preset_h", "sub", "vss"),
     "Minv": ("nmosHV", 0.4, 2, 1, "inj_n", "inj_h", "vss", "vss"),
     "Minvp": ("pmosHV", 0.8, 2, 1, "inj_n", "inj_h", "avdd", "avdd"),
@@ -42,6 +43,18 @@ MOS = {
     "Minjdh": ("nmosHV", 1, 0.45, 1, "injd_bot", "vss", "inj_hi", "vss"),
     "Minjdl": ("nmosHV", 1, 0.45, 1, "injd_bot", "avdd", "inj_lo", "vss"),
 }
+
+# Settle element, one section on each sensing node
+for side, node, suffix in (("m", "mm", ""), ("d", "mm_d", "_d")):
+    end, gate, common = f"settle_end{suffix}", f"settle_gate{suffix}", f"settle_common{suffix}"
+    MOS.update({
+        f"Ms{side}s": ("nmosHV", 0.3, 0.45, 1, node, "run_h", end, "vss"),
+        f"Ms{side}a": ("pmosHV", 2, 4, 1, end, gate, common, common),
+        f"Ms{side}b": ("pmosHV", 2, 4, 1, "vbf", gate, common, common),
+        f"Ms{side}d": ("pmosHV", 0.3, 24, 1, gate, gate, common, common),
+        f"Ms{side}k": ("nmosHV", 0.3, 20, 1, gate, "settle_n", "vss", "vss"),
+        f"Ms{side}h": ("nmosHV", 0.3, 2, 1, common, "run_l", "vbf", "vss"),
+    })
 BIAS_STRING = 15
 RES = {"Rdeg": (4, 180, "avdd", "sdeg"), "Rdegd": (2, 180, "avdd", "sdegd")}
 
@@ -65,17 +78,20 @@ GATE_CAPACITORS = {"Mcf1", "Mcf2"}
 
 # Nets of the two halves of the floorplan, and the ports that leave on the right
 RIGHT_PORTS = {"avdd", "vb_in", "inj_lo", "inj_hi", "inj_h", "ib_fe"}
-QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf"}
+QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf", "settle_end", "settle_end_d",
+         "settle_common", "settle_common_d", "settle_gate", "settle_gate_d"}
 BUSY = {"avdd", "pbias", "bd", "br", "ib_fe", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd",
         "inj_n", "inj_hi"}
 PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi",
-         "preset_h", "inj_h", "ib_fe"]
+         "preset_h", "inj_h", "ib_fe", "settle_n", "run_h", "run_l"]
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
 TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d",
-          "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "vss", "preset_h", "pvf", "vb_in",
-          "inj_lo", "inj_hi", "inj_n", "inj_h", "inj_bot", "injd_bot"]
+          "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "settle_end", "settle_end_d",
+          "settle_common", "settle_common_d", "settle_gate", "settle_gate_d", "vss", "preset_h",
+          "settle_n", "run_h", "run_l", "pvf", "vb_in", "inj_lo", "inj_hi", "inj_n", "inj_h", "inj_bot",
+          "injd_bot"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -397,6 +413,18 @@ def capacitor_group(kit, name, label):
     return group
 
 
+# Settle element
+def settle_groups(kit):
+    """The two sections' PMOS pairs, each in the well of its common source, and their NMOS devices."""
+    groups = []
+    for side, suffix in (("m", ""), ("d", "_d")):
+        pair = [part(f"Ms{side}{role}") for role in "abd"]
+        groups.append(transistor_group(kit, f"settle_pair{suffix}", pair, f"settle_common{suffix}"))
+    switches = [part(f"Ms{side}{role}") for side in "md" for role in "skh"]
+    groups.append(transistor_group(kit, "settle_switches", switches))
+    return [(group, False) for group in groups]
+
+
 # Floorplan
 def place(top, group, x, base, below, mirror=False):
     """Put a group's channel edge on y = base, facing up if below the channel. Returns the right edge."""
@@ -431,9 +459,10 @@ def build(kit):
     quiet_upper = []
     for index, (device, mirror) in enumerate(followers):
         quiet_upper.append((transistor_group(kit, f"follower_{index}", [device], device[8], dummies=True), mirror))
+    quiet_upper.extend(settle_groups(kit))
     quiet_upper.append((transistor_group(kit, "presets", [part(label) for label in ("Mpsm", "Mpsg", "Mpsd")]), False))
     quiet_upper.append((transistor_group(kit, "mvfb", [part("Mvfb")], "vbf"), False))
-    quiet_upper.append((transistor_group(kit, "mvfs", [part("Mvfs")]), False))
+    quiet_upper.append((transistor_group(kit, "mvfs", [part("Mvfs"), part("Mvfr")]), False))
     quiet_lower = [(capacitor_group(kit, label.lower(), label), False)
                    for label in ("Cmd1", "Cmd2", "Cvbf")]
     for label in ("Mpra", "Mprb", "Mprda", "Mprdb", "Mpga", "Mpgb"):

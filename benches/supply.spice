@@ -19,6 +19,14 @@ Vhold hold 0 {0.32*vdd}
 Rdc_mm mic_in hold 1e12 noisy=0
 Rdc_mm_d xdut.xcore.xfe.mm_d hold 1e12 noisy=0
 
+* Hold the comparator's sampled inputs near vcm in the same way
+* With autozero open, the PMOS sampling switches leak about 90 fA into ip and in at fast_hot and
+* little pulls back, so both nodes would settle near 3 V on a slope of about 1e-14 S, where the
+* operating point failed in most mismatch samples. 1 TOhm keeps them within about 70 mV of vcm.
+Vhold_cmp hold_cmp 0 {0.5*vdd}
+Rdc_ip xdut.xcore.xcmp.ip hold_cmp 1e12 noisy=0
+Rdc_in xdut.xcore.xcmp.in hold_cmp 1e12 noisy=0
+
 * Start the operating point from the levels that preset and autozero leave
 .nodeset v(mic_in)={0.32*vdd} v(xdut.xcore.xfe.mm_d)={0.32*vdd}
 .nodeset v(xdut.xcore.xpga.vgp)={0.5*vdd} v(xdut.xcore.xpga.vgn)={0.5*vdd}

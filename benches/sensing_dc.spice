@@ -9,7 +9,7 @@ Rdc_mm_d xdut.xcore.xfe.mm_d xdut.xcore.vb_in 1e12 noisy=0
 
 * Hold the comparator's sampled inputs at vcm through 1 TOhm without noise
 * With autozero open, the PMOS sampling switches leak about 90 fA into ip and in at fast_hot and
-* little pulls back, so both nodes would settle near 3 V on a slope of about 1e-14 S, where the
+* little pulls back, so both nodes would settle near 3 V on a slope of about 2e-14 S, where the
 * operating point failed in most mismatch samples. 1 TOhm keeps them within about 70 mV of vcm.
 Rdc_ip xdut.xcore.xcmp.ip xdut.xcore.vcm 1e12 noisy=0
 Rdc_in xdut.xcore.xcmp.in xdut.xcore.vcm 1e12 noisy=0

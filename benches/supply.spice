@@ -21,7 +21,7 @@ Rdc_mm_d xdut.xcore.xfe.mm_d hold 1e12 noisy=0
 
 * Hold the comparator's sampled inputs near vcm in the same way
 * With autozero open, the PMOS sampling switches leak about 90 fA into ip and in at fast_hot and
-* little pulls back, so both nodes would settle near 3 V on a slope of about 1e-14 S, where the
+* little pulls back, so both nodes would settle near 3 V on a slope of about 2e-14 S, where the
 * operating point failed in most mismatch samples. 1 TOhm keeps them within about 70 mV of vcm.
 Vhold_cmp hold_cmp 0 {0.5*vdd}
 Rdc_ip xdut.xcore.xcmp.ip hold_cmp 1e12 noisy=0

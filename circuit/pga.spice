@@ -215,7 +215,7 @@ XMr6b r6 r6 b b sg13_hv_pmos w=0.3u l=1u ; matches XMr1a
 .ends pga_pseudo_r
 
 * Settle element of one side
-* Six sections in series spread a 0.5 V swing to about 80 mV each, inside the range where a section
+* Eight sections in series spread a 0.5 V swing to about 60 mV each, near the range where a section
 * still conducts in proportion to its voltage. The switches at both ends open the chain between
 * modes, while each section keeps its bias from vcm.
 .subckt settle_element vg out settle_n run_h run_l hold avdd vss
@@ -226,7 +226,9 @@ XS3 chain2 chain3 settle_n run_l hold avdd vss settle_section
 XS4 chain3 chain4 settle_n run_l hold avdd vss settle_section
 XS5 chain4 chain5 settle_n run_l hold avdd vss settle_section
 XS6 chain5 chain6 settle_n run_l hold avdd vss settle_section
-XMso out run_h chain6 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
+XS7 chain6 chain7 settle_n run_l hold avdd vss settle_section
+XS8 chain7 chain8 settle_n run_l hold avdd vss settle_section
+XMso out run_h chain8 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
 .ends settle_element
 
 * Settle section
@@ -238,7 +240,7 @@ XMso out run_h chain6 vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsi
 XMa a g x x sg13_hv_pmos w=2u l=4u ; 40 times XMd
 XMb b g x x sg13_hv_pmos w=2u l=4u ; matches XMa
 XMd g g x x sg13_hv_pmos w=0.3u l=24u ; reference of the pair
-XMsnk g settle_n vss vss sg13_hv_nmos w=0.5u l=14u ; 1/4 of the timer's NMOS diode, sets the time constant
+XMsnk g settle_n vss vss sg13_hv_nmos w=0.5u l=14u ; 1/22 of the timer's NMOS diode at ten times the timer current, sets the time constant
 
 * Bias from the hold level between modes
 * g then stays at its running level, because its few picoamperes would take tens of milliseconds
@@ -285,8 +287,8 @@ XMi run_h run_l vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
 XMip run_h run_l avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
 
 * Copy the timer current to the sinks
-XMfeed settle_n vc avdd avdd sg13_hv_pmos w=0.5u l=40u ; copy of XMc
-XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks, carries the timer current
+XMfeed settle_n vc avdd avdd sg13_hv_pmos w=5u l=40u ; ten times XMc, so the leakage of its drain into settle_n stays small
+XMnd settle_n settle_n vss vss sg13_hv_nmos w=11u l=14u ; diode of the sinks, 22 times XMsnk
 
 * Bias the sinks a hundred times harder while preset is high
 * A sink alone would take milliseconds to pull its gate node down from power-up. With the boost the
@@ -295,5 +297,5 @@ XMnd settle_n settle_n vss vss sg13_hv_nmos w=7.5u l=50u ; diode of the sinks, c
 XMpi preset_l preset_h vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
 XMpip preset_l preset_h avdd avdd sg13_hv_pmos w=1u l=0.45u ; twice N
 XMbss boost preset_l avdd avdd sg13_hv_pmos w=0.5u l=0.45u ; on while preset is high
-XMbst settle_n ib_ota boost avdd sg13_hv_pmos w=0.3u l=60u ; about 3.5 nA, 1/600 of the 2 uA unit
+XMbst settle_n ib_ota boost avdd sg13_hv_pmos w=3u l=60u ; about 35 nA, 1/60 of the 2 uA unit
 .ends settle_timer

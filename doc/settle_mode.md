@@ -6,65 +6,113 @@ capacitors, and the release of preset stores it on the sensing node mm. With a 1
 pseudo-resistor and the sensing pseudo-resistor would only clear over seconds to minutes. The
 settle mode clears both. When cal_done rises it puts a conductance across each feedback network of
 the PGA and from mm to vb_in, and then fades that conductance as 1/t, without the clock. Once the
-fade is deep, the elements are switched off and leave the feedback at its normal resistance.
+fade is deep, about a second later, the elements are switched off and leave the feedback at its
+normal resistance.
 
 ## Topology
 
 The mode has three parts:
 
-- a timer (`settle_timer` in the PGA's netlist), which makes the control current and the run
-  signals,
-- a settle element across each feedback network, vg to out (six sections in series between two
-  switches, in `pga_feedback`),
-- one section from mm to vb_in and one matched section from mm_d to vb_in, in the section "Settle
-  element" of the follower core.
+- a timer (`settle_timer`, inside `pga`), which makes the control current and the run signals,
+- a settle element across each feedback network from vg to out (`settle_element` in
+  `pga_feedback`), six sections in series between two NMOS switches,
+- one section from mm to vb_in and a matched one from mm_d to vb_in, each behind an NMOS switch on
+  its sensing node, in the section "Settle element" of the follower core.
 
-A section is a pair of PMOS devices (XMa, XMb) between its two ends, with a common source x in
-their own well, and a diode-connected PMOS (XMd) from x to their shared gate g. An NMOS sink draws
-the control current out of g. The current enters x from the two ends, so XMa and XMb carry the
-gate drive of XMd at that current whichever end is higher, and a section conducts like a resistor
-of 2 Ut / (40 I) up to about 2 Ut across it, because XMa and XMb are 40 times XMd. Six sections in
-series keep the 0.5 V swing of each output at 10 Pa inside that range. No junction of a section's
-x or g sits in an avdd well, so the leakage of such a junction (about 0.4 pA at fast_hot) cannot
-flow on to vg or mm.
+A section (`settle_section`) is a pair of PMOS devices (XMa, XMb) between its two ends, with their
+common source x in their own well, and a diode-connected PMOS (XMd) from x to their shared gate g.
+An NMOS sink draws the control current out of g. That current enters x from the two ends, so XMa
+and XMb carry the gate drive of XMd at that current whichever end is higher. Because XMa and XMb
+are 40 times XMd, a section conducts like a resistor of 2 Ut / (40 I) up to about 2 Ut across it,
+and it leaves x about Ut/40 below its ends. Six sections in series keep the 0.5 V swing of each
+output at 10 Pa inside that range. No junction on x or g sits in an avdd well, so the leakage of
+such a junction (about 0.4 pA at fast_hot) cannot flow on to vg or mm.
+
+Between modes the end switches are open, and a hold switch biases each section from vcm (PGA) or
+vb_in (sensing nodes), so every gate and common source has its DC path and g stays at its running
+level. The section on mm_d has no sound to clear. It matches the one on mm, so that the Ut/40 that a
+section leaves on its node, and the switch's charge, appear on both sides of the path.
 
 | Signal | Source | Function |
 |---|---|---|
-| cal_done | logic, dvdd | Starts the mode on its rising edge |
-| done_h | up-shifter, forced low without dvdd | cal_done in the avdd domain |
+| cal_done | logic, dvdd | Starts the mode on its rising edge, last port of `micpreamp` |
+| done_h | up-shifter XUD, forced low without dvdd | cal_done in the avdd domain |
+| preset_h | up-shifter | Boosts the sinks at power-up and during a recalibration |
 | settle_n | timer | Gate of every section's sink, carries the 1/t law |
 | run_h, run_l | timer | Close the end switches and open the hold switches while the mode runs |
 
 ## Control law
 
-The timer holds its node vc at the level where its diode XMc carries a start current I0 derived
-from the OTA bias (a replica diode fed through two mirror stages from the 2 uA unit). When cal_done
-rises, vc is released and the timing capacitor Ct (20 pF) charges toward avdd through XMc alone.
-In weak inversion this makes the diode current
+While cal_done is low, the timer holds its node vc through XMarm at the level where the replica
+XMr carries 35 nA from the OTA bias. The timer diode XMc is 1/2000 of XMr, so it would carry about
+18 pA there, and XMfeed copies ten times its current into the sinks' diode. When cal_done rises,
+vc is released and the timing capacitor Ct (20 pF, from avdd to vc) is charged by XMc alone. In weak inversion the diode current then falls as
 
     I(t) = Ct n Ut / (t + t1),    t1 = Ct n Ut / I0,
 
-which depends on the threshold only through t1. Every sink mirrors I(t), and the conductance of a
-section is proportional to its sink current, so the high-pass time constant of each node grows in
-proportion to time:
+which depends on the threshold only through t1. The conductance of a section is proportional to
+its sink current, so the high-pass time constant of each node grows in proportion to time:
 
     tau(t) = alpha (t + t1).
 
-The PGA's alpha is set by the ratio of its feedback capacitance to Ct and by the mirror ratios, and
-does not depend on Ut. At typical, t1 is about 25 ms and a chain of six sections conducts 284 pS
-1.2 ms after cal_done, 117 pS at 31 ms and 27 pS at 201 ms, so with the 0.6 pF of feedback
-capacitance at code 20 alpha is about 0.08 and the corner sits near 75 Hz while the calibration
-bench measures its 1 kHz tone, 0.6 to 1.6 ms after cal_done. A stored offset then falls as ((t1) / (t + t1))^(1 / alpha), below 1/100 of its
-start 30 ms after cal_done.
+The ratio of a node's capacitance to Ct, n and the mirror ratios set alpha, and Ut cancels. The
+figures below are from a deck of the timer and two settle elements alone (ngspice, with the avdd
+ramp and the preset and cal_done edges of the calibration bench and 10 mV between the ends of
+each element), on the netlist of the commit that adds this table. The time is counted from
+cal_done.
 
-The mode ends when the timer current falls below a copy of the bias current divided by 100, a few
-hundred milliseconds after cal_done. run_h then opens the switches at the ends of each element, and
-the hold switches bias the sections from vcm (PGA) or vb_in (sensing nodes) with their gates
-reverse biased. By then the time constant is above 20 ms, so the 1 kHz ripple that the release
-freezes stays below 10 mV at 10 Pa.
+| Time after cal_done | slow_cold | typical | fast_hot |
+|---|---|---|---|
+| 0.06 ms | 497 pS | 627 pS | 871 pS |
+| 0.56 ms | 241 pS | 304 pS | 437 pS |
+| 1.06 ms | 204 pS | 259 pS | 381 pS |
+| 2.5 ms | 181 pS | 232 pS | 352 pS |
+| 10.5 ms | 132 pS | 175 pS | 288 pS |
+| 30.5 ms | 78 pS | 108 pS | 205 pS |
+| 100 ms | 32 pS | 46 pS | 118 pS |
+| 300 ms | 12 pS | 17 pS | 76 pS |
+| 600 ms | 6.1 pS | 9.2 pS | 64 pS |
+| end of the mode | 1.04 s | 1.10 s | 1.18 s |
+
+At typical t1 is about 22 ms and alpha about 0.15 at code 20 (0.6 pF of feedback). The PGA's
+corner is near 80 Hz at the start of the calibration bench's window (0.6 ms after cal_done) and
+near 70 Hz at its end, and the time constant passes 6 ms about 20 ms after cal_done. The first
+0.1 ms runs faster, while each XMd relaxes from the boost. At fast_hot the fade flattens above
+about 60 pS from 0.3 s on, where the leakage of the PMOS drains on settle_n (about 0.4 pA each) is
+no longer small against ten times the timer current. The mode then ends with a time constant of
+about 10 ms, which freezes up to about 16 mV of the 1 kHz ripple at 10 Pa. At slow_cold and typical
+it ends above 60 ms, and the frozen ripple stays below 3 mV.
+
+The mode ends when XMdet, a hundred times XMc, carries less than the 27 pA of XMload, about a
+second after cal_done. run_h then opens the end switches, and the hold switches bias the sections
+from their hold level. The state after that is the one that the small-signal benches force with
+settle = 1: cal_done high and the timer current drawn down to 0.5 pA by a bench current source on
+vc.
 
 ## Recalibration
 
-While cal_done is low the mode does not run, and the end switches are open. rst_n clears cal_done
-at once, so a recalibration during the mode finds the feedback at its normal resistance, and the
-next rising cal_done starts the mode again from vc's hold level.
+While cal_done is low the mode does not run and the end switches are open. rst_n clears cal_done at
+once, so a recalibration during the mode finds the feedback at its normal resistance. preset boosts
+the sinks again, XMarm pulls vc back to its start level within about 0.3 ms, and the next rising
+cal_done starts the mode again.
+
+## Calibration bench
+
+The calibration bench measures its 1 kHz tone 0.6 to 1.6 ms after cal_done, while the mode is
+clearing up to about 0.5 V of offset with a time constant of 1 to 2 ms. A peak to peak reads that
+drift as gain, so the bench fits the tone with an offset, a slope and a curvature in every run. The
+row offset_after_sound reads the offset in the same window, on its way down, and stays open. The
+offset after the mode is read by the settle check below.
+
+## Settle check
+
+`make settle-check SETTLE_PHASE=deg` calibrates with 10 Pa of either polarity, the tone shifted by
+the given phase, at typical and slow_cold, runs on to 35 ms after cal_done and prints the mean
+differential output from 30 to 35 ms after cal_done (settled_offset_mv) and the tone's half peak
+to peak there (settled_peak_mv). It takes about 25 minutes, two ngspice runs at a time, and stays
+out of CI.
+
+| Commit | Phase | Corner | +10 Pa | -10 Pa |
+|---|---|---|---|---|
+| 7a18219 | 0 | typical | | |
+| 7a18219 | 0 | slow_cold | | |

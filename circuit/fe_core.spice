@@ -91,13 +91,13 @@ XMsms mm run_h settle_end vss sg13_hv_nmos w=0.3u l=0.45u ; minimum, junction on
 XMsma settle_end settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u ; 40 times XMsmd
 XMsmb vb_in settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsmd settle_gate settle_gate settle_common settle_common sg13_hv_pmos w=0.3u l=24u ; reference of the pair
-XMsmk settle_gate settle_n vss vss sg13_hv_nmos w=0.3u l=20u ; 1/50 of the timer's NMOS diode at ten times the timer current
+XMsmk settle_gate settle_n vss vss sg13_hv_nmos w=0.3u l=40u ; 1/100 of the timer's NMOS diode at ten times the timer current, about 2 ms on mm at the start
 XMsmh settle_common run_l vb_in vss sg13_hv_nmos w=0.3u l=2u ; bias from vb_in between modes
 XMsds mm_d run_h settle_end_d vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsms
 XMsda settle_end_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsdb vb_in settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsdd settle_gate_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=0.3u l=24u ; matches XMsmd
-XMsdk settle_gate_d settle_n vss vss sg13_hv_nmos w=0.3u l=20u ; matches XMsmk
+XMsdk settle_gate_d settle_n vss vss sg13_hv_nmos w=0.3u l=40u ; matches XMsmk
 XMsdh settle_common_d run_l vb_in vss sg13_hv_nmos w=0.3u l=2u ; matches XMsmh
 
 .ends fe_core

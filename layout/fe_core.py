@@ -44,7 +44,7 @@ for side, node, suffix in (("m", "mm", ""), ("d", "mm_d", "_d")):
         f"Ms{side}a": ("pmosHV", 2, 4, 1, end, gate, common, common),
         f"Ms{side}b": ("pmosHV", 2, 4, 1, "vb_in", gate, common, common),
         f"Ms{side}d": ("pmosHV", 0.3, 24, 1, gate, gate, common, common),
-        f"Ms{side}k": ("nmosHV", 0.3, 20, 1, gate, "settle_n", "vss", "vss"),
+        f"Ms{side}k": ("nmosHV", 0.3, 40, 1, gate, "settle_n", "vss", "vss"),
         f"Ms{side}h": ("nmosHV", 0.3, 2, 1, common, "run_l", "vb_in", "vss"),
     })
 BIAS_STRING = 15
@@ -71,10 +71,11 @@ PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
+# The active settle section's nodes follow mm while the mode runs, so they sit beside guard.
 TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
-          "guard", "prg", "prm", "vb_in", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
-          "inj_hi", "inj_n", "inj_h", "preset_h", "settle_end", "settle_end_d", "settle_common",
-          "settle_common_d", "settle_gate", "settle_gate_d", "settle_n", "run_h", "run_l", "vss"]
+          "guard", "settle_end", "settle_common", "settle_gate", "prg", "prm", "vb_in", "prd", "mm_d",
+          "settle_end_d", "settle_common_d", "settle_gate_d", "inj_bot", "injd_bot", "inj_lo",
+          "inj_hi", "inj_n", "inj_h", "preset_h", "settle_n", "run_h", "run_l", "vss"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)

@@ -15,7 +15,7 @@ The mode has three parts:
 
 - a timer (`settle_timer`, inside `pga`), which makes the control current and the run signals,
 - a settle element across each feedback network from vg to out (`settle_element` in
-  `pga_feedback`), six sections in series between two NMOS switches,
+  `pga_feedback`), eight sections in series between two NMOS switches,
 - one section from mm to vb_in and a matched one from mm_d to vb_in, each behind an NMOS switch on
   its sensing node, in the section "Settle element" of the follower core.
 
@@ -24,8 +24,8 @@ common source x in their own well, and a diode-connected PMOS (XMd) from x to th
 An NMOS sink draws the control current out of g. That current enters x from the two ends, so XMa
 and XMb carry the gate drive of XMd at that current whichever end is higher. Because XMa and XMb
 are 40 times XMd, a section conducts like a resistor of 2 Ut / (40 I) up to about 2 Ut across it,
-and it leaves x about Ut/40 below its ends. Six sections in series keep the 0.5 V swing of each
-output at 10 Pa inside that range. No junction on x or g sits in an avdd well, so the leakage of
+and it leaves x about Ut/40 below its ends. Eight sections in series keep the 0.5 V swing of each
+output at 10 Pa near that range. No junction on x or g sits in an avdd well, so the leakage of
 such a junction (about 0.4 pA at fast_hot) cannot flow on to vg or mm.
 
 Between modes the end switches are open, and a hold switch biases each section from vcm (PGA) or
@@ -112,7 +112,7 @@ differential output from 30 to 35 ms after cal_done (settled_offset_mv) and the 
 to peak there (settled_peak_mv). It takes about 25 minutes, two ngspice runs at a time, and stays
 out of CI.
 
-| Commit | Phase | Corner | +10 Pa | -10 Pa |
-|---|---|---|---|---|
-| 7a18219 | 0 | typical | | |
-| 7a18219 | 0 | slow_cold | | |
+| Commit | Phase | Corner | Code | +10 Pa | -10 Pa |
+|---|---|---|---|---|---|
+| 7a18219 | 0 | typical | 19, 20 | -20.5 mV | -33.6 mV |
+| 7a18219 | 0 | slow_cold | 23, 24 | -1.5 mV | -86.3 mV |

@@ -71,11 +71,12 @@ PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
-# The active settle section's nodes follow mm while the mode runs, so they sit beside guard.
+# The settle sections' tracks stay away from guard, because they are quiet after the mode and a
+# quiet neighbour of guard undoes part of its bootstrapping.
 TRACKS = ["avdd", "sdeg", "sdeg_bias", "sdegd", "pbias", "bd", "br", "ib_fe", "sf_d", "sub", "mm",
-          "guard", "settle_end", "settle_common", "settle_gate", "prg", "prm", "vb_in", "prd", "mm_d",
-          "settle_end_d", "settle_common_d", "settle_gate_d", "inj_bot", "injd_bot", "inj_lo",
-          "inj_hi", "inj_n", "inj_h", "preset_h", "settle_n", "run_h", "run_l", "vss"]
+          "guard", "prg", "prm", "vb_in", "prd", "mm_d", "inj_bot", "injd_bot", "inj_lo",
+          "inj_hi", "inj_n", "inj_h", "preset_h", "settle_end", "settle_end_d", "settle_common",
+          "settle_common_d", "settle_gate", "settle_gate_d", "settle_n", "run_h", "run_l", "vss"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)

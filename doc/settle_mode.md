@@ -58,30 +58,30 @@ its sink current, so the high-pass time constant of each node grows in proportio
 The ratio of a node's capacitance to Ct, n and the mirror ratios set alpha, and Ut cancels. The
 figures below are from a deck of the timer and two settle elements alone (ngspice, with the avdd
 ramp and the preset and cal_done edges of the calibration bench and 10 mV between the ends of
-each element), on the netlist of the commit that adds this table. The time is counted from
-cal_done.
+each element), on the PGA netlist of commit b4d6b67, which later commits leave unchanged. The time
+is counted from cal_done.
 
 | Time after cal_done | slow_cold | typical | fast_hot |
 |---|---|---|---|
-| 0.06 ms | 497 pS | 627 pS | 871 pS |
-| 0.56 ms | 241 pS | 304 pS | 437 pS |
-| 1.06 ms | 204 pS | 259 pS | 381 pS |
-| 2.5 ms | 181 pS | 232 pS | 352 pS |
-| 10.5 ms | 132 pS | 175 pS | 288 pS |
-| 30.5 ms | 78 pS | 108 pS | 205 pS |
-| 100 ms | 32 pS | 46 pS | 118 pS |
-| 300 ms | 12 pS | 17 pS | 76 pS |
-| 600 ms | 6.1 pS | 9.2 pS | 64 pS |
+| 0.06 ms | 410 pS | 519 pS | 726 pS |
+| 0.56 ms | 224 pS | 285 pS | 414 pS |
+| 1.06 ms | 202 pS | 258 pS | 382 pS |
+| 2.5 ms | 185 pS | 239 pS | 362 pS |
+| 10.5 ms | 135 pS | 180 pS | 297 pS |
+| 30.5 ms | 80 pS | 111 pS | 211 pS |
+| 100 ms | 33 pS | 47 pS | 121 pS |
+| 300 ms | 12 pS | 18 pS | 77 pS |
+| 600 ms | 6.2 pS | 9.3 pS | 65 pS |
 | end of the mode | 1.04 s | 1.10 s | 1.18 s |
 
-At typical t1 is about 22 ms and alpha about 0.15 at code 20 (0.6 pF of feedback). The PGA's
-corner is near 80 Hz at the start of the calibration bench's window (0.6 ms after cal_done) and
-near 70 Hz at its end, and the time constant passes 6 ms about 20 ms after cal_done. The first
-0.1 ms runs faster, while each XMd relaxes from the boost. At fast_hot the fade flattens above
-about 60 pS from 0.3 s on, where the leakage of the PMOS drains on settle_n (about 0.4 pA each) is
-no longer small against ten times the timer current. The mode then ends with a time constant of
-about 10 ms, which freezes up to about 16 mV of the 1 kHz ripple at 10 Pa. At slow_cold and typical
-it ends above 60 ms, and the frozen ripple stays below 3 mV.
+At typical t1 is about 20 ms and alpha about 0.15 at code 20 (0.6 pF of feedback). The PGA's
+corner is near 80 Hz in the calibration bench's window (0.6 to 1.6 ms after cal_done), and the time
+constant passes 6 ms about 20 ms after cal_done. The first 0.1 ms runs faster, while each XMd
+relaxes from the boost. At fast_hot the fade flattens above about 60 pS from 0.3 s on, where the
+leakage of the PMOS drains on settle_n (about 0.4 pA each) is no longer small against ten times the
+timer current. The mode then ends with a time constant of about 10 ms, which freezes up to about
+16 mV of the 1 kHz ripple at 10 Pa. At slow_cold and typical it ends above 60 ms, and the frozen
+ripple stays below 3 mV. The section on mm starts near 2 ms.
 
 The mode ends when XMdet, a hundred times XMc, carries less than the 27 pA of XMload, about a
 second after cal_done. run_h then opens the end switches, and the hold switches bias the sections
@@ -99,10 +99,37 @@ cal_done starts the mode again.
 ## Calibration bench
 
 The calibration bench measures its 1 kHz tone 0.6 to 1.6 ms after cal_done, while the mode is
-clearing up to about 0.5 V of offset with a time constant of 1 to 2 ms. A peak to peak reads that
-drift as gain, so the bench fits the tone with an offset, a slope and a curvature in every run. The
-row offset_after_sound reads the offset in the same window, on its way down, and stays open. The
-offset after the mode is read by the settle check below.
+clearing the offset. With 10 Pa that offset is up to about 0.7 V and falls with a time constant of
+2 to 4 ms. Without sound, mm moves from the charge left by the release of preset (about -2.5 mV at
+typical) to the level of its settle section (about -1.4 mV) in the first 1.5 ms, which the PGA
+passes as a drift of about 15 mV. A peak to peak reads either drift as gain, so the bench fits the
+tone with an offset, a slope and a curvature in every run. The row offset_after_sound reads the
+offset in the same window, on its way down, and stays open. The offset after the mode is read by
+the settle check below.
+
+The mode costs gain in the window, and the row gain_calibrated is missed at typical without sound:
+
+| Run (typical, cpar 1.0) | Commit | Code | Gain error |
+|---|---|---|---|
+| no sound | b4d6b67 | 20 | -0.576 dB |
+| no sound, reset pulsed 130 us after cal_done (recal = 1) | b4d6b67 | 20 | -0.576 dB |
+| no sound | 0fedbec | 20 | -0.537 dB |
+| 10 Pa, 0 degrees (settle check) | 7a18219 | 19 | -0.429 dB |
+| -10 Pa, 0 degrees (settle check) | 7a18219 | 20 | -0.090 dB |
+| 10 Pa at slow_cold (settle check) | 7a18219 | 23 | -0.421 dB |
+| -10 Pa at slow_cold (settle check) | 7a18219 | 24 | -0.239 dB |
+| 10 Pa, 0 degrees (settle check) | 0fedbec | 19 | -0.200 dB |
+| -10 Pa, 0 degrees (settle check) | 0fedbec | 20 | -0.225 dB |
+
+Each figure is from `signoff sim signoff/micpreamp.toml calibration --corner typical --samples 0
+--at cpar=1.0 --at sound=0 --at recal=0,1` or from the settle check. The row was at -0.04 to
+-0.12 dB before the mode (results table of the README). A peak to peak of the no-sound run of
+b4d6b67 from 2.6 to 5.6 ms after cal_done (ngspice on the generated deck, run on to 6.1 ms) gives
+96.6 mVp, -0.30 dB, so about 0.2 dB is a loss while the mode runs and the rest is the fit's reading
+of the drift. The corners of
+the PGA and of mm in the window (about 80 Hz and 100 Hz by the table above) account for about
+0.1 dB of it. The recalibration row gives the same figure as the first calibration, so a reset
+during the mode leaves the second calibration as good as the first.
 
 ## Settle check
 
@@ -116,3 +143,11 @@ out of CI.
 |---|---|---|---|---|---|
 | 7a18219 | 0 | typical | 19, 20 | -20.5 mV | -33.6 mV |
 | 7a18219 | 0 | slow_cold | 23, 24 | -1.5 mV | -86.3 mV |
+| 0fedbec | 0 | typical | 19, 20 | -7.3 mV | -26.0 mV |
+
+The settle check at typical on 0fedbec meets the budget of 50 mV. The -86.3 mV at slow_cold on
+7a18219 does not: at 10 Pa each section of the PGA's element sees about 110 mV at slow_cold, beyond
+its linear range, so the element clears a large offset at its current limit instead of its
+small-signal rate. The two polarities read negative together at both commits, so about 15 to
+25 mV of each figure is the mode's own systematic offset, not residue of the sound. Only phase 0 was
+run, no mismatch samples were run, and the row offset_after_sound still reads its own window.

@@ -34,6 +34,18 @@ Each divider gate was given a 12-device pseudo-resistor to vcm. Tried on a copy 
 
 The dividers were removed and the pair's gates tied to outp and outn (commit 34a850b on the branch s2-settle). The boost, response and noise benches found their operating points again, and the settle bench gave -11 and -21 mV at typical in the two polarities. The servo does not switch off once it has faded, though. At fast_hot the leakage of its devices left a high-pass at 16.2 Hz at code 0 (1.2 Hz without the servo) and raised the PGA's share of the noise from 3.18 to 6.23 uV, so the SNR was 58.3 dBA against the 60 dBA row (`signoff sim signoff/micpreamp.toml noise --samples 0 --corner fast_hot` and `response --samples 0 --at code=0`). That misses a binding row, so the attempt was not landed. The calibration runs were not repeated.
 
+## Settle mode
+
+A settle mode after the calibration, timed by a capacitor that its own subthreshold diode charges,
+puts a current-biased element across each feedback network and from mm to vb_in, fades it as 1/t
+and switches it off about a second after cal_done (settle mode's user guide). Its elements draw
+their bias from their own ends through NMOS sinks, so no junction in an avdd well leaks into vg or
+mm, and every node of them keeps a DC path between modes through a hold switch. The calibration
+runs kept their operating points and none stopped. From 30 to 35 ms after cal_done the offset was
+-20.5 and -33.6 mV at typical and -1.5 and -86.3 mV at slow_cold with 10 Pa at 0 degrees (`make
+settle-check SETTLE_PHASE=0`, commit 7a18219). In the row's own window, 0.6 to 1.6 ms after
+cal_done, the mode is still clearing and the offset reads several hundred millivolts.
+
 ## State
 
 None of the three attempts is in the product, and the row stays listed with its figures above. A servo that is switched fully off once it has faded is still needed, and its devices must be large enough that their mismatch stays well inside 50 mV. It must also leave the calibration transients no worse than before. The records of this length go to the behavioural model, which is not built yet.

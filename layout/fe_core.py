@@ -52,7 +52,7 @@ for side, node, suffix in (("m", "mm", ""), ("d", "mm_d", "_d")):
         f"Ms{side}a": ("pmosHV", 2, 4, 1, end, gate, common, common),
         f"Ms{side}b": ("pmosHV", 2, 4, 1, "vbf", gate, common, common),
         f"Ms{side}d": ("pmosHV", 0.3, 24, 1, gate, gate, common, common),
-        f"Ms{side}k": ("nmosHV", 0.3, 20, 1, gate, "settle_n", "vss", "vss"),
+        f"Ms{side}k": ("nmosHV", 0.3, 40, 1, gate, "settle_n", "vss", "vss"),
         f"Ms{side}h": ("pmosHV", 0.3, 2, 1, "vbf", "run_h", common, common),
     })
 BIAS_STRING = 15
@@ -87,6 +87,8 @@ PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
+# The settle sections' tracks stay away from guard, because they are quiet after the mode and a
+# quiet neighbour of guard undoes part of its bootstrapping.
 TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", "br", "ib_fe", "sf_d",
           "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "settle_end", "settle_end_d",
           "settle_common", "settle_common_d", "settle_gate", "settle_gate_d", "vss", "preset_h",

@@ -120,6 +120,8 @@ The mode costs gain in the window, and the row gain_calibrated is missed at typi
 | -10 Pa at slow_cold (settle check) | 7a18219 | 24 | -0.239 dB |
 | 10 Pa, 0 degrees (settle check) | 0fedbec | 19 | -0.200 dB |
 | -10 Pa, 0 degrees (settle check) | 0fedbec | 20 | -0.225 dB |
+| 10 Pa at slow_cold (settle check) | 944e68a | 23 | -0.279 dB |
+| -10 Pa at slow_cold (settle check) | 944e68a | 24 | -0.326 dB |
 
 Each figure is from `signoff sim signoff/micpreamp.toml calibration --corner typical --samples 0
 --at cpar=1.0 --at sound=0 --at recal=0,1` or from the settle check. The row was at -0.04 to
@@ -144,9 +146,11 @@ out of CI.
 | 7a18219 | 0 | typical | 19, 20 | -20.5 mV | -33.6 mV |
 | 7a18219 | 0 | slow_cold | 23, 24 | -1.5 mV | -86.3 mV |
 | 0fedbec | 0 | typical | 19, 20 | -7.3 mV | -26.0 mV |
+| 944e68a | 0 | slow_cold | 23, 24 | +2.0 mV | -116.4 mV |
 
-The settle check at typical on 0fedbec meets the budget of 50 mV. The -86.3 mV at slow_cold on
-7a18219 does not: at 10 Pa each section of the PGA's element sees about 110 mV at slow_cold, beyond
+The settle check at typical on 0fedbec meets the budget of 50 mV. At slow_cold the -10 Pa run
+does not (-86.3 mV on 7a18219, -116.4 mV on 944e68a, whose slower sensing section leaves more of
+mm's stored charge for the PGA to clear): at 10 Pa each section of the PGA's element sees about 110 mV at slow_cold, beyond
 its linear range, so the element clears a large offset at its current limit instead of its
 small-signal rate. The two polarities read negative together at both commits, so about 15 to
 25 mV of each figure is the mode's own systematic offset, not residue of the sound. Only phase 0 was

@@ -43,9 +43,11 @@ their bias from their own ends through NMOS sinks, so no junction in an avdd wel
 mm, and every node of them keeps a DC path between modes through a hold switch. The calibration
 runs kept their operating points and none stopped. From 30 to 35 ms after cal_done the offset was
 -20.5 and -33.6 mV at typical and -1.5 and -86.3 mV at slow_cold with 10 Pa at 0 degrees (`make
-settle-check SETTLE_PHASE=0`, commit 7a18219). In the row's own window, 0.6 to 1.6 ms after
+settle-check SETTLE_PHASE=0`, commit 7a18219), and -7.3 and -26.0 mV at typical (0fedbec) and
++2.0 and -116.4 mV at slow_cold (944e68a) after later changes. In the row's own window, 0.6 to 1.6 ms after
 cal_done, the mode is still clearing and the offset reads several hundred millivolts.
 
 ## State
 
-None of the three attempts is in the product, and the row stays listed with its figures above. A servo that is switched fully off once it has faded is still needed, and its devices must be large enough that their mismatch stays well inside 50 mV. It must also leave the calibration transients no worse than before. The records of this length go to the behavioural model, which is not built yet.
+The settle mode is in the product. It meets 50 mV at typical at phase 0 but not at slow_cold with
+-10 Pa, and the other phases and the mismatch samples were not run. None of the three servo attempts is in the product, and the row stays listed with its figures above. A servo that is switched fully off once it has faded is still needed, and its devices must be large enough that their mismatch stays well inside 50 mV. It must also leave the calibration transients no worse than before. The records of this length go to the behavioural model, which is not built yet.

@@ -50,4 +50,6 @@ cal_done, the mode is still clearing and the offset reads several hundred milliv
 ## State
 
 The settle mode is in the product. It meets 50 mV at typical at phase 0 but not at slow_cold with
--10 Pa, and the other phases and the mismatch samples were not run. None of the three servo attempts is in the product, and the row stays listed with its figures above. A servo that is switched fully off once it has faded is still needed, and its devices must be large enough that their mismatch stays well inside 50 mV. It must also leave the calibration transients no worse than before. The records of this length go to the behavioural model, which is not built yet.
+-10 Pa, and the other phases and the mismatch samples were not run. The row offset_after_sound
+reads the offset 0.6 to 1.6 ms after cal_done, while the mode is still clearing it, and stays open
+with its figures. None of the three servo attempts above is in the product.

@@ -43,7 +43,8 @@ their bias from their own ends through NMOS sinks, so no junction in an avdd wel
 mm, and every node of them keeps a DC path between modes through a hold switch. The calibration
 runs kept their operating points and none stopped. From 30 to 35 ms after cal_done the offset was
 -20.5 and -33.6 mV at typical and -1.5 and -86.3 mV at slow_cold with 10 Pa at 0 degrees (`make
-settle-check SETTLE_PHASE=0`, commit 7a18219). In the row's own window, 0.6 to 1.6 ms after
+settle-check SETTLE_PHASE=0`, commit 7a18219), and -7.3 and -26.0 mV at typical (0fedbec) and
++2.0 and -116.4 mV at slow_cold (944e68a) after later changes. In the row's own window, 0.6 to 1.6 ms after
 cal_done, the mode is still clearing and the offset reads several hundred millivolts.
 
 ## Judged on the model
@@ -52,6 +53,7 @@ The row offset_after_sound reads the offset from 30 ms after cal_done through th
 
 ## State
 
-With the mode's law, the long record's worst phase is 135 degrees at both corners, and the offset from 30 ms after cal_done on is at most 5.5 mV at typical and 4.5 mV at slow_cold. It comes at 30 ms from the 0.36 mV (typical) that mm still holds then. The settle bench gave -5.51 and +5.38 mV at typical and -4.46 and +4.46 mV at slow_cold (`signoff sim signoff/micpreamp.toml settle --corner typical --samples 0`, and the same at slow_cold), and -5.72 to +5.54 mV and -4.57 to +4.60 mV in mismatch samples 1 and 2 (`--samples 2` at each corner). The row is met on the model and is no longer listed as open.
-
-This holds for the law, not yet for the circuit. The circuit that CI simulates has no settle element, and its calibration bench still leaves -83 and +83 mV. The settle bench must fit the element's strengths, its end and their mismatch from transistor runs once the element is in the circuit.
+The settle mode is in the product. It meets 50 mV at typical at phase 0 but not at slow_cold with
+-10 Pa, and the other phases and the mismatch samples were not run. The row offset_after_sound
+reads the offset 0.6 to 1.6 ms after cal_done, while the mode is still clearing it, and stays open
+with its figures. None of the three servo attempts above is in the product.

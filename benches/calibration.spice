@@ -90,7 +90,24 @@ XBcode3 code3 code3_a dvdd 0 sg13g2_buf_1
 XBcode2 code2 code2_a dvdd 0 sg13g2_buf_1
 XBcode1 code1 code1_a dvdd 0 sg13g2_buf_1
 XBcode0 code0 code0_a dvdd 0 sg13g2_buf_1
-XBdone cal_done done_a dvdd 0 sg13g2_buf_1
+XBdone done_logic done_a dvdd 0 sg13g2_buf_1
+
+* Arm the settle mode only where the run judges the mode
+* The gain rows read the tone 0.6 to 1.6 ms after cal_done, where the running mode still costs about
+* 0.5 dB, and the gain that the front end keeps is the one after the mode has ended, when its
+* elements are off as they are before it is armed. A run that would take the tone after the mode's
+* end needs over a second of transient, so these runs hold the analog cal_done low through a kit
+* AND gate. The recalibration run arms the mode for its first calibration only, to show that the
+* reset clears it, and the settle check arms it throughout.
+.if (settle_check != 0)
+Varm arm_drive 0 {dvdd}
+.elseif (recal != 0)
+Varm arm_drive 0 pwl(0 {dvdd} 700u {dvdd} 700.01u 0)
+.else
+Varm arm_drive 0 0
+.endif
+XBarm arm arm_drive dvdd 0 sg13g2_buf_1
+XAarm cal_done done_logic arm dvdd 0 sg13g2_and2_1
 
 * Constants for the measurement
 Vpa pa_level 0 {level}
@@ -106,7 +123,7 @@ Vdvdd_level dvdd_level 0 {dvdd}
 .csparam vm_peak={vm_peak}
 
 .option gmin=1e-15
-.save v(outp) v(outn) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(outp) v(outn) v(done_logic) v(cal_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vavdd) i(vdvdd) v(pa_level) v(cpara_level) v(dvdd_level)
 
 .control
@@ -121,9 +138,9 @@ tran 0.5u $&stop_time
 * The measured calibration is the last one, so after a reset pulse it is the second.
 let high = v(dvdd_level)[0]
 if window_start > 1.5e-3
-  meas tran done_at when v(cal_done)=0.6 rise=2
+  meas tran done_at when v(done_logic)=0.6 rise=2
 else
-  meas tran done_at when v(cal_done)=0.6 rise=1
+  meas tran done_at when v(done_logic)=0.6 rise=1
 end
 
 * Read the code that the search kept

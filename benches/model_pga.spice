@@ -15,7 +15,12 @@ Vinp inp 0 dc {0.6*vdd} ac 1
 Vinn inn 0 dc {0.6*vdd} ac 0
 
 * PGA with the outputs tied to the sense inputs
-Xpga avdd 0 inp inn outp outn outp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota pga
+Xpga avdd 0 inp inn outp outn outp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
++ preset_h done_h settle_n run_h run_l pga
+
+* Settle mode off, cal_done low and preset open
+Vpreset preset_h 0 0
+Vdone done_h 0 0
 
 * Loads: modulator, comparator input and wires
 XCloadp outp 0 cap_cmim w=36.5u l=36.5u

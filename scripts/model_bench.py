@@ -54,16 +54,15 @@ FIXED_UNITS = 18
 SWITCHED_UNITS = 31
 OTA_FIT_SWING = 2.2
 
-# Settle mode law until the circuit's own element is simulated
-# The conductance fades as t1/(t + t1) from cal_done, so the PGA's time constant grows as
-# alpha (t + t1), with alpha taken at code 20. The section on mm has a sink of 1/10 of the timer's
-# diode, and the PGA's chain of six sections a sink of 1/4 each, so mm gets 1.2 times the chain's
-# conductance. The elements switch off when the timer current has fallen to 0.09 of its start.
-SETTLE_T1 = 25e-3
-SETTLE_ALPHA_PGA = 0.08
-SETTLE_CODE = 20
-SETTLE_MM_RATIO = 1.2
-SETTLE_END = 0.09
+# Settle mode fit
+# The fit deck reads each element at these times after cal_done and once more at the end of its
+# run, when the elements are switched off, which leaves the pseudo-resistors alone.
+SETTLE_TIMES = (1e-3, 3e-3, 10e-3, 30e-3, 100e-3, 300e-3)
+SETTLE_DONE = 250e-6
+SETTLE_STOP = 2.5
+SETTLE_STEP = 0.005
+SETTLE_TOLERANCE = 0.1
+SETTLE_SIDES = ("pga_p", "pga_n", "mm", "mm_d")
 
 
 class BenchError(Exception):
@@ -373,17 +372,110 @@ def fit_feedback(resistance: float, current_at_075: float) -> dict[str, float]:
     return {"r_feedback": resistance, "v_feedback": math.sqrt(low * high)}
 
 
-def settle_law(params: dict[str, float], t1: float = SETTLE_T1, alpha: float = SETTLE_ALPHA_PGA,
-               mm_ratio: float = SETTLE_MM_RATIO, end: float = SETTLE_END) -> dict[str, float]:
-    """Settle mode conductances at cal_done from the fading law and the fitted feedback capacitance."""
-    if not t1 > 0 or not alpha > 0 or not mm_ratio > 0 or not 0 <= end < 1:
-        raise BenchError(f"settle law t1 {t1} s, alpha {alpha}, mm ratio {mm_ratio}, end {end}")
-    c_feedback = (FIXED_UNITS + SETTLE_CODE) * params["c_unit"] + params.get("c_f_extra", 0.0)
-    if not c_feedback > 0:
-        raise BenchError(f"feedback capacitance {c_feedback} F")
-    g_pga = c_feedback / (alpha * t1)
-    return {"settle_t1": t1, "settle_g_pga": g_pga, "settle_g_mm": mm_ratio * g_pga,
-            "settle_pga_skew": 0.0, "settle_end": end}
+def fit_fade(times: np.ndarray, conductance: np.ndarray) -> tuple[float, float]:
+    """Start conductance and t1 of g0 t1 / (t + t1), fitted in relative terms."""
+    # Fit 1/g, which is a straight line in t, with each point weighted by its own g
+    basis = np.column_stack([conductance, conductance * times])
+    (intercept, slope), *_ = np.linalg.lstsq(basis, np.ones(times.size), rcond=None)
+    if not intercept > 0 or not slope > 0:
+        raise BenchError(f"the settle conductance does not fade as 1/t (1/g = {intercept:g} + {slope:g} t)")
+    return 1 / intercept, intercept / slope
+
+
+def fit_settle(readings: dict[str, float], times=SETTLE_TIMES) -> dict[str, float]:
+    """Settle mode parameters of the model from the elements' conductances on transistors."""
+    # Check the readings
+    names = ["run_end_s"] + [f"g_{side}_{index}" for side in SETTLE_SIDES for index in range(len(times) + 1)]
+    missing = [name for name in names if name not in readings]
+    if missing:
+        raise BenchError(f"settle readings lack {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(readings[name]) or readings[name] < 0]
+    if bad:
+        raise BenchError(f"settle readings {', '.join(bad)} are not finite and positive")
+    run_end = readings["run_end_s"]
+    times = np.asarray(times, dtype=float)
+    running = times < run_end
+    if np.count_nonzero(running) < 3:
+        raise BenchError(f"the settle mode ends {run_end:g} s after cal_done, before three readings")
+
+    # Take the elements' own share above the pseudo-resistors at the end of the run
+    element = {}
+    for side in SETTLE_SIDES:
+        rest = readings[f"g_{side}_{len(times)}"]
+        total = np.array([readings[f"g_{side}_{index}"] for index in range(len(times))])[running]
+        if np.any(total <= 2 * rest) or np.any(np.diff(total) >= 0):
+            raise BenchError(f"the {side} settle element does not fade above its switched-off "
+                             f"{rest:g} S: {', '.join(f'{value:g}' for value in total)} S")
+        element[side] = total - rest
+    times = times[running]
+
+    # Fit the fade on the mean of the PGA's elements and each start conductance on it
+    start, t1 = fit_fade(times, (element["pga_p"] + element["pga_n"]) / 2)
+    fade = t1 / (times + t1)
+    starts = {side: float(np.sum(values * fade) / np.sum(fade * fade)) for side, values in element.items()}
+    g_pga = (starts["pga_p"] + starts["pga_n"]) / 2
+    return {"settle_t1": t1, "settle_g_pga": g_pga,
+            "settle_pga_skew": (starts["pga_p"] - starts["pga_n"]) / g_pga,
+            "settle_g_mm": starts["mm"], "settle_mm_d": starts["mm_d"],
+            "settle_end": t1 / (run_end + t1)}
+
+
+def settle_model(params: dict[str, float], time: float) -> dict[str, float]:
+    """The model's settle conductances at a time after cal_done."""
+    fade = params["settle_t1"] / (time + params["settle_t1"])
+    if fade < params["settle_end"]:
+        fade = 0.0
+    g_pga = params["settle_g_pga"] * fade
+    skew = params["settle_pga_skew"]
+    return {"pga_p": g_pga * (1 + 0.5 * skew), "pga_n": g_pga * (1 - 0.5 * skew),
+            "mm": params["settle_g_mm"] * fade, "mm_d": params["settle_g_mm"] * fade}
+
+
+def settle_errors(params: dict[str, float], readings: dict[str, float],
+                  times=SETTLE_TIMES) -> list[tuple[float, str, float, float]]:
+    """Model against transistor conductance of each element at each time it runs."""
+    rows = []
+    for index, time in enumerate(times):
+        if time >= readings["run_end_s"]:
+            continue
+        model = settle_model(params, time)
+        for side in SETTLE_SIDES:
+            measured = readings[f"g_{side}_{index}"] - readings[f"g_{side}_{len(times)}"]
+            rows.append((time, side, measured, model[side]))
+    return rows
+
+
+def settle_deck_tokens(vdd: float, times=SETTLE_TIMES, done: float = SETTLE_DONE,
+                       stop: float = SETTLE_STOP, step: float = SETTLE_STEP) -> dict[str, str]:
+    """Control lines of the settle fit deck for each reading."""
+    measure = ["setplot $tranname"]
+    points = []
+    centre = 0.5 * vdd
+    for index, time in enumerate([*times, stop - 10e-3 - done]):
+        measure.append(f"meas tran vc_{index} find v(xpga.xsettle.vc) at={done + time:.6g}")
+    measure.append("setplot const")
+    measure += [f"let vc_{index} = {{$tranname}}.vc_{index}" for index in range(len(times) + 1)]
+    measure.append("let vb = {$opname}.v(vb_in)")
+    for index in range(len(times) + 1):
+        points.append(f"alter vvc dc = vc_{index}")
+        for sign, name in ((1, "high"), (-1, "low")):
+            points += [f"alter vgp dc = {centre + sign * step:.6g}",
+                       f"alter vgn dc = {centre + sign * step:.6g}",
+                       f"let mm_level = vb + {sign * step:g}",
+                       "alter vmm dc = mm_level",
+                       "alter vmm_d dc = mm_level",
+                       "op",
+                       "set pointname = $curplot",
+                       "setplot const"]
+            points += [f"let {side}_{name} = {{$pointname}}.i({source})"
+                       for side, source in (("pga_p", "vgp"), ("pga_n", "vgn"), ("mm", "vmm"),
+                                            ("mm_d", "vmm_d"))]
+        for side in SETTLE_SIDES:
+            points += [f"let g_{side}_{index} = ({side}_low - {side}_high) / {2 * step:g}",
+                       f'echo "g_{side}_{index} = $&g_{side}_{index}"']
+    return {"$DONE_EDGE": f"{done + 0.1e-6:.6g}", "$DONE": f"{done:.6g}", "$STOP": f"{stop:g}",
+            "$HALF": f"{0.5 * vdd:.6g}", "$VDD": f"{vdd:.6g}", "$MEASURE": "\n".join(measure),
+            "$POINTS": "\n".join(points)}
 
 
 def fit_noise(freq: np.ndarray, density: np.ndarray, exponents=np.arange(0.5, 2.501, 0.05),
@@ -428,8 +520,8 @@ MODEL_ORDER = [
     "flicker_other", "exponent_other", "ota_offset", "settle_t1", "settle_g_pga", "settle_pga_skew",
     "settle_g_mm", "settle_end",
 ]
-SETTLE_NOTE = ("* settle_t1, settle_g_pga, settle_g_mm and settle_end follow the fading law of the settle mode, "
-               "not a transistor run.")
+SETTLE_NOTE = ("* The settle parameters are fitted on the timer and elements of the PGA and the follower core "
+               "(model_settle_fit).")
 
 
 def write_card(path: Path, params: dict[str, float], corner: str) -> None:
@@ -495,8 +587,37 @@ def fit_blocks(folder: Path, transistors: list[str],
                       pga["f_closed_hz"], params)
     params["c_f_extra"] = pga_fit["c_f_extra"]
     params["gbw"] = pga_fit["gbw"]
-    params.update(settle_law(params))
+
+    # Fit the settle mode and hold the model to its readings
+    settle = run_deck(build_deck("model_settle_fit.spice", folder / "model_settle_fit.sp", transistors,
+                                 settle_deck_tokens(vdd)),
+                      ["run_end_s"] + [f"g_{side}_{index}" for side in SETTLE_SIDES
+                                       for index in range(len(SETTLE_TIMES) + 1)])
+    params.update(fit_settle(settle))
+    check_settle(params, settle)
+    pga_fit["settle_error"] = max(abs(model / measured - 1) for *_, measured, model
+                                  in settle_errors(params, settle))
+    pga_fit["settle_run_end_s"] = settle["run_end_s"]
     return params, pga_fit, follower
+
+
+def check_settle(params: dict[str, float], readings: dict[str, float],
+                 tolerance: float = SETTLE_TOLERANCE) -> None:
+    """Print the model's settle conductances against the transistors' and fail outside the tolerance."""
+    progress(f"settle mode: t1 {params['settle_t1'] * 1e3:.2f} ms, PGA {params['settle_g_pga'] * 1e12:.1f} pS "
+             f"(skew {params['settle_pga_skew']:+.4f}), mm {params['settle_g_mm'] * 1e12:.1f} pS, "
+             f"mm_d {params['settle_mm_d'] * 1e12:.1f} pS, ends {readings['run_end_s']:.3f} s "
+             f"after cal_done at {params['settle_end']:.4f} of the start")
+    progress("settle element   time (ms)   transistors (pS)   model (pS)   error (%)")
+    worst = 0.0
+    for time, side, measured, model in settle_errors(params, readings):
+        error = model / measured - 1
+        worst = max(worst, abs(error))
+        progress(f"settle {side:8s} {time * 1e3:11.1f} {measured * 1e12:18.2f} {model * 1e12:12.2f} "
+                 f"{100 * error:+11.2f}")
+    if worst > tolerance:
+        raise BenchError(f"the model's settle conductance is {100 * worst:.1f} % off the transistors', "
+                         f"more than {100 * tolerance:g} %")
 
 
 def main() -> int:
@@ -581,6 +702,11 @@ def main() -> int:
     report("ota_offset_mv", params["ota_offset"] * 1e3)
     report("settle_g_pga_ns", params["settle_g_pga"] * 1e9)
     report("settle_g_mm_ns", params["settle_g_mm"] * 1e9)
+    report("settle_t1_ms", params["settle_t1"] * 1e3)
+    report("settle_pga_skew", params["settle_pga_skew"])
+    report("settle_end", params["settle_end"])
+    report("settle_run_end_s", pga_fit["settle_run_end_s"])
+    report("settle_fit_error_pct", 100 * pga_fit["settle_error"])
     report("model_f_low_hz", model["model_f_low_hz"])
     report("transistor_f_low_hz", check["transistor_f_low_hz"])
     report("transistor_noise_uv", transistor_noise * 1e6)

@@ -163,21 +163,52 @@ def test_figures_are_read_by_name():
     assert figures == {"gain": 15.0, "code": 19.0, "band_db": -3.5}
 
 
-def test_settle_law_gives_the_time_constant_of_alpha():
-    law = bench.settle_law({"c_unit": 15.68e-15, "c_f_extra": 0.0})
-    c_feedback = 38 * 15.68e-15
-    assert law["settle_g_pga"] == pytest.approx(c_feedback / (0.08 * 25e-3))
-    assert law["settle_g_mm"] == pytest.approx(1.2 * law["settle_g_pga"])
-    assert law["settle_end"] == pytest.approx(0.09)
+def settle_readings(t1=20e-3, g_pga=250e-12, skew=0.02, g_mm=400e-12, run_end=1.0, rest=3e-12):
+    """Readings of the fit deck for elements that fade exactly as t1 / (t + t1)."""
+    readings = {"run_end_s": run_end}
+    starts = {"pga_p": g_pga * (1 + skew / 2), "pga_n": g_pga * (1 - skew / 2), "mm": g_mm, "mm_d": g_mm}
+    for index, time in enumerate(bench.SETTLE_TIMES):
+        for side, start in starts.items():
+            readings[f"g_{side}_{index}"] = rest + start * t1 / (time + t1)
+    for side in starts:
+        readings[f"g_{side}_{len(bench.SETTLE_TIMES)}"] = rest
+    return readings
 
 
-def test_settle_law_doubles_when_alpha_halves():
-    params = {"c_unit": 15.68e-15, "c_f_extra": 1e-16}
-    assert bench.settle_law(params, alpha=0.04)["settle_g_pga"] == pytest.approx(
-        2 * bench.settle_law(params, alpha=0.08)["settle_g_pga"])
+def test_settle_fit_recovers_the_law():
+    fitted = bench.fit_settle(settle_readings())
+    assert fitted["settle_t1"] == pytest.approx(20e-3, rel=1e-6)
+    assert fitted["settle_g_pga"] == pytest.approx(250e-12, rel=1e-6)
+    assert fitted["settle_pga_skew"] == pytest.approx(0.02, rel=1e-6)
+    assert fitted["settle_g_mm"] == pytest.approx(400e-12, rel=1e-6)
+    assert fitted["settle_end"] == pytest.approx(20e-3 / 1.02, rel=1e-6)
+    bench.check_settle(fitted, settle_readings())
 
 
-@pytest.mark.parametrize("values", [{"t1": 0.0}, {"alpha": -0.1}, {"end": 1.0}])
-def test_settle_law_out_of_range_fails(values):
-    with pytest.raises(bench.BenchError, match="settle law"):
-        bench.settle_law({"c_unit": 15.68e-15}, **values)
+def test_settle_fit_follows_twice_the_conductance_and_t1():
+    single = bench.fit_settle(settle_readings())
+    double = bench.fit_settle(settle_readings(t1=40e-3, g_pga=500e-12, g_mm=800e-12))
+    assert double["settle_g_pga"] == pytest.approx(2 * single["settle_g_pga"], rel=1e-6)
+    assert double["settle_g_mm"] == pytest.approx(2 * single["settle_g_mm"], rel=1e-6)
+    assert double["settle_t1"] == pytest.approx(2 * single["settle_t1"], rel=1e-6)
+
+
+def test_settle_model_twice_off_fails_the_check():
+    readings = settle_readings()
+    fitted = bench.fit_settle(readings)
+    with pytest.raises(bench.BenchError, match="off the transistors"):
+        bench.check_settle({**fitted, "settle_g_pga": 2 * fitted["settle_g_pga"]}, readings)
+
+
+def test_settle_fit_without_a_reading_fails():
+    readings = settle_readings()
+    del readings["g_mm_3"]
+    with pytest.raises(bench.BenchError, match="lack g_mm_3"):
+        bench.fit_settle(readings)
+
+
+@pytest.mark.parametrize("change", [{"g_pga_p_2": float("nan")}, {"g_mm_0": -1e-12}, {"g_pga_n_4": 5e-12},
+                                    {"run_end_s": 5e-3}])
+def test_settle_fit_with_a_non_physical_reading_fails(change):
+    with pytest.raises(bench.BenchError, match="settle"):
+        bench.fit_settle({**settle_readings(), **change})

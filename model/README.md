@@ -74,23 +74,46 @@ whose default is the typical fit.
 | `ota_offset` | OTA input error at zero output, which the output keeps after autozero | OTA in resistive feedback |
 | `r_feedback`, `v_feedback` | feedback pseudo-resistor, I = v_feedback/r_feedback sinh(V/v_feedback) | 10 mV and 0.75 V across it |
 | `white_*`, `flicker_*`, `exponent_*` | noise of fe_core, pseudo_r, pga and other, referred to V_M | front-end .noise at the calibrated code |
-| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 25 ms |
-| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, alpha 0.08 at code 20 |
-| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | fading law, 1.2 times `settle_g_pga` |
-| `settle_end` | fraction of the starting conductance at which the elements switch off | fading law, 0.09 |
+| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fade of the PGA's two settle elements |
+| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | each PGA settle element on that fade |
+| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | mm's settle section on that fade |
+| `settle_end` | fraction of the starting conductance at which the elements switch off | time at which run_h falls |
 | `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear`, `settle_end_width` | kick and exponential slope of the control node, its capacitance, its clearing resistance under preset and the width of the switch-off in its level | not fitted |
 
-The settle parameters are not fitted on transistors. The settle element is not part of the circuit
-that the model bench simulates, so the bench computes them from the law that "Settle mode" states.
-t1 is 25 ms, and `settle_g_pga` gives alpha = 0.08 with the fitted feedback capacitance at code 20
-(about 0.3 nS at typical). The section on mm has a sink of 1/10 of the timer's diode where each of
-the PGA's six sections in series has 1/4, so `settle_g_mm` is 1.2 times `settle_g_pga`, which gives
-mm an alpha of about 0.15. The end detector trips when the timer current has fallen to 0.09 of its
-start, about 250 ms after cal_done, where the PGA's time constant is about 22 ms and mm's about 42
-ms. The card says that these parameters come from the law. The model's elements are linear
-conductances, while each section of the circuit is linear only up to about 2 Ut across it, and
-the model holds no leakage of the elements once they are off. `settle_pga_skew` is 0 until the
-elements' mismatch is known.
+The settle parameters are fitted on transistors at each corner and mismatch sample, like the
+others. `benches/model_settle_fit.spice` holds the PGA cell, whose timer drives both feedback
+networks' settle elements, and the follower core with its sections on mm and mm_d. Preset opens,
+and cal_done rises 200 us later through the shifters' output resistance. A transient runs the timer
+2.5 s, past the fall of run_h, while the bench holds both ends of every element at its working
+level (vg and the output at avdd/2, mm and mm_d at vb_in). At 1, 3, 10, 30, 100 and 300 ms after
+cal_done and once after the end, an operating point holds the timing capacitor at its level of the
+run and steps the held ends by 10 mV, and the change of current gives each element's small-signal
+conductance. The reading after the end, which leaves the pseudo-resistors and the open switches, is
+taken off the others. The deck costs about 33 s of CPU at typical.
+
+The fit takes 1/g of the mean of the two PGA elements as a straight line in t, weighted so that
+every reading counts alike in relative terms, which gives `settle_t1` and the start conductance.
+Each element's own start conductance then follows on that fade, so `settle_pga_skew` carries the
+sample's mismatch between the sides, and `settle_g_mm` is the section on mm. `settle_end` is
+t1/(t_end + t1), with t_end the fall of run_h. Readings taken after run_h falls are left out. The
+fit fails on a missing reading, on one that is not finite and positive, on an element that does not
+fade or stays within twice its reading after the end, and on fewer than three readings while the
+mode runs. The bench prints the model's conductance of every element at every reading against the
+transistors' and fails if any differs by more than 10 %.
+
+| Figure, typical, no mismatch | Value |
+|---|---|
+| `settle_t1` | 21.3 ms |
+| `settle_g_pga` | 254 pS |
+| `settle_g_mm` | 403 pS |
+| run_h falls after cal_done | 1.056 s |
+| `settle_end` | 0.0198 |
+| Largest difference, model against transistors | 2.5 % (mm at 100 ms) |
+
+The section on mm_d is read as well and printed, but the model gives it `settle_g_mm`, because its
+node holds no sound. The model's elements are linear conductances, while each section of the
+circuit is linear only up to about 2 Ut across it, and the model holds no leakage of the elements
+once they are off.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
 estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried on

@@ -1,5 +1,4 @@
-Settle mode elements against time after cal_done, for the model fit
-.param cpar=1.0
+* Settle mode timer and elements
 
 * Supply
 Vavdd avdd 0 {vdd}
@@ -21,8 +20,9 @@ XWdone done_h 0 cparasitic c=15f
 XWsettle settle_n 0 cparasitic c=40f
 
 * PGA at code 20 with autozero open
-* The OTA drives its loads alone, while the bench holds both ends of each feedback network, so
-* the current of each holding source is the current of its network.
+* The bench holds both ends of each feedback network, so the current of each holding source is the
+* current of its network. The OTA's outputs stay tied to the held outputs, because an OTA left to
+* rail stopped the transient at slow_cold when run_h fell.
 Vinp inp 0 {0.6*vdd}
 Vinn inn 0 {0.6*vdd}
 Vcode4 code_h4 0 {vdd}
@@ -31,10 +31,8 @@ Vcode2 code_h2 0 {vdd}
 Vcode1 code_h1 0 0
 Vcode0 code_h0 0 0
 Vaz az_h 0 0
-Xpga avdd 0 inp inn outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
+Xpga avdd 0 inp inn outp outn outp outn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
 + preset_h done_h settle_n run_h run_l pga
-XCloadp drvp 0 cap_cmim w=36.5u l=36.5u
-XCloadn drvn 0 cap_cmim w=36.5u l=36.5u
 Voutp outp 0 {0.5*vdd}
 Voutn outn 0 {0.5*vdd}
 Vgp xpga.vgp 0 {0.5*vdd}
@@ -49,34 +47,9 @@ Vmm mm 0 {0.32*vdd}
 Vmm_d xfe.mm_d 0 {0.32*vdd}
 
 * Tap on the timing capacitor
-* It draws attoamperes while the timer runs, and holds vc at a level of the run for each operating
-* point below.
+* It draws attoamperes while the timer runs. The readings set it to 1 Ohm to hold vc at a level of
+* the run.
 Vvc vc_set 0 0
 Rvc vc_set xpga.xsettle.vc 1e18
 
 .option gmin=1e-15
-
-.control
-optran 0 1 1 0 0 0
-
-* Hold the sensing nodes at vb_in
-op
-set opname = $curplot
-alter vmm dc = v(vb_in)
-alter vmm_d dc = v(vb_in)
-
-* Run the timer past its end
-tran 1u $STOP 0 20m
-set tranname = $curplot
-meas tran run_end when v(run_h)=$HALF fall=1 from=$DONE
-let run_end_s = run_end - $DONE
-echo "run_end_s = $&run_end_s"
-$MEASURE
-
-* Each point holds vc at its level and steps the held ends by 10 mV
-alter rvc = 1
-alter @vpreset_drive[pwl] = [ 0 0 1 0 ]
-alter @vdone_drive[pwl] = [ 0 $VDD 1 $VDD ]
-$POINTS
-.endc
-.end

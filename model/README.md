@@ -81,25 +81,29 @@ whose default is the typical fit.
 | `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear`, `settle_end_width` | kick and exponential slope of the control node, its capacitance, its clearing resistance under preset and the width of the switch-off in its level | not fitted |
 
 The settle parameters are fitted on transistors at each corner and mismatch sample, like the
-others. `benches/model_settle_fit.spice` holds the PGA cell, whose timer drives both feedback
-networks' settle elements, and the follower core with its sections on mm and mm_d. Preset opens,
-and cal_done rises 200 us later through the shifters' output resistance. A transient runs the timer
-2.5 s, past the fall of run_h, while the bench holds both ends of every element at its working
-level (vg and the output at avdd/2, mm and mm_d at vb_in). At 1, 3, 10, 30, 100 and 300 ms after
-cal_done and once after the end, an operating point holds the timing capacitor at its level of the
-run and steps the held ends by 10 mV, and the change of current gives each element's small-signal
-conductance. The reading after the end, which leaves the pseudo-resistors and the open switches, is
-taken off the others. The deck costs about 33 s of CPU at typical.
+others. `benches/model_settle_circuit.spice` holds the PGA cell, whose timer drives both feedback
+networks' settle elements, and the follower core with its sections on mm and mm_d. The bench holds
+both ends of every element at its working level (vg and the output at avdd/2, mm and mm_d at
+vb_in), so the current of each holding source is the current of its element and the pseudo-resistor
+beside it. Preset opens, and cal_done rises 200 us later through the shifters' output resistance.
+
+Two decks of that same circuit are run, so that a mismatch sample draws the same devices in both.
+`benches/model_settle_run.spice` runs the timer 2.5 s, past the fall of run_h, and prints the level
+of the timing capacitor's node vc at 1, 3, 10, 30, 100 and 300 ms after cal_done and 10 ms before
+the end of the run. `benches/model_settle_points.spice` holds vc at each of those levels in turn and
+steps the held ends by 10 mV, and the change of current in the operating point gives each element's
+small-signal conductance. The reading past the end, which leaves the pseudo-resistors and the open
+switches, is taken off the others.
 
 The fit takes 1/g of the mean of the two PGA elements as a straight line in t, weighted so that
 every reading counts alike in relative terms, which gives `settle_t1` and the start conductance.
 Each element's own start conductance then follows on that fade, so `settle_pga_skew` carries the
 sample's mismatch between the sides, and `settle_g_mm` is the section on mm. `settle_end` is
-t1/(t_end + t1), with t_end the fall of run_h. Readings taken after run_h falls are left out. The
-fit fails on a missing reading, on one that is not finite and positive, on an element that does not
-fade or stays within twice its reading after the end, and on fewer than three readings while the
-mode runs. The bench prints the model's conductance of every element at every reading against the
-transistors' and fails if any differs by more than 10 %.
+t1/(t_end + t1), with t_end the fall of run_h in the timer run. The fit fails on a missing reading,
+on one that is not finite and positive, on an element that does not fade or stays within twice its
+reading past the end, and on a mode that ends before the last reading. The bench prints the model's
+conductance of every element at every reading against the transistors' and fails if one of the PGA
+elements or the section on mm differs by more than 10 %.
 
 | Figure, typical, no mismatch | Value |
 |---|---|

@@ -55,12 +55,15 @@ SWITCHED_UNITS = 31
 OTA_FIT_SWING = 2.2
 
 # Settle mode fit
-# The elements are read at these times after cal_done, and once more past the end of the run, when
-# they are switched off and the pseudo-resistors remain.
+# The elements are read at these times after cal_done, and once more with vc held past its level
+# at the end, when they are switched off and the pseudo-resistors remain. The end is taken where
+# det falls through SETTLE_DET of avdd, shortly before run_h falls.
 SETTLE_TIMES = (1e-3, 3e-3, 10e-3, 30e-3, 100e-3, 300e-3)
 SETTLE_DONE = 250e-6
 SETTLE_STOP = 2.5
 SETTLE_STEP = 0.005
+SETTLE_DET = 0.6
+SETTLE_PAST_END = 0.05
 SETTLE_TOLERANCE = 0.1
 SETTLE_SIDES = ("pga_p", "pga_n", "mm", "mm_d")
 
@@ -443,13 +446,13 @@ def settle_errors(params: dict[str, float], readings: dict[str, float],
 
 def settle_run_tokens(vdd: float, times=SETTLE_TIMES, done: float = SETTLE_DONE,
                       stop: float = SETTLE_STOP) -> dict[str, str]:
-    """Tokens of the timer run, which prints vc at each reading."""
+    """Tokens of the timer run, which prints vc at each reading and at the end."""
     measure = []
-    for index, time in enumerate([*times, stop - 10e-3 - done]):
+    for index, time in enumerate(times):
         measure += [f"meas tran vc_{index} find v(xpga.xsettle.vc) at={done + time:.6g}",
                     f'echo "vc_{index} = $&vc_{index}"']
     return {"$DONE_EDGE": f"{done + 0.1e-6:.6g}", "$DONE": f"{done:.6g}", "$STOP": f"{stop:g}",
-            "$HALF": f"{0.5 * vdd:.6g}", "$MEASURE": "\n".join(measure)}
+            "$DET": f"{SETTLE_DET * vdd:.6g}", "$MEASURE": "\n".join(measure)}
 
 
 def settle_point_tokens(vdd: float, levels: list[float], vb: float, step: float = SETTLE_STEP,
@@ -591,8 +594,8 @@ def fit_blocks(folder: Path, transistors: list[str],
     count = len(SETTLE_TIMES) + 1
     run = run_deck(build_deck("model_settle_run.spice", folder / "model_settle_run.sp", transistors,
                               settle_run_tokens(vdd)),
-                   ["vb", "run_end_s"] + [f"vc_{index}" for index in range(count)])
-    levels = [run[f"vc_{index}"] for index in range(count)]
+                   ["vb", "run_end_s", "vc_end"] + [f"vc_{index}" for index in range(count - 1)])
+    levels = [run[f"vc_{index}"] for index in range(count - 1)] + [run["vc_end"] + SETTLE_PAST_END]
     settle = run_deck(build_deck("model_settle_points.spice", folder / "model_settle_points.sp", transistors,
                                  settle_point_tokens(vdd, levels, run["vb"])),
                       [f"g_{side}_{index}" for side in SETTLE_SIDES for index in range(count)])

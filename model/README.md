@@ -88,31 +88,36 @@ vb_in), so the current of each holding source is the current of its element and 
 beside it. Preset opens, and cal_done rises 200 us later through the shifters' output resistance.
 
 Two decks of that same circuit are run, so that a mismatch sample draws the same devices in both.
-`benches/model_settle_run.spice` runs the timer 2.5 s, past the fall of run_h, and prints the level
-of the timing capacitor's node vc at 1, 3, 10, 30, 100 and 300 ms after cal_done and 10 ms before
-the end of the run. `benches/model_settle_points.spice` holds vc at each of those levels in turn and
-steps the held ends by 10 mV, and the change of current in the operating point gives each element's
-small-signal conductance. The reading past the end, which leaves the pseudo-resistors and the open
-switches, is taken off the others.
+`benches/model_settle_run.spice` runs the timer and prints the level of the timing capacitor's
+node vc at 1, 3, 10, 30, 100 and 300 ms after cal_done. The run stops when the end detector's node
+det has fallen to 0.6 avdd, about 15 ms before run_h falls, and that time is taken as the end of the
+mode. `benches/model_settle_points.spice` holds vc at each of those levels in turn, and once 50 mV
+past its level at the end, and steps the held ends by 10 mV. The change of current in the operating
+point gives each element's small-signal conductance. The reading past the end, which leaves the
+pseudo-resistors and the open switches, is taken off the others.
 
 The fit takes 1/g of the mean of the two PGA elements as a straight line in t, weighted so that
 every reading counts alike in relative terms, which gives `settle_t1` and the start conductance.
 Each element's own start conductance then follows on that fade, so `settle_pga_skew` carries the
 sample's mismatch between the sides, and `settle_g_mm` is the section on mm. `settle_end` is
-t1/(t_end + t1), with t_end the fall of run_h in the timer run. The fit fails on a missing reading,
+t1/(t_end + t1), with t_end the end of the timer run. The fit fails on a missing reading,
 on one that is not finite and positive, on an element that does not fade or stays within twice its
 reading past the end, and on a mode that ends before the last reading. The bench prints the model's
 conductance of every element at every reading against the transistors' and fails if one of the PGA
 elements or the section on mm differs by more than 10 %.
 
-| Figure, typical, no mismatch | Value |
-|---|---|
-| `settle_t1` | 21.3 ms |
-| `settle_g_pga` | 254 pS |
-| `settle_g_mm` | 403 pS |
-| run_h falls after cal_done | 1.056 s |
-| `settle_end` | 0.0198 |
-| Largest difference, model against transistors | 2.5 % (mm at 100 ms) |
+These figures come from `signoff sim signoff/micpreamp.toml settle --corner typical --samples 0`
+and the same at slow_cold, on the schematic.
+
+| Figure | typical | slow_cold |
+|---|---|---|
+| `settle_t1` | 21.8 ms | 20.4 ms |
+| `settle_g_pga` | 254 pS | 221 pS |
+| `settle_g_mm` | 402 pS | 318 pS |
+| End of the mode after cal_done | 1.050 s | 1.100 s |
+| `settle_end` | 0.0203 | 0.0182 |
+| Largest difference, model against transistors | 1.6 % (mm at 100 ms) | 1.1 % (mm at 100 ms) |
+| CPU time of the two decks | 22 s | 15 s |
 
 The section on mm_d is read as well and printed, but the model gives it `settle_g_mm`, because its
 node holds no sound. The model's elements are linear conductances, while each section of the

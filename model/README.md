@@ -120,9 +120,11 @@ and the same at slow_cold, on the schematic.
 | CPU time of the two decks | 22 s | 15 s |
 
 The section on mm_d is read as well and printed, but the model gives it `settle_g_mm`, because its
-node holds no sound. The model's elements are linear conductances, while each section of the
-circuit is linear only up to about 2 Ut across it, and the model holds no leakage of the elements
-once they are off.
+node holds no sound. The defaults of the settle parameters in the model source are not the typical
+fit (t1 25 ms, an end at 0.09 of the start), so a deck that does not load a fitted card, such as
+the logic testbench, runs the mode on those. The model's elements are linear conductances, while
+each section of the circuit is linear only up to about 2 Ut across it, and the model holds no
+leakage of the elements once they are off.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
 estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried on

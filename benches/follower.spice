@@ -13,6 +13,7 @@ Vinj inj_h 0 pwl(0 0 1u 0 1.005u {vdd})
 
 * Settle element off, its sinks off
 Vrun_h run_h 0 0
+Vrun_l run_l 0 {vdd}
 Vsettle settle_n 0 0
 
 * Sensor and its signal
@@ -22,7 +23,7 @@ Vm vmem bp dc 0 ac 1
 
 * Core, with a probe on its sensing-node port
 Vprobe mm_sensor mm dc 0
-Xdut avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h fe_core
+Xdut avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 
 * Hold the sensing nodes at vb_in without noise, as in the front-end benches
 Rdc_mm mm vb_in 1e12 noisy=0

@@ -21,8 +21,9 @@ Vprobe mm_sensor mm dc 0
 * Core, loaded by the PGA input capacitors and the wires
 * The settle mode stays off, with its sinks and switches at vss.
 Vrun_h run_h 0 0
+Vrun_l run_l 0 {vdd}
 Vsettle settle_n 0 0
-Xfe avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h fe_core
+Xfe avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 XCsub sub 0 cap_cmim w=73u l=73u
 XCsfd sf_d 0 cap_cmim w=73u l=73u
 XWsub sub 0 cparasitic c=40f
@@ -46,7 +47,7 @@ Xbias_r avdd 0 iref_r ib_fe_r ib_ota_r ib_cmp_r bias
 Rota_r avdd ib_ota_r 100k
 Rcmp_r avdd ib_cmp_r 100k
 Xladder_r avdd 0 vb_r vcm_r vth_p_r vth_n_r inj_lo_r inj_hi_r ladder
-Xfe_r avdd 0 mm_r sub_r guard_r sf_d_r vb_r inj_lo_r inj_hi_r preset_r inj_r ib_fe_r settle_n run_h fe_core
+Xfe_r avdd 0 mm_r sub_r guard_r sf_d_r vb_r inj_lo_r inj_hi_r preset_r inj_r ib_fe_r settle_n run_h run_l fe_core
 XCsub_r sub_r 0 cap_cmim w=73u l=73u
 XCsfd_r sf_d_r 0 cap_cmim w=73u l=73u
 Vtest mm_r 0 dc {0.32*vdd} ac 0

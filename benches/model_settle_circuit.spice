@@ -39,7 +39,7 @@ Vgp xpga.vgp 0 {0.5*vdd}
 Vgn xpga.vgn 0 {0.5*vdd}
 
 * Follower core with both sensing nodes held
-Xfe avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h fe_core
+Xfe avdd 0 mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 Vinj inj_h 0 0
 XCsub sub 0 cap_cmim w=73u l=73u
 XCsfd sf_d 0 cap_cmim w=73u l=73u

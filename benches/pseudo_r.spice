@@ -10,7 +10,7 @@ Iref avdd iref 1u
 * The mirror outputs of the other blocks end in resistors, because only their DC level matters here.
 Xbias avdd 0 iref ib_fe ib_ota ib_cmp bias
 Xladder avdd 0 vb_in vcm vth_p vth_n inj_lo inj_hi ladder
-Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h fe_core
+Xfe avdd 0 mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 Rota avdd ib_ota 100k
 Rcmp avdd ib_cmp 100k
 Csub mic_sub 0 1p
@@ -24,6 +24,7 @@ Rinj inj_drive inj_h 1k
 
 * Settle element off, its sinks off
 Vrun_h run_h 0 0
+Vrun_l run_l 0 {vdd}
 Vsettle settle_n 0 0
 
 * PGA feedback elements alone, 0.75 V either way and 10 mV for the small-signal value

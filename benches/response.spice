@@ -14,12 +14,12 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/sensing_dc.spice
 
 * End state of the settle mode
-* cal_done is high and the timer current is drawn down to 0.5 pA, which the timer reaches about
-* 1.6 s after cal_done at typical. Its end detector has then switched the elements off.
+* cal_done is high and the timer current is drawn down to 0.2 pA, well past the current at which
+* the end detector switches the elements off (about 0.5 pA at typical).
 .csparam settle_state={settle}
 .if (settle == 1)
 Vdone_force done_drive 0 {dvdd}
-Isettle xdut.xcore.xpga.xsettle.vc 0 0.5p
+Isettle xdut.xcore.xpga.xsettle.vc 0 0.2p
 .endif
 
 .option gmin=1e-15

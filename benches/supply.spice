@@ -1,6 +1,6 @@
 Supply rejection at a fixed code
 .param cpar=1.0 code=16 pa=1
-.param vm_peak=0 vm_ac=0 ftone=1k tone_start=0
+.param vm_peak=0 vm_ac=0 ftone=1k tone_start=0 settle=0
 
 * Supplies, with the ripple on avdd
 Vavdd avdd_src 0 dc {vdd} ac 1
@@ -11,6 +11,13 @@ Vdvdd dvdd_src 0 {dvdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/fixed_code.spice
+
+* End state of the settle mode, as in the noise bench
+.csparam settle_state={settle}
+.if (settle == 1)
+Vdone_force done_drive 0 {dvdd}
+Isettle xdut.xcore.xpga.xsettle.vc 0 0.2p
+.endif
 
 * Hold mm and mm_d at a level that does not follow avdd
 * A hold to the vb_in tap would carry its own ripple into both nodes, about 2 mV a volt at the

@@ -1,6 +1,6 @@
 * Bootstrapped follower front end
 
-.subckt fe_core avdd vss mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h
+.subckt fe_core avdd vss mm sub guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l
 
 * Bias replica for the follower current sources
 * The leg carries 2 uA through fifteen series units, so the active source mirrors 30 times that and the dummy source 15 times at equal drop.
@@ -115,15 +115,16 @@ XMsma settle_end settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u 
 XMsmb vbf settle_gate settle_common settle_common sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsmd settle_gate settle_gate settle_common settle_common sg13_hv_pmos w=0.3u l=24u ; reference of the pair
 XMsmk settle_gate settle_n vss vss sg13_hv_nmos w=0.3u l=40u ; 1/100 of the timer's NMOS diode at ten times the timer current, about 2 ms on mm at the start
-* Hold each section on vbf between modes through a PMOS in the section's own well
-* Its gate is run_h, which sits at vss between modes. An NMOS hold needs a gate at avdd, and its
-* track and channel carried the ripple of avdd onto vbf and, across the quiet half, onto mm.
-XMsmh vbf run_h settle_common settle_common sg13_hv_pmos w=0.3u l=2u ; bias from vbf between modes
+* Hold each section on vbf between modes
+* The hold's gate run_l follows avdd, so its track runs at the far edge of the channel. A PMOS hold
+* gated by run_h was tried, and at slow_cold its gate drive of about 0.7 V left the sections'
+* common nodes so weakly held that the operating point of the small-signal benches failed.
+XMsmh settle_common run_l vbf vss sg13_hv_nmos w=0.3u l=2u ; bias from vbf between modes
 XMsds mm_d run_h settle_end_d vss sg13_hv_nmos w=0.3u l=0.45u ; matches XMsms
 XMsda settle_end_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsdb vbf settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=2u l=4u ; matches XMsma
 XMsdd settle_gate_d settle_gate_d settle_common_d settle_common_d sg13_hv_pmos w=0.3u l=24u ; matches XMsmd
 XMsdk settle_gate_d settle_n vss vss sg13_hv_nmos w=0.3u l=40u ; matches XMsmk
-XMsdh vbf run_h settle_common_d settle_common_d sg13_hv_pmos w=0.3u l=2u ; matches XMsmh
+XMsdh settle_common_d run_l vbf vss sg13_hv_nmos w=0.3u l=2u ; matches XMsmh
 
 .ends fe_core

@@ -14,7 +14,7 @@ Xcore avdd dvdd vss iref mic_in mic_sub mic_guard outp outn outp outn
 * Blocks
 Xbias avdd vss iref ib_fe ib_ota ib_cmp bias
 Xladder avdd vss vb_in vcm vth_p vth_n inj_lo inj_hi ladder
-Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h fe_core
+Xfe avdd vss mic_in mic_sub mic_guard sf_d vb_in inj_lo inj_hi preset_h inj_h ib_fe settle_n run_h run_l fe_core
 Xpga avdd vss mic_sub sf_d outp outn drvp drvn vcm code_h4 code_h3 code_h2 code_h1 code_h0 az_h ib_ota
 + preset_h done_h settle_n run_h run_l pga
 Xcmp avdd vss outp outn vcm vth_p vth_n az_h strobe_h cmp_h ib_cmp comparator

@@ -484,3 +484,129 @@ ports of the added up-shifter. The servo was not landed, so none of these cases 
      - Moderate
      - Reset f to vss while cal_done is low. Not built.
      - Decks of the fade generator with a reset.
+
+Findings of the clean-clone run of c4495b9
+------------------------------------------
+
+These three cases were read from a clean-clone run of commit c4495b9 and from decks made from its
+benches. No row covered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - A ripple on avdd reached the differential output at -20.2 to -20.6 dB at 217 Hz, 1 kHz
+       and 10 kHz at every corner, 1 Pa referred to the sensor for each volt, so a 100 mVpp
+       ripple at 217 Hz stood 34 dB above the front end's own noise.
+     - Serious
+     - Fixed by the supply revision (P1, P6): injector parked on vss, cascoded follower sources,
+       vb_in filtered inside the core (vbf), gate capacitors on pbias and a core layout split
+       into a quiet half and a half that follows avdd. -57.5 to -59.8 dB over the corners.
+     - Rows supply_rejection and supply_rejection_mismatch (limit -54 dB); failure note on the
+       supply rejection of the front end.
+   * - W2
+     - With a 10 Pa, 1 kHz tone at power-up, the offset left after calibration followed the
+       tone's phase at the last autozero: -83 to +83 mV in the calibration bench, 671 to 674 mV
+       with a 2 MHz clock and 978 to 999 mV with a 0.5 MHz clock. The release of preset stored
+       the sound on mm too, and it came back as a bump of about 90 mV 0.6 s after cal_done.
+     - Serious
+     - The settle mode (P3, P4, P5, P7, P8). It clears both stores at typical and leaves too
+       much at slow_cold, so the row stays open with its attempts.
+     - Row offset_after_sound on the model; ``make settle-check`` on transistors.
+   * - W3
+     - The THD bench's code-0 run gave -0.21 V and -0.40 V of differential DC and -29.2 dB of
+       THD at 20 Pa-equivalent swing at slow_cold.
+     - Moderate
+     - The bench, not the circuit (P2).
+     - Figure thd_code0_db of the THD bench.
+
+Review of the supply-rejection and settle revision
+--------------------------------------------------
+
+The revision for supply rejection and loud power-ups was reviewed by reading before it was built,
+with concrete cases worked by hand (design review of the architecture, cases P1 to P8). The
+table gives what was built for each case and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - vb_in (0.32 avdd) reaches mm and mm_d through their pseudo-resistors, and mm's effective
+       capacitance is seven times below mm_d's: 1.3 mV a volt at the output at fast_hot and
+       217 Hz with 1.5 TOhm. A bench that holds mm through 1 TOhm to vb_in adds 2 mV a volt.
+     - Serious
+     - Fixed. The sensing pseudo-resistors, the preset switches and the settle sections return
+       to vbf, which a pseudo-resistor pair and 2 pF filter from vb_in and a switch bypasses
+       while preset is high or the settle mode runs. The supply bench holds mm and mm_d through
+       noiseless 1 TOhm to a DC source of their own.
+     - Rows supply_rejection at every corner and supply_rejection_mismatch at typical and
+       fast_hot.
+   * - P2
+     - The THD bench's code-0 ``alter`` of the tone gave three coefficients, so the tone started
+       at t = 0 and the autozero released at 30 us stored -0.19 of its peak.
+     - Serious
+     - Fixed in the bench, which gives every coefficient again. The PGA is unchanged. The
+       code-0 output now holds 0.04 mV of DC at 20 Pa at slow_cold, and thd_code0_db reads -83.7
+       to -84.1 dB at 10 Pa and -40.1 to -46.8 dB at 20 Pa over the corners (``signoff sim
+       signoff/micpreamp.toml thd --corner C --at pa=10,20`` on the tree of 2f89618).
+     - Figure thd_code0_db of the THD bench at every corner.
+   * - P3
+     - The release of preset stores the sound on mm, up to 68 mV, which returns through the PGA's
+       high-pass as a bump of about 91 mV some 0.64 s after cal_done.
+     - Serious
+     - A settle section from mm (and a matched one from mm_d) to vbf, faded by the same timer
+       as the PGA's element and switched off with it.
+     - Row offset_after_sound on the model over several of mm's time constants; ``make
+       settle-record``.
+   * - P4
+     - The offset budget had no mismatch. An earlier servo drove the output to its own offset
+       over its sensing gain (+9.6, -98.5 and +65.4 mV in three samples).
+     - Serious
+     - The mode's elements are passive sections with no sensing gain. The offset row runs eight
+       mismatch samples at typical and slow_cold on the model fitted at each sample.
+     - Row offset_after_sound with samples.
+   * - P5
+     - Nothing covered the end of the settle mode. An end time constant of 6 ms is a 26.5 Hz
+       high-pass, above the 25 Hz row.
+     - Moderate
+     - The end switches open about a second after cal_done. The noise, response and pseudo-resistor
+       benches run again with the timer drawn down and cal_done high (settle = 1).
+     - Rows settle_end_snr, settle_end_low_corner, settle_end_feedback_leakage and
+       settle_end_feedback_resistance.
+   * - P6
+     - vcm moves 0.5 V a volt while vg moves about 0.05 V, so mismatch across the feedback
+       units and pseudo-resistors turns the ripple into a differential output.
+     - Moderate
+     - vcm was left unfiltered, because its mismatch part measured 0.34 mV a volt (sigma) over
+       the samples at typical, inside its 1 mV budget.
+     - Row supply_rejection_mismatch.
+   * - P7
+     - A recalibration by rst_n during the mode found a feedback of low resistance, 0.75 dB of
+       error.
+     - Moderate
+     - The timer holds its start level and the end switches stay open while cal_done is low,
+       and rst_n clears cal_done at once.
+     - Row settle_recalibration (reset 130 us after cal_done, second calibration measured);
+       the logic testbench's reset during the mode on the model.
+   * - P8
+     - 30 ms more of a calibration transient costs about 430 s, and 16 such runs about 18
+       minutes of CI on 8 cores.
+     - Moderate
+     - The long record runs on the model (``make settle-record``), and the transistors check
+       a phase in ``make settle-check``, outside CI. The gain rows judge the calibration with the
+       mode disarmed, because the mode still runs in their window (failure note on the settle
+       mode's calibrated gain in the bench's window).
+     - Row offset_after_sound on the model; ``make settle-check`` results in the settle mode's
+       user guide.

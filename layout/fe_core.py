@@ -53,7 +53,7 @@ for side, node, suffix in (("m", "mm", ""), ("d", "mm_d", "_d")):
         f"Ms{side}b": ("pmosHV", 2, 4, 1, "vbf", gate, common, common),
         f"Ms{side}d": ("pmosHV", 0.3, 24, 1, gate, gate, common, common),
         f"Ms{side}k": ("nmosHV", 0.3, 40, 1, gate, "settle_n", "vss", "vss"),
-        f"Ms{side}h": ("pmosHV", 0.3, 2, 1, "vbf", "run_h", common, common),
+        f"Ms{side}h": ("nmosHV", 0.3, 2, 1, common, "run_l", "vbf", "vss"),
     })
 BIAS_STRING = 15
 RES = {"Rdeg": (4, 180, "avdd", "sdeg"), "Rdegd": (2, 180, "avdd", "sdegd")}
@@ -83,7 +83,7 @@ QUIET = {"mm", "mm_d", "guard", "prm", "prd", "prg", "vbf", "settle_end", "settl
 BUSY = {"avdd", "pbias", "bd", "br", "ib_fe", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd",
         "inj_n", "inj_hi"}
 PORTS = ["avdd", "vss", "mm", "sub", "guard", "sf_d", "vb_in", "inj_lo", "inj_hi",
-         "preset_h", "inj_h", "ib_fe", "settle_n", "run_h"]
+         "preset_h", "inj_h", "ib_fe", "settle_n", "run_h", "run_l"]
 
 # Order of the channel tracks, bottom to top
 # mm runs between sub and guard, which follow it at the signal frequency.
@@ -93,7 +93,7 @@ TRACKS = ["avdd", "pbias", "sdeg", "sdeg_bias", "sdegd", "csrc", "csrcd", "bd", 
           "sub", "mm", "guard", "prg", "prm", "vbf", "prd", "mm_d", "settle_end", "settle_end_d",
           "settle_common", "settle_common_d", "settle_gate", "settle_gate_d", "vss", "preset_h",
           "settle_n", "run_h", "pvf", "vb_in", "inj_lo", "inj_hi", "inj_n", "inj_h", "inj_bot",
-          "injd_bot"]
+          "injd_bot", "run_l"]
 
 # Layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -417,12 +417,12 @@ def capacitor_group(kit, name, label):
 
 # Settle element
 def settle_groups(kit):
-    """The two sections' PMOS devices, each in the well of its common source, and their NMOS devices."""
+    """The two sections' PMOS pairs, each in the well of its common source, and their NMOS devices."""
     groups = []
     for side, suffix in (("m", ""), ("d", "_d")):
-        pair = [part(f"Ms{side}{role}") for role in "abdh"]
+        pair = [part(f"Ms{side}{role}") for role in "abd"]
         groups.append(transistor_group(kit, f"settle_pair{suffix}", pair, f"settle_common{suffix}"))
-    switches = [part(f"Ms{side}{role}") for side in "md" for role in "sk"]
+    switches = [part(f"Ms{side}{role}") for side in "md" for role in "skh"]
     groups.append(transistor_group(kit, "settle_switches", switches))
     return [(group, False) for group in groups]
 

@@ -86,6 +86,9 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
     parameter real settle_pga_skew = 0 from (-2:2);
     parameter real settle_g_mm = 3.6e-10 from [0:inf);
     parameter real settle_end = 0.09 from [0:1);
+    // Linear range of each element, I = g Vs tanh(V / Vs)
+    parameter real settle_vs_pga = 0.4 from (0:inf);
+    parameter real settle_vs_mm = 0.05 from (0:inf);
     parameter real settle_end_width = 1e-4 from (0:inf);
     parameter real settle_kick = 1.0 from (0:inf);
     parameter real settle_slope = 0.05 from (0:inf);
@@ -208,8 +211,8 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
             running = 1;
 
         // Settle mode on both sensing nodes
-        I(mm, vss) <+ settle_g_mm * running * fade * (V(mm, vss) - vb);
-        I(mm_d, vss) <+ settle_g_mm * running * fade * (V(mm_d, vss) - vb);
+        I(mm, vss) <+ settle_g_mm * running * fade * settle_vs_mm * tanh((V(mm, vss) - vb) / settle_vs_mm);
+        I(mm_d, vss) <+ settle_g_mm * running * fade * settle_vs_mm * tanh((V(mm_d, vss) - vb) / settle_vs_mm);
 
         // Injector
         // inj_gain carries the side wall and the switch charge that the step adds to the area term.
@@ -259,8 +262,10 @@ module micpreamp_model(vm, outp, outn, cmp, preset, az, inj, strobe, c4, c3, c2,
         // Settle mode across each feedback network
         g_settle_p = settle_g_pga * (1 + 0.5 * settle_pga_skew) * running * fade;
         g_settle_n = settle_g_pga * (1 - 0.5 * settle_pga_skew) * running * fade;
-        I(vgp, outn_i) <+ g_settle_p * V(vgp, outn_i);
-        I(vgn, outp_i) <+ g_settle_n * V(vgn, outp_i);
+        // Each element conducts at its bias current beyond its linear range, so a large swing slows
+        // the clearing of an offset.
+        I(vgp, outn_i) <+ g_settle_p * settle_vs_pga * tanh(V(vgp, outn_i) / settle_vs_pga);
+        I(vgn, outp_i) <+ g_settle_n * settle_vs_pga * tanh(V(vgn, outp_i) / settle_vs_pga);
 
         // OTA, differential output state
         // The input error is a rising odd function of the output, so the compression terms lower

@@ -66,6 +66,8 @@ SETTLE_DET = 0.6
 SETTLE_PAST_END = 0.05
 SETTLE_TOLERANCE = 0.1
 SETTLE_SIDES = ("pga_p", "pga_n", "mm", "mm_d")
+# Voltages across the elements for the reading of their linear range, beyond the range of 10 Pa
+SETTLE_WIDE = {"pga": 0.4, "mm": 0.1}
 
 
 class BenchError(Exception):
@@ -415,10 +417,41 @@ def fit_settle(readings: dict[str, float], times=SETTLE_TIMES) -> dict[str, floa
     fade = t1 / (times + t1)
     starts = {side: float(np.sum(values * fade) / np.sum(fade * fade)) for side, values in element.items()}
     g_pga = (starts["pga_p"] + starts["pga_n"]) / 2
+
+    # Take each element's linear range from its current at a wide step
+    # The sections conduct as resistors up to a few Ut across each, then at their bias current.
+    ranges = {}
+    for name, sides in (("pga", ("pga_p", "pga_n")), ("mm", ("mm",))):
+        wide = readings.get(f"i_{name}_wide")
+        if wide is None or not math.isfinite(wide) or wide <= 0:
+            raise BenchError(f"settle reading i_{name}_wide is missing or not positive")
+        small = float(np.mean([readings[f"g_{side}_0"] for side in sides]))
+        ranges[name] = linear_range(wide, small, SETTLE_WIDE[name])
     return {"settle_t1": t1, "settle_g_pga": g_pga,
+            "settle_vs_pga": ranges["pga"], "settle_vs_mm": ranges["mm"],
             "settle_pga_skew": (starts["pga_p"] - starts["pga_n"]) / g_pga,
             "settle_g_mm": starts["mm"], "settle_mm_d": starts["mm_d"],
             "settle_end": t1 / (run_end + t1), "settle_run_end": run_end}
+
+
+def linear_range(current: float, conductance: float, voltage: float) -> float:
+    """Vs of I = g Vs tanh(V / Vs) through the current at one voltage and the small-signal g."""
+    ratio = current / (conductance * voltage)
+    if not 0 < ratio <= 1.02:
+        raise BenchError(f"settle element passes {current:g} A at {voltage:g} V with {conductance:g} S "
+                         f"at small signal, which no saturating law gives")
+    if ratio >= 0.999:
+        return 50 * voltage
+
+    # Solve tanh(x) / x = ratio by bisection
+    low, high = 1e-6, 1e3
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if math.tanh(middle) / middle > ratio:
+            low = middle
+        else:
+            high = middle
+    return voltage / (0.5 * (low + high))
 
 
 def settle_model(params: dict[str, float], time: float) -> dict[str, float]:
@@ -476,6 +509,24 @@ def settle_point_tokens(vdd: float, levels: list[float], vb: float, step: float 
         for side in SETTLE_SIDES:
             points += [f"let g_{side}_{index} = ({side}_low - {side}_high) / {2 * step:g}",
                        f'echo "g_{side}_{index} = $&g_{side}_{index}"']
+
+        # Read the current at a wide step at the first level, where the elements are strongest
+        if index == 0:
+            for sign, name in ((1, "high"), (-1, "low")):
+                points += [f"alter vgp dc = {centre + sign * SETTLE_WIDE['pga']:.9g}",
+                           f"alter vgn dc = {centre + sign * SETTLE_WIDE['pga']:.9g}",
+                           f"alter vmm dc = {vb + sign * SETTLE_WIDE['mm']:.9g}",
+                           "op",
+                           "set pointname = $curplot",
+                           "setplot const",
+                           f"let pga_wide_{name} = ({{$pointname}}.i(vgp) + {{$pointname}}.i(vgn)) / 2",
+                           f"let mm_wide_{name} = {{$pointname}}.i(vmm)"]
+            points += ["let i_pga_wide = (pga_wide_low - pga_wide_high) / 2",
+                       "let i_mm_wide = (mm_wide_low - mm_wide_high) / 2",
+                       'echo "i_pga_wide = $&i_pga_wide"',
+                       'echo "i_mm_wide = $&i_mm_wide"']
+            points += [f"alter vgp dc = {centre:.9g}", f"alter vgn dc = {centre:.9g}",
+                       f"alter vmm dc = {vb:.9g}"]
     return {"$DONE_EDGE": f"{done + 0.1e-6:.6g}", "$DONE": f"{done:.6g}", "$VDD": f"{vdd:.6g}",
             "$POINTS": "\n".join(points)}
 
@@ -520,7 +571,7 @@ MODEL_ORDER = [
     "comp5", "knee_gain", "knee_v", "knee_width", "r_feedback", "v_feedback", "white_fe", "flicker_fe", "exponent_fe", "white_pr",
     "flicker_pr", "exponent_pr", "white_pga", "flicker_pga", "exponent_pga", "white_other",
     "flicker_other", "exponent_other", "ota_offset", "settle_t1", "settle_g_pga", "settle_pga_skew",
-    "settle_g_mm", "settle_end",
+    "settle_g_mm", "settle_end", "settle_vs_pga", "settle_vs_mm",
 ]
 SETTLE_NOTE = ("* The settle parameters are fitted on the timer and elements of the PGA and the follower core "
                "(model_settle_fit).")
@@ -598,7 +649,8 @@ def fit_blocks(folder: Path, transistors: list[str],
     levels = [run[f"vc_{index}"] for index in range(count - 1)] + [run["vc_end"] + SETTLE_PAST_END]
     settle = run_deck(build_deck("model_settle_points.spice", folder / "model_settle_points.sp", transistors,
                                  settle_point_tokens(vdd, levels, run["vb"])),
-                      [f"g_{side}_{index}" for side in SETTLE_SIDES for index in range(count)])
+                      [f"g_{side}_{index}" for side in SETTLE_SIDES for index in range(count)]
+                      + ["i_pga_wide", "i_mm_wide"])
     settle["run_end_s"] = run["run_end_s"]
     params.update(fit_settle(settle))
     check_settle(params, settle)
@@ -614,7 +666,8 @@ def check_settle(params: dict[str, float], readings: dict[str, float],
     progress(f"settle mode: t1 {params['settle_t1'] * 1e3:.2f} ms, PGA {params['settle_g_pga'] * 1e12:.1f} pS "
              f"(skew {params['settle_pga_skew']:+.4f}), mm {params['settle_g_mm'] * 1e12:.1f} pS, "
              f"mm_d {params['settle_mm_d'] * 1e12:.1f} pS, ends {params['settle_run_end']:.3f} s "
-             f"after cal_done at {params['settle_end']:.4f} of the start")
+             f"after cal_done at {params['settle_end']:.4f} of the start, linear ranges "
+             f"{params['settle_vs_pga'] * 1e3:.1f} mV (PGA) and {params['settle_vs_mm'] * 1e3:.1f} mV (mm)")
     progress("settle element   time (ms)   transistors (pS)   model (pS)   error (%)")
     worst = 0.0
     for time, side, measured, model in settle_errors(params, readings):

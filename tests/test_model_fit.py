@@ -163,7 +163,8 @@ def test_figures_are_read_by_name():
     assert figures == {"gain": 15.0, "code": 19.0, "band_db": -3.5}
 
 
-def settle_readings(t1=20e-3, g_pga=250e-12, skew=0.02, g_mm=400e-12, run_end=1.0, rest=3e-12):
+def settle_readings(t1=20e-3, g_pga=250e-12, skew=0.02, g_mm=400e-12, run_end=1.0, rest=3e-12,
+                    vs_pga=0.2, vs_mm=0.05):
     """Readings of the fit deck for elements that fade exactly as t1 / (t + t1)."""
     readings = {"run_end_s": run_end}
     starts = {"pga_p": g_pga * (1 + skew / 2), "pga_n": g_pga * (1 - skew / 2), "mm": g_mm, "mm_d": g_mm}
@@ -172,6 +173,12 @@ def settle_readings(t1=20e-3, g_pga=250e-12, skew=0.02, g_mm=400e-12, run_end=1.
             readings[f"g_{side}_{index}"] = rest + start * t1 / (time + t1)
     for side in starts:
         readings[f"g_{side}_{len(bench.SETTLE_TIMES)}"] = rest
+
+    # Wide-step currents of elements that saturate as g Vs tanh(V / Vs)
+    for name, sides, range_v in (("pga", ("pga_p", "pga_n"), vs_pga), ("mm", ("mm",), vs_mm)):
+        small = sum(readings[f"g_{side}_0"] for side in sides) / len(sides)
+        wide = bench.SETTLE_WIDE[name]
+        readings[f"i_{name}_wide"] = small * range_v * math.tanh(wide / range_v)
     return readings
 
 
@@ -212,3 +219,25 @@ def test_settle_fit_without_a_reading_fails():
 def test_settle_fit_with_a_non_physical_reading_fails(change):
     with pytest.raises(bench.BenchError, match="settle"):
         bench.fit_settle({**settle_readings(), **change})
+
+
+def test_settle_fit_recovers_the_linear_ranges():
+    fitted = bench.fit_settle(settle_readings())
+    assert fitted["settle_vs_pga"] == pytest.approx(0.2, rel=1e-3)
+    assert fitted["settle_vs_mm"] == pytest.approx(0.05, rel=1e-3)
+    wider = bench.fit_settle(settle_readings(vs_pga=0.1, vs_mm=0.025))
+    assert wider["settle_vs_pga"] == pytest.approx(fitted["settle_vs_pga"] / 2, rel=1e-3)
+    assert wider["settle_vs_mm"] == pytest.approx(fitted["settle_vs_mm"] / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"i_pga_wide": 0.0}, {"i_mm_wide": float("nan")}, {"i_pga_wide": 1e-6}])
+def test_settle_fit_with_a_bad_wide_reading_fails(change):
+    with pytest.raises(bench.BenchError, match="settle"):
+        bench.fit_settle({**settle_readings(), **change})
+
+
+def test_settle_fit_without_a_wide_reading_fails():
+    readings = settle_readings()
+    del readings["i_mm_wide"]
+    with pytest.raises(bench.BenchError, match="i_mm_wide"):
+        bench.fit_settle(readings)

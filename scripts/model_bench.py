@@ -59,11 +59,6 @@ OTA_FIT_SWING = 2.2
 # alpha (t + t1), with alpha taken at code 20. The section on mm has a sink of 1/10 of the timer's
 # diode, and the PGA's chain of six sections a sink of 1/4 each, so mm gets 1.2 times the chain's
 # conductance. The elements switch off when the timer current has fallen to 0.09 of its start.
-SETTLE_T1 = 25e-3
-SETTLE_ALPHA_PGA = 0.08
-SETTLE_CODE = 20
-SETTLE_MM_RATIO = 1.2
-SETTLE_END = 0.09
 
 
 class BenchError(Exception):
@@ -373,18 +368,6 @@ def fit_feedback(resistance: float, current_at_075: float) -> dict[str, float]:
     return {"r_feedback": resistance, "v_feedback": math.sqrt(low * high)}
 
 
-def settle_law(params: dict[str, float], t1: float = SETTLE_T1, alpha: float = SETTLE_ALPHA_PGA,
-               mm_ratio: float = SETTLE_MM_RATIO, end: float = SETTLE_END) -> dict[str, float]:
-    """Settle mode conductances at cal_done from the fading law and the fitted feedback capacitance."""
-    if not t1 > 0 or not alpha > 0 or not mm_ratio > 0 or not 0 <= end < 1:
-        raise BenchError(f"settle law t1 {t1} s, alpha {alpha}, mm ratio {mm_ratio}, end {end}")
-    c_feedback = (FIXED_UNITS + SETTLE_CODE) * params["c_unit"] + params.get("c_f_extra", 0.0)
-    if not c_feedback > 0:
-        raise BenchError(f"feedback capacitance {c_feedback} F")
-    g_pga = c_feedback / (alpha * t1)
-    return {"settle_t1": t1, "settle_g_pga": g_pga, "settle_g_mm": mm_ratio * g_pga,
-            "settle_pga_skew": 0.0, "settle_end": end}
-
 
 def fit_noise(freq: np.ndarray, density: np.ndarray, exponents=np.arange(0.5, 2.501, 0.05),
               f_low: float = 20.0, f_high: float = 20e3) -> tuple[float, float, float]:
@@ -428,8 +411,7 @@ MODEL_ORDER = [
     "flicker_other", "exponent_other", "ota_offset", "settle_t1", "settle_g_pga", "settle_pga_skew",
     "settle_g_mm", "settle_end",
 ]
-SETTLE_NOTE = ("* settle_t1, settle_g_pga, settle_g_mm and settle_end follow the fading law of the settle mode, "
-               "not a transistor run.")
+SETTLE_NOTE = ("* settle_g_pga and settle_g_mm are 0, because the front end as built has no settle mode.")
 
 
 def write_card(path: Path, params: dict[str, float], corner: str) -> None:
@@ -495,7 +477,7 @@ def fit_blocks(folder: Path, transistors: list[str],
                       pga["f_closed_hz"], params)
     params["c_f_extra"] = pga_fit["c_f_extra"]
     params["gbw"] = pga_fit["gbw"]
-    params.update(settle_law(params))
+    params.update({"settle_g_pga": 0.0, "settle_g_mm": 0.0})
     return params, pga_fit, follower
 
 

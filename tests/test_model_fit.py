@@ -163,21 +163,3 @@ def test_figures_are_read_by_name():
     assert figures == {"gain": 15.0, "code": 19.0, "band_db": -3.5}
 
 
-def test_settle_law_gives_the_time_constant_of_alpha():
-    law = bench.settle_law({"c_unit": 15.68e-15, "c_f_extra": 0.0})
-    c_feedback = 38 * 15.68e-15
-    assert law["settle_g_pga"] == pytest.approx(c_feedback / (0.08 * 25e-3))
-    assert law["settle_g_mm"] == pytest.approx(1.2 * law["settle_g_pga"])
-    assert law["settle_end"] == pytest.approx(0.09)
-
-
-def test_settle_law_doubles_when_alpha_halves():
-    params = {"c_unit": 15.68e-15, "c_f_extra": 1e-16}
-    assert bench.settle_law(params, alpha=0.04)["settle_g_pga"] == pytest.approx(
-        2 * bench.settle_law(params, alpha=0.08)["settle_g_pga"])
-
-
-@pytest.mark.parametrize("values", [{"t1": 0.0}, {"alpha": -0.1}, {"end": 1.0}])
-def test_settle_law_out_of_range_fails(values):
-    with pytest.raises(bench.BenchError, match="settle law"):
-        bench.settle_law({"c_unit": 15.68e-15}, **values)

@@ -74,23 +74,19 @@ whose default is the typical fit.
 | `ota_offset` | OTA input error at zero output, which the output keeps after autozero | OTA in resistive feedback |
 | `r_feedback`, `v_feedback` | feedback pseudo-resistor, I = v_feedback/r_feedback sinh(V/v_feedback) | 10 mV and 0.75 V across it |
 | `white_*`, `flicker_*`, `exponent_*` | noise of fe_core, pseudo_r, pga and other, referred to V_M | front-end .noise at the calibrated code |
-| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | fading law, 25 ms |
-| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | fading law, alpha 0.08 at code 20 |
-| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | fading law, 1.2 times `settle_g_pga` |
-| `settle_end` | fraction of the starting conductance at which the elements switch off | fading law, 0.09 |
+| `settle_t1` | time from cal_done at which the settle conductance has fallen to half | source default, 25 ms |
+| `settle_g_pga`, `settle_pga_skew` | settle conductance across each feedback network at cal_done, and its relative difference between the sides | 0 in every fitted card |
+| `settle_g_mm` | settle conductance from mm and from mm_d to vb_in at cal_done | 0 in every fitted card |
+| `settle_end` | fraction of the starting conductance at which the elements switch off | source default, 0.09 |
 | `settle_kick`, `settle_slope`, `settle_c`, `settle_r_clear`, `settle_end_width` | kick and exponential slope of the control node, its capacitance, its clearing resistance under preset and the width of the switch-off in its level | not fitted |
 
-The settle parameters are not fitted on transistors. The settle element is not part of the circuit
-that the model bench simulates, so the bench computes them from the law that "Settle mode" states.
-t1 is 25 ms, and `settle_g_pga` gives alpha = 0.08 with the fitted feedback capacitance at code 20
-(about 0.3 nS at typical). The section on mm has a sink of 1/10 of the timer's diode where each of
-the PGA's six sections in series has 1/4, so `settle_g_mm` is 1.2 times `settle_g_pga`, which gives
-mm an alpha of about 0.15. The end detector trips when the timer current has fallen to 0.09 of its
-start, about 250 ms after cal_done, where the PGA's time constant is about 22 ms and mm's about 42
-ms. The card says that these parameters come from the law. The model's elements are linear
-conductances, while each section of the circuit is linear only up to about 2 Ut across it, and
-the model holds no leakage of the elements once they are off. `settle_pga_skew` is 0 until the
-elements' mismatch is known.
+The front end as built has no settle mode, because the attempts to build one missed their rows
+(failure note on the output offset stored by the last autozero). The model bench therefore writes
+`settle_g_pga` and `settle_g_mm` as 0 into every card, and the mode in the model is off in every
+row. The source's defaults (t1 of 25 ms, 0.3 nS at cal_done, end at 0.09) describe the law that
+"Settle mode" states, so the logic testbench, which loads no card, still exercises the arming and
+the clearing of the control node. The model's elements are linear conductances, while each section
+of the circuit was linear only up to about 2 Ut across it.
 
 `c_dummy`, `c_vg`, `r_preset`, `r_az`, `r_out` and the comparator's `cmp_*` and `tau_track` are
 estimates and are not fitted. The core capacitance of mm is nonlinear, and its charge is carried on
@@ -131,10 +127,8 @@ that code. `benches/model_calibration.spice` is the calibration deck, and the de
 `build/model_records/summary.md`.
 
 Tie cal_done low in a deck at a fixed code, as the small-signal decks do, and the mode stays off.
-`scripts/loud_powerup.py` runs power-ups with a 10 Pa tone through the settle mode
-(`benches/model_settle.spice`). `make settle-record` runs every phase at typical and slow_cold over
-the bump from the sensing node and writes the tables into the records. The front end's
-configuration runs the same script as two benches: `settle`, which fits the follower core, the PGA
-and the OTA at each corner and mismatch sample and runs the worst phases of the record for the
-row offset_after_sound, and `tone_20khz`, which runs the search against a 10 Pa, 20 kHz tone for
-the row sound_20khz.
+`scripts/loud_powerup.py` runs power-ups with a 10 Pa tone (`benches/model_settle.spice`). `make
+settle-record` runs every phase at typical and slow_cold over the bump from the sensing node and
+writes the tables into the records. With the fitted cards the mode is off, so the record shows
+what the front end as built keeps. The front end's configuration runs the same script as the
+bench `tone_20khz`, which runs the search against a 10 Pa, 20 kHz tone for the row sound_20khz.

@@ -20,6 +20,11 @@ model that carries the settle mode with the parameters of its law, in the work t
 committed with them. Only the power-up calibration with a tone changed when the mode was added.
 The section on the offset after a loud power-up was made by `make settle-record`.
 
+The power-up records with a tone and the offset record were made with the settle mode's stated
+law in the model. The front end as built has no settle mode, and the model bench now writes the
+mode's strengths as 0, so these two sections describe that law and not the product. The transistor
+calibration bench gives the product's offset (row offset_after_sound, open).
+
 `RUN` is the model bench's run folder (spec/model under the configuration's build folder), and
 the script takes the corner's supplies, temperature and cap corner from the header.spice there.
 It leaves out the sign-off options of that header. Their rshunt of 1 POhm to ground moves the

@@ -34,12 +34,34 @@ Each divider gate was given a 12-device pseudo-resistor to vcm. Tried on a copy 
 
 The dividers were removed and the pair's gates tied to outp and outn (commit 34a850b on the branch s2-settle). The boost, response and noise benches found their operating points again, and the settle bench gave -11 and -21 mV at typical in the two polarities. The servo does not switch off once it has faded, though. At fast_hot the leakage of its devices left a high-pass at 16.2 Hz at code 0 (1.2 Hz without the servo) and raised the PGA's share of the noise from 3.18 to 6.23 uV, so the SNR was 58.3 dBA against the 60 dBA row (`signoff sim signoff/micpreamp.toml noise --samples 0 --corner fast_hot` and `response --samples 0 --at code=0`). That misses a binding row, so the attempt was not landed. The calibration runs were not repeated.
 
-## Judged on the model
+## Settle mode
 
-The row offset_after_sound reads the offset from 30 ms after cal_done through the bump that mm returns seconds later, which a transistor calibration cannot reach in CI. It now comes from the settle bench on the Verilog-A model, which carries the settle mode ("Settle mode") and is fitted on transistors at each corner and mismatch sample (model user guide). Until the settle element is simulated on transistors, the mode's parameters follow its stated law. With the mode off, the model at typical gives +86.5 and -82.1 mV at the bench tone's phase, as the transistors do, up to 981 mV at the worst of 16 phases, and leaves up to 74 mV on mm 30 ms after cal_done (records on the Verilog-A model, section "Offset after a loud power-up", `make settle-record`).
+A settle mode after the calibration, timed by a capacitor that its own subthreshold diode charges,
+puts a current-biased element across each feedback network and from mm to vbf, the filtered vb_in,, fades it as 1/t
+and switches it off about a second after cal_done (failure note on the settle mode). Its elements draw
+their bias from their own ends through NMOS sinks, so no junction in an avdd well leaks into vg or
+mm, and every node of them keeps a DC path between modes through a hold switch. The calibration
+runs kept their operating points and none stopped. From 30 to 35 ms after cal_done the offset was
+-20.5 and -33.6 mV at typical and -1.5 and -86.3 mV at slow_cold with 10 Pa at 0 degrees (`make
+settle-check SETTLE_PHASE=0`, commit 7a18219), and -7.3 and -26.0 mV at typical (0fedbec) and
++2.0 and -116.4 mV at slow_cold (944e68a) after later changes. In the row's own window, 0.6 to 1.6 ms after
+cal_done, the mode is still clearing and the offset reads several hundred millivolts.
+
+## Judged on the model, and back
+
+For a time the row read the offset from the settle bench on the Verilog-A model, from 30 ms after
+cal_done through the bump from mm. With the model's mode fitted on transistors and given the
+elements' linear range, that bench missed the row too (above). With the mode taken out, the row
+reads the transistor calibration bench again.
 
 ## State
 
-With the mode's law, the long record's worst phase is 135 degrees at both corners, and the offset from 30 ms after cal_done on is at most 5.5 mV at typical and 4.5 mV at slow_cold. It comes at 30 ms from the 0.36 mV (typical) that mm still holds then. The settle bench gave -5.51 and +5.38 mV at typical and -4.46 and +4.46 mV at slow_cold (`signoff sim signoff/micpreamp.toml settle --corner typical --samples 0`, and the same at slow_cold), and -5.72 to +5.54 mV and -4.57 to +4.60 mV in mismatch samples 1 and 2 (`--samples 2` at each corner). The row is met on the model and is no longer listed as open.
-
-This holds for the law, not yet for the circuit. The circuit that CI simulates has no settle element, and its calibration bench still leaves -83 and +83 mV. The settle bench must fit the element's strengths, its end and their mismatch from transistor runs once the element is in the circuit.
+No settle mode is in the product, and the row offset_after_sound stays open with -83 to +83 mV in
+the calibration bench. The settle mode above was merged with the supply revision on a5d6dc5 and
+then taken out again: its sensing sections, held from vbf by NMOS switches whose gate follows
+avdd, took the supply rejection to -41.0 dB at every corner (`signoff sim signoff/micpreamp.toml
+supply --samples 0` on a5d6dc5), PMOS holds gated by run_h kept -57.5 dB but left the end state
+without an operating point at slow_cold in the noise bench, and the model with the elements'
+fitted linear range gave -122.5 to +125.2 mV at slow_cold and -83.6 to +83.6 mV at typical
+(`settle` bench on a5d6dc5). The row's out_of_reach lists the three settle attempts, and the
+settle mode's note (failure note on the settle mode) describes the circuit.

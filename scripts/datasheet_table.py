@@ -14,7 +14,7 @@ RUNS = (
     ("signoff/fe_core.toml", "fe_core", "fe_core extracted"),
 )
 MODEL_FIGURES = ("model.",)
-RECORD_FIGURES = ("settle.", "tone_20khz.")
+RECORD_FIGURES = ("tone_20khz.",)
 DIGITAL_FIGURES = ("logic.", "reset.", "flow.")
 
 

@@ -37,11 +37,11 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_model_records_name_the_model(tmp_path):
-    write(tmp_path, "micpreamp", "offset_after_sound,typical sample 1,-5.5,mV,schematic\n"
+    write(tmp_path, "micpreamp", "sound_20khz,typical,2.24,dB,schematic\n"
                                  "snr,typical,61.2,dBA,schematic\n")
     write(tmp_path, "fe_core", "")
     lines = datasheet_table.table(tmp_path).splitlines()
-    offset = next(line for line in lines if "offset from 30 ms after cal_done" in line)
-    assert offset.endswith("| mV | model fitted on transistors |")
+    tone = next(line for line in lines if "10 Pa, 20 kHz tone" in line)
+    assert tone.endswith("| dB | model fitted on transistors |")
     snr = next(line for line in lines if line.startswith("| SNR at 1 Pa, A-weighted"))
     assert snr.endswith("| transistors, fe_core extracted |")

@@ -484,3 +484,176 @@ ports of the added up-shifter. The servo was not landed, so none of these cases 
      - Moderate
      - Reset f to vss while cal_done is low. Not built.
      - Decks of the fade generator with a reset.
+
+Findings of the clean-clone run of c4495b9
+------------------------------------------
+
+These three cases were read from a clean-clone run of commit c4495b9 and from decks made from its
+benches. No row covered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - A ripple on avdd reached the differential output at -20.2 to -20.6 dB at 217 Hz, 1 kHz
+       and 10 kHz at every corner, 1 Pa referred to the sensor for each volt, so a 100 mVpp
+       ripple at 217 Hz stood 34 dB above the front end's own noise.
+     - Serious
+     - Fixed by the supply revision (P1, P6): injector parked on vss, cascoded follower sources,
+       vb_in filtered inside the core (vbf), gate capacitors on pbias and a core layout split
+       into a quiet half and a half that follows avdd.
+     - Rows supply_rejection and supply_rejection_mismatch (limit -54 dB); failure note on the
+       supply rejection of the front end.
+   * - W2
+     - With a 10 Pa, 1 kHz tone at power-up, the offset left after calibration followed the
+       tone's phase at the last autozero: -83 to +83 mV in the calibration bench, 671 to 674 mV
+       with a 2 MHz clock and 978 to 999 mV with a 0.5 MHz clock. The release of preset stored
+       the sound on mm too, and it came back as a bump of about 90 mV 0.6 s after cal_done.
+     - Serious
+     - Not fixed. Three settle modes were built and taken out again (P3 to P8), so the row stays
+       open with its attempts.
+     - Row offset_after_sound (open, with out_of_reach); failure notes on the output offset stored
+       by the last autozero and on the settle mode.
+   * - W3
+     - The THD bench's code-0 run gave -0.21 V and -0.40 V of differential DC and -29.2 dB of
+       THD at 20 Pa-equivalent swing at slow_cold.
+     - Moderate
+     - The bench, not the circuit (P2).
+     - Figure thd_code0_db of the THD bench.
+
+Review of the supply-rejection and settle revision
+--------------------------------------------------
+
+The revision for supply rejection and loud power-ups was reviewed by reading before it was built,
+with concrete cases worked by hand (design review of the architecture, cases P1 to P8). The
+table gives what was built for each case and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - vb_in (0.32 avdd) reaches mm and mm_d through their pseudo-resistors, and mm's effective
+       capacitance is seven times below mm_d's: 1.3 mV a volt at the output at fast_hot and
+       217 Hz with 1.5 TOhm. A bench that holds mm through 1 TOhm to vb_in adds 2 mV a volt.
+     - Serious
+     - Fixed. The sensing pseudo-resistors and the preset switches return to vbf, which a
+       pseudo-resistor pair and 2 pF filter from vb_in and a switch bypasses while preset is high.
+       The supply bench holds mm and mm_d through noiseless 1 TOhm to a DC source of their own.
+     - Rows supply_rejection at every corner and supply_rejection_mismatch at typical and
+       fast_hot.
+   * - P2
+     - The THD bench's code-0 ``alter`` of the tone gave three coefficients, so the tone started
+       at t = 0 and the autozero released at 30 us stored -0.19 of its peak.
+     - Serious
+     - Fixed in the bench, which gives every coefficient again. The PGA is unchanged. The
+       code-0 output now holds 0.04 mV of DC at 20 Pa at slow_cold, and thd_code0_db reads -83.7
+       to -84.1 dB at 10 Pa and -40.1 to -46.8 dB at 20 Pa over the corners (``signoff sim
+       signoff/micpreamp.toml thd --corner C --at pa=10,20`` on the tree of 2f89618).
+     - Figure thd_code0_db of the THD bench at every corner.
+   * - P3
+     - The release of preset stores the sound on mm, up to 68 mV, which returns through the PGA's
+       high-pass as a bump of about 91 mV some 0.64 s after cal_done.
+     - Serious
+     - Tried with a settle section from mm (and a matched one from mm_d), faded by the PGA's
+       timer. Not in the product (W2).
+     - Row offset_after_sound, open.
+   * - P4
+     - The offset budget had no mismatch. An earlier servo drove the output to its own offset
+       over its sensing gain (+9.6, -98.5 and +65.4 mV in three samples).
+     - Serious
+     - The settle sections tried had no sensing gain. Not in the product (W2).
+     - Row offset_after_sound, open.
+   * - P5
+     - Nothing covered the end of the settle mode. An end time constant of 6 ms is a 26.5 Hz
+       high-pass, above the 25 Hz row.
+     - Moderate
+     - No settle mode is in the product. The attempt's end state failed its operating point at
+       slow_cold (Q2).
+     - Rows snr, low_corner and the feedback rows, unchanged.
+   * - P6
+     - vcm moves 0.5 V a volt while vg moves about 0.05 V, so mismatch across the feedback
+       units and pseudo-resistors turns the ripple into a differential output.
+     - Moderate
+     - vcm was left unfiltered, because its mismatch part measured 0.34 mV a volt (sigma) over
+       the samples at typical, inside its 1 mV budget. This departs from the revision (Q4).
+     - Row supply_rejection_mismatch at typical and fast_hot; slow_cold sample 1 is open.
+   * - P7
+     - A recalibration by rst_n during the mode found a feedback of low resistance, 0.75 dB of
+       error.
+     - Moderate
+     - No settle mode is in the product, so a recalibration always finds the feedback at its
+       normal resistance. The logic testbench keeps a reset during the model's mode.
+     - Row logic_bench.
+   * - P8
+     - 30 ms more of a calibration transient costs about 430 s, and 16 such runs about 18
+       minutes of CI on 8 cores.
+     - Moderate
+     - The long record runs on the model (``make settle-record``). The transistor checks of the
+       attempts ran 35 ms past cal_done outside CI.
+     - Failure note on the settle mode.
+
+Review by reading of the settle mode
+------------------------------------
+
+The settle mode as merged with the supply revision was reviewed by reading, with operating-point
+decks of the noise bench at the three corners and checks of the planted faults' patches, before
+it would land. It did not land. The cases that showed no fault were the power-up order, a
+recalibration during and long after the mode, the end of the mode at all three corners, the
+ripple paths of the end state, the switches' headroom at 10 Pa and the disarmed gain runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - The planted fault of the reversed code did not apply, because its context named fe_core's
+       ports without run_l.
+     - Serious
+     - The mode was taken out, and the patch applies to the product again.
+     - The fault in CI.
+   * - Q2
+     - The noise bench's end state of the mode (settle = 1) found no operating point at slow_cold
+       after preset and autozero opened. A reduced deck traced it to the sensing sections' PMOS
+       holds gated by run_h. NMOS holds gave the point but not the supply rejection.
+     - Serious
+     - Not fixed. The mode was taken out.
+     - Failure note on the settle mode.
+   * - Q3
+     - The supply rows judged only the state before calibration, not the end state of the mode.
+     - Moderate
+     - Not needed without a mode.
+     - Row supply_rejection.
+   * - Q4
+     - vcm is unfiltered, where the revision asks for it to be still in band.
+     - Moderate
+     - Left as built, because its mismatch part is 0.34 mV a volt (sigma), inside its share.
+       Recorded as a departure from the revision.
+     - Row supply_rejection_mismatch.
+   * - Q5
+     - The sections' own wells on high-impedance nodes carried no well diode (case D4).
+     - Moderate
+     - Not needed without a mode. Case D4 stands for the drawing of the PGA.
+     - Failure note on the settle mode.
+   * - Q6
+     - The end detector's figures in the mode's note were off, and the forced end state of 0.5 pA
+       sat within 1 percent of the detector's trip at typical.
+     - Minor
+     - Not needed without a mode.
+     - Failure note on the settle mode.

@@ -8,6 +8,8 @@ array gives 100 mVp per pascal differential to a later delta-sigma modulator. At
 the calibration logic injects a known charge into the sensing node and searches the gain code
 with a StrongARM comparator against a threshold from an rppd ladder. The analog path runs from
 avdd (3.0 to 3.6 V, sg13_hv devices), the logic from dvdd (1.08 to 1.32 V), over 0 to 70 C.
+The follower sources are cascoded, the sensing nodes' bias vb_in is filtered inside the core, and
+the injector parks on vss, so a ripple on avdd reaches the output at about -58 dB.
 
 ```
             avdd                                      clk rst_n (dvdd)
@@ -136,6 +138,13 @@ make model-records
 make plots
 ```
 
+Run power-ups with a 10 Pa tone at 8 phases in both polarities on the fitted model, over the bump
+that the sensing node returns seconds later, and write their tables into `model/records.md`:
+
+```
+make settle-record
+```
+
 Run each block's shortest testbench at the crossings of the operating ranges, outside CI, and
 rewrite the results of the crossings document:
 
@@ -150,6 +159,16 @@ b9e9f7b, before the model, the logic testbenches and the flow were added, it too
 of CI").
 
 ## Benches
+
+The supply bench (`benches/supply.spice`) puts a 1 V ac source on avdd and reads the
+differential output at 217 Hz and 1 kHz with the sensing nodes held through noiseless 1 TOhm to a
+DC source of their own, because a hold to vb_in would carry its ripple. The calibration bench runs
+under two names: `calibration` for the quiet rows and `calibration_sound` for the rows with a
+10 Pa tone present, so `make sim` judges only what it runs. The THD bench's code-0 run gives its
+tone every coefficient again, delay included, so the tone starts after autozero opens. The
+small-signal benches also hold the comparator's sampled inputs through noiseless 1 TOhm to vcm,
+because the sampling switches' leakage otherwise drives them near avdd, where the operating point
+failed in most mismatch samples at fast_hot.
 
 Every bench drives the front end through the bench sensor, with 1 Ohm and 1 nF on each supply, 2 pF
 of cap_cmim on each output for the later modulator, and the logic inputs from kit buffers on dvdd.
@@ -196,7 +215,7 @@ fast corner with a 5 percent derate.
 | `model/` | Verilog-A model of the front end for OpenVAF, its user guide and the results of its long records |
 | `flow/` | The stock OpenROAD flow of mic_cal on ihp-sg13g2: design configuration, constraints, timing script and `run.py` |
 | `measure/` | A-weighting, SNR and THD measurement (product code) |
-| `scripts/` | gm/ID tables swept in ngspice and the first-cut sizes of the path (`gmid.py`), the crossings runs (`crossings.py`), the count of calibration stops (`edge_stops.py`), the model bench and records (`model_bench.py`, `model_records.py`), the logic testbench and reset test (`logic_bench.py`, `logic_checks.py`, `reset_test.py`) and the datasheet plots (`plots.py`) |
+| `scripts/` | gm/ID tables swept in ngspice and the first-cut sizes of the path (`gmid.py`), the crossings runs (`crossings.py`), the count of calibration stops (`edge_stops.py`), the model bench and records (`model_bench.py`, `model_records.py`), the logic testbench and reset test (`logic_bench.py`, `logic_checks.py`, `reset_test.py`), the loud power-ups and the 20 kHz search on the model (`loud_powerup.py`) and the datasheet plots (`plots.py`) |
 | `signoff/` | Sign-off configurations (the front end, and fe_core as drawn), the locked limits and the list of open items; `crossings/` and `diagnostics/` hold configurations that CI does not run |
 | `doc/` | Datasheet and its plots, design review, and one note for each design failure met |
 | `tests/` | Unit tests of the measurement package and the merge script with their cases, and the planted faults in `faults/` |

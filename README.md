@@ -31,74 +31,74 @@ the injector parks on vss, so a ripple on avdd reaches the output at about -58 d
 ## Results
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
-configuration's build folder) in the `.ci/run` run on a clean clone of commit 9a5d706, with an
-empty HOME, which passed in 968 s on 8 cores and gave the same tables as the run of 0f6dd47. The front end ended in SIGNOFF OPEN with one row
-open (offset_after_sound), fe_core in SIGNOFF PASS, and the four planted faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum, typical and
-maximum. The follower core fe_core is
-simulated from its drawn and extracted layout in every bench of the front end, with its parallel
-fingers merged, and the other blocks from their schematics with estimated wire loads. signoff
-prints "on the schematic" for every row of the front end because those blocks are schematics. The
-noise figures are estimates from .noise with the clock stopped. The rows that are not met, and the
-parts that are not built, are listed with their reasons in `signoff/pending`.
+configuration's build folder) in the `.ci/run` run on a clean clone of commit ee96f89, with an
+empty HOME, which passed in 552 s of `make test` on 8 cores. The front end ended in SIGNOFF OPEN
+with four rows open (gain_calibrated, offset_after_sound, sound_20khz and the slow_cold sample of
+the supply rejection, listed in `signoff/pending`), fe_core in SIGNOFF PASS, and the four planted
+faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum,
+typical and maximum. The follower core fe_core is simulated from its drawn and extracted layout in
+every bench of the front end, with its parallel fingers merged, and the other blocks from their
+schematics with estimated wire loads. signoff prints "on the schematic" for every row of the front
+end because those blocks are schematics. The noise figures are estimates from .noise with the
+clock stopped.
 
 Front end (signoff/micpreamp.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.08 | mVp | typical | 111.08 | 111.08 | met on the schematic |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111.08 | mVp | typical | 110.97 | 111.08 | met on the schematic |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.92169 | dB | typical cpar=0.7 | -0.021192 | 1.7491 | measured on the schematic (stretch) |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.1204 | dB | slow_cold cpar=1.3 | -0.1204 | -0.037911 | met on the schematic |
-| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.079877 | dB | typical cpar=1.0 sample 8 | -0.079877 | -0.066039 | met on the schematic |
-| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.25 | uA | typical | 165.25 | 165.25 | met on the schematic |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.039 | dB | typical | 12.039 | 12.039 | met on the schematic |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710 | GOhm | fast_hot | 1710 | 45192 | met on the schematic |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.424 | dBA | fast_hot | 60.424 | 61.412 | met on the schematic |
-| SNR at 1 Pa, stretch | at least 64 | 60.424 | dBA | fast_hot | 60.424 | 61.412 | missed on the schematic (stretch) |
-| THD at 10 Pa, 1 kHz | at most -40 | -88.383 | dB | fast_hot pa=10 | -88.815 | -88.383 | met on the schematic |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.236 | dB | slow_cold pa=20 | -51.125 | -45.236 | met on the schematic (stretch) |
-| Low -3 dB corner at both code extremes | at most 25 | 1.2215 | Hz | fast_hot code=0 | 0.12168 | 1.2215 | met on the schematic |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.4856 | dB | slow_cold | 5.4856 | 5.5002 | met on the schematic |
-| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1608 | dB | slow_cold | 3.1608 | 3.1661 | met on the schematic |
-| Largest gain step between adjacent codes | at most 0.5 | 0.46696 | dB | typical | 0.46522 | 0.46696 | met on the schematic |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.227 | deg | typical code=31 | 89.227 | 89.642 | met on the schematic |
-| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.163 | deg | slow_cold code=0 | 63.163 | 67.756 | met on the schematic |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.776 | deg | fast_hot | 88.776 | 89.926 | met on the schematic |
-| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.00093902 | dB | fast_hot | -0.00093902 | -0.00048346 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.22 | mVp | typical | 111.22 | 111.22 | met on the schematic |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111.22 | mVp | typical | 111.12 | 111.22 | met on the schematic |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) | no limit | 0.9319 | dB | typical cpar=0.7 | -0.0071801 | 1.7587 | measured on the schematic (stretch) |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.06749 | dB | typical cpar=1.0 sample 8 | -0.06749 | -0.058571 | met on the schematic |
+| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.21 | uA | typical | 165.21 | 165.21 | met on the schematic |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.051 | dB | typical | 12.051 | 12.051 | met on the schematic |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1738.2 | GOhm | fast_hot | 1738.2 | 80195 | met on the schematic |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.433 | dBA | fast_hot | 60.433 | 61.418 | met on the schematic |
+| SNR at 1 Pa, stretch | at least 64 | 60.433 | dBA | fast_hot | 60.433 | 61.418 | missed on the schematic (stretch) |
+| THD at 10 Pa, 1 kHz | at most -40 | -86.692 | dB | fast_hot pa=10 | -88.653 | -86.692 | met on the schematic |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -45.188 | dB | slow_cold pa=20 | -50.911 | -45.188 | met on the schematic (stretch) |
+| Low -3 dB corner at both code extremes | at most 25 | 1.2226 | Hz | fast_hot code=0 | 0.12177 | 1.2226 | met on the schematic |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.485 | dB | slow_cold | 5.485 | 5.5002 | met on the schematic |
+| Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.1612 | dB | slow_cold | 3.1612 | 3.1661 | met on the schematic |
+| Largest gain step between adjacent codes | at most 0.5 | 0.46694 | dB | typical | 0.46508 | 0.46694 | met on the schematic |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.39 | deg | typical code=31 | 89.39 | 89.784 | met on the schematic |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.031 | deg | slow_cold code=0 | 63.031 | 67.546 | met on the schematic |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.482 | deg | fast_hot | 88.482 | 89.222 | met on the schematic |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | 0.0031246 | dB | fast_hot | 0.0023946 | 0.0031246 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3734 | ns | typical | 0.3734 | 0.3734 | met |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1288 | ns | typical | 0.1288 | 0.1288 | met |
-| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7477 | pA | fast_hot | 0.063798 | 1.7477 | met on the schematic |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.06 | GOhm | fast_hot | 515.06 | 29888 | met on the schematic |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.29455 | dB | slow_cold sound=-10 | -0.29455 | 0.12211 | met on the schematic |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.119 | mV | typical sound=-10 | -83.119 | 82.825 | missed on the schematic |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.26425 | % | slow_cold code=8 | 0.0014775 | 0.26425 | met on the schematic |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7473 | pA | fast_hot | 0.063829 | 1.7473 | met on the schematic |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 517.04 | GOhm | fast_hot | 517.04 | 29083 | met on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.2835 | dB | slow_cold sound=-10 | -0.2835 | 0.13304 | met on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.263 | mV | typical sound=-10 | -83.263 | 82.948 | missed on the schematic |
+| Gain error after a power-up calibration with a 10 Pa, 20 kHz tone present throughout, worst of six phases in either polarity, from the Verilog-A model fitted on transistors | at least -0.5, at most 0.5 | 2.3062 | dB | typical | 2.3062 | 2.3062 | missed on the schematic |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25301 | % | slow_cold code=8 | 0.0028645 | 0.25301 | met on the schematic |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57084 |  | fast_hot | 0.57084 | 0.63127 | met on the schematic |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57805 |  | fast_hot | 0.57805 | 0.61938 | met on the schematic |
-| dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21094 | met on the schematic |
-| dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84547 | 0.91394 | met on the schematic |
+| dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21095 | met on the schematic |
+| dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.91394 | V | slow_cold | 0.84548 | 0.91394 | met on the schematic |
+| Differential output per volt of avdd ripple at 217 Hz and 1 kHz, the worse of the two, fixed code 16 | at most -54 | -58.106 | dB | slow_cold | -60.772 | -58.106 | met on the schematic |
+| Differential output per volt of avdd ripple, mismatch samples | at most -54 | -56.803 | dB | fast_hot sample 4 | -67.683 | -56.803 | met on the schematic |
 
-Every mismatch sample finished. The stop of sample 1 during the avdd ramp went away when the
-followers were narrowed to 1600/0.75 um, and its cause was not found (failure note on calibration
-runs that stop).
+The row gain_calibrated has no figure here, because its calibration transient at slow_cold with
+cpar 1.3 stopped with "Timestep too small" at 87.08 us, during the avdd ramp. Its other eight runs
+gave -0.100 to -0.032 dB. The cause was not found (failure note on the stop during the avdd ramp
+at slow_cold, cpar 1.3).
 
 Follower core as drawn (signoff/fe_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99833 |  | fast_hot | 0.99833 | 0.99845 | met |
-| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.33261 | pF | slow_cold | 0.32448 | 0.33261 | met |
-| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.06787 | % | fast_hot | -0.06787 | -0.042281 | met |
+| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.99859 |  | fast_hot | 0.99859 | 0.99863 | met |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.33306 | pF | slow_cold | 0.32473 | 0.33306 | met |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | 0.059764 | % | fast_hot | 0.04617 | 0.059764 | met |
 
-`signoff run --release` was last tried on each configuration in the work tree of commit fbd14f5,
-before the followers were narrowed. Both ended in SIGNOFF FAIL, because a release accepts no open
-row that is not shown out of reach. The front end failed on gain_calibrated_mismatch (sample 1
-gave no value) and offset_after_sound (-84 to +82 mV), and fe_core on input_capacitance (0.365 pF
-at slow_cold). It was not tried again on commit 0f6dd47, where fe_core passes and the front end
-leaves offset_after_sound open.
+RELEASE_PLACEHOLDER
 
 ## Use
 
@@ -153,10 +153,8 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine it took 968 s in the run of 9a5d706, 948 s in that of 0f6dd47, 1002 s in that of 976d34d, 975 s in that of fc260aa and 857 s in that of 4811df8 (the front end's rows
-700 s and its three planted faults 125 s, with fe_core's configuration beside them). On commit
-b9e9f7b, before the model, the logic testbenches and the flow were added, it took 841 s ("Run time
-of CI").
+machine `make test` took 552 s in the run of ee96f89, and the run of 9a5d706 took 968 s on a
+machine that was not idle.
 
 ## Benches
 

@@ -85,7 +85,7 @@ worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 1.32 V, 70 C
 ## Electrical characteristics
 
 The figures below are the sign-off tables of the `.ci/run` run on a clean clone of commit
-0f6dd47, over the three corners. "Extracted" means that the follower core fe_core was simulated from
+ee96f89, over the three corners. "Extracted" means that the follower core fe_core was simulated from
 its drawn layout with its extracted capacitances, and the other blocks from their schematics with
 estimated wire loads. "Model" means the Verilog-A model with the parameters fitted at that corner.
 Noise figures are estimates from .noise with the clock stopped, because ngspice has no periodic
@@ -97,44 +97,68 @@ typical corner. The logic rows come from the testbenches and the flow, which run
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.1 | 111.1 | 111.1 | mVp | transistors, fe_core extracted |
-| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111 | 111.1 | 111.1 | mVp | transistors, fe_core extracted |
-| Gain error at code 16 before trim, over the parasitic sweep (reported) (stretch) | reported | -0.02119 | 0.9031 to 0.9217 | 1.749 | dB | transistors, fe_core extracted |
-| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | -0.1204 | -0.08423 to -0.06559 | -0.03791 | dB | transistors, fe_core extracted |
-| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.07988 | -0.07988 to -0.06604 | -0.06604 | dB | transistors, fe_core extracted |
-| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.3 | 165.3 | 165.3 | uA | transistors, fe_core extracted |
-| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.04 | 12.04 | 12.04 | dB | transistors, fe_core extracted |
-| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1710 | 3.269e+04 | 4.519e+04 | GOhm | transistors, fe_core extracted |
-| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.42 | 61.15 | 61.41 | dBA | transistors, fe_core extracted |
-| SNR at 1 Pa, stretch | at least 64 | 60.42 | 61.15 | 61.41 | dBA | transistors, fe_core extracted |
-| THD at 10 Pa, 1 kHz | at most -40 | -88.82 | -88.82 | -88.38 | dB | transistors, fe_core extracted |
-| THD at 20 Pa, 1 kHz, stretch | at most -40 | -51.13 | -46.2 | -45.24 | dB | transistors, fe_core extracted |
-| Low -3 dB corner at both code extremes | at most 25 | 0.1217 | 0.1236 to 0.1284 | 1.221 | Hz | transistors, fe_core extracted |
-| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.486 | 5.5 | 5.5 | dB | transistors, fe_core extracted |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, within the trim range | at least 70.8, at most 141.3 | 111.2 | 111.2 | 111.2 | mVp | transistors, fe_core extracted |
+| Differential output at 1 Pa, 1 kHz, fixed code 16, at every corner | at least 70.8, at most 141.3 | 111.1 | 111.2 | 111.2 | mVp | transistors, fe_core extracted |
+| Gain error at code 16 before trim, over the parasitic sweep (reported) (stretch) | reported | -0.00718 | 0.9158 to 0.9319 | 1.759 | dB | transistors, fe_core extracted |
+| Gain error after power-up calibration against the cap_cmim-scaled target, parasitics 0.7 to 1.3 | at least -0.5, at most 0.5 | | | | dB | not measured |
+| Gain error after calibration, mismatch samples at nominal parasitics | at least -0.5, at most 0.5 | -0.06749 | -0.06749 to -0.05857 | -0.05857 | dB | transistors, fe_core extracted |
+| Supply current from avdd and dvdd after calibration, clock stopped | at most 180 | 165.2 | 165.2 | 165.2 | uA | transistors, fe_core extracted |
+| 1 kHz signal boost over the unbootstrapped follower, extracted core | at least 10 | 12.05 | 12.05 | 12.05 | dB | transistors, fe_core extracted |
+| Small-signal resistance of the sensing-node pseudo-resistor | at least 50 | 1738 | 3.583e+04 | 8.019e+04 | GOhm | transistors, fe_core extracted |
+| SNR at 1 Pa, A-weighted 20 Hz to 20 kHz, estimated from .noise with the clock stopped | at least 60 | 60.43 | 61.16 | 61.42 | dBA | transistors, fe_core extracted |
+| SNR at 1 Pa, stretch | at least 64 | 60.43 | 61.16 | 61.42 | dBA | transistors, fe_core extracted |
+| THD at 10 Pa, 1 kHz | at most -40 | -88.65 | -88.65 | -86.69 | dB | transistors, fe_core extracted |
+| THD at 20 Pa, 1 kHz, stretch | at most -40 | -50.91 | -46.19 | -45.19 | dB | transistors, fe_core extracted |
+| Low -3 dB corner at both code extremes | at most 25 | 0.1218 | 0.1239 to 0.1288 | 1.223 | Hz | transistors, fe_core extracted |
+| Gain at the highest-gain code over the gain at code 16 | at least 3 | 5.485 | 5.5 | 5.5 | dB | transistors, fe_core extracted |
 | Gain at code 16 over the gain at the lowest-gain code | at least 3 | 3.161 | 3.166 | 3.166 | dB | transistors, fe_core extracted |
-| Largest gain step between adjacent codes | at most 0.5 | 0.4652 | 0.467 | 0.467 | dB | transistors, fe_core extracted |
-| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.23 | 89.23 to 89.46 | 89.64 | deg | transistors, fe_core extracted |
-| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.16 | 63.21 to 67.17 | 67.76 | deg | transistors, fe_core extracted |
-| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.78 | 89.62 | 89.93 | deg | transistors, fe_core extracted |
-| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | -0.000939 | -0.0006901 | -0.0004835 | dB | model against transistors |
+| Largest gain step between adjacent codes | at most 0.5 | 0.4651 | 0.4669 | 0.4669 | dB | transistors, fe_core extracted |
+| OTA differential loop phase margin at both code extremes, extracted core | at least 60 | 89.39 | 89.39 to 89.6 | 89.78 | deg | transistors, fe_core extracted |
+| Common-mode feedback loop phase margin at both code extremes | at least 45 | 63.03 | 63.06 to 66.92 | 67.55 | deg | transistors, fe_core extracted |
+| OTA phase margin in unity feedback through the autozero switches | at least 45 | 88.48 | 89.16 | 89.22 | deg | transistors, fe_core extracted |
+| Verilog-A model against transistors on calibrated 1 kHz gain | at least -0.2, at most 0.2 | 0.002395 | 0.002651 | 0.003125 | dB | model against transistors |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Routing and DRC violations of the routed calibration logic | at most 0 | 0 | 0 | 0 |  | logic and flow |
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.3734 | 0.3734 | 0.3734 | ns | logic and flow |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1288 | 0.1288 | 0.1288 | ns | logic and flow |
-| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 0.0638 | 0.114 | 1.748 | pA | transistors, fe_core extracted |
-| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 515.1 | 1.38e+04 | 2.989e+04 | GOhm | transistors, fe_core extracted |
-| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.2945 | -0.2753 to -0.04565 | 0.1221 | dB | transistors, fe_core extracted |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.12 | -83.12 to 82.82 | 82.82 | mV | transistors, fe_core extracted |
-| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.001478 | 0.001478 to 0.21 | 0.2643 | % | transistors, fe_core extracted |
+| Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 0.06383 | 0.114 | 1.747 | pA | transistors, fe_core extracted |
+| Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 517 | 1.372e+04 | 2.908e+04 | GOhm | transistors, fe_core extracted |
+| Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.2835 | -0.2636 to -0.03395 | 0.133 | dB | transistors, fe_core extracted |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.26 | -83.26 to 82.95 | 82.95 | mV | transistors, fe_core extracted |
+| Gain error after a power-up calibration with a 10 Pa, 20 kHz tone present throughout, worst of six phases in either polarity, from the Verilog-A model fitted on transistors | at least -0.5, at most 0.5 | 2.306 | 2.306 | 2.306 | dB | model fitted on transistors |
+| Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.002865 | 0.002865 to 0.2032 | 0.253 | % | transistors, fe_core extracted |
 | Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.7553 | 0.7553 | 0.7746 |  | transistors, fe_core extracted |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.5708 | 0.6055 | 0.6313 |  | transistors, fe_core extracted |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.5781 | 0.6003 | 0.6194 |  | transistors, fe_core extracted |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.1267 | 0.1704 | 0.2109 | V | transistors, fe_core extracted |
 | dvdd that releases the shifters, at least 0.1 V below the lowest dvdd | at most 0.98 | 0.8455 | 0.8881 | 0.9139 | V | transistors, fe_core extracted |
-| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.9983 | 0.9984 | 0.9985 |  | fe_core extracted |
-| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.3245 | 0.3284 | 0.3326 | pF | fe_core extracted |
-| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | -0.06787 | -0.05256 | -0.04228 | % | fe_core extracted |
+| Differential output per volt of avdd ripple at 217 Hz and 1 kHz, the worse of the two, fixed code 16 | at most -54 | -60.77 | -60.77 | -58.11 | dB | transistors, fe_core extracted |
+| Differential output per volt of avdd ripple, mismatch samples | at most -54 | -67.68 | -67.68 to -57.52 | -56.8 | dB | transistors, fe_core extracted |
+| Follower gain from mm to sub at 1 kHz, bootstrapped | at least 0.97 | 0.9986 | 0.9986 | 0.9986 |  | fe_core extracted |
+| Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.3247 | 0.3288 | 0.3331 | pF | fe_core extracted |
+| Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | 0.04617 | 0.05247 | 0.05976 | % | fe_core extracted |
+
+The row of the calibrated gain over the parasitic sweep has no figure in this run, because its
+transient at slow_cold with parasitics 1.3 stopped in ngspice during the avdd ramp. Its other eight
+runs gave -0.100 to -0.032 dB (run logs of the same run).
+
+## Sensitivity, noise and supply rejection
+
+The calibrated sensitivity at typical is 99.3 mVp per pascal differential (-0.063 dB against the
+target of 100 mVp), or 70.2 mVrms, which is -23.1 dBV at 94 dB SPL. The target scales with the
+kit's cap_cmim corner, so it is 90.9 mVp at slow_cold and 111.1 mVp at fast_hot.
+
+The equivalent input noise, A-weighted from 20 Hz to 20 kHz, is 94 dB SPL less the SNR at 1 Pa:
+32.8 dB SPL(A) at typical (SNR 61.16 dBA), 32.6 at slow_cold (61.42 dBA) and 33.6 at fast_hot
+(60.43 dBA). These are estimates from .noise with the clock stopped.
+
+A ripple on avdd reaches the differential output at -60.8 dB at typical, -58.1 dB at slow_cold and
+-59.8 dB at fast_hot at 217 Hz and 1 kHz (supply bench, fixed code 16), and at -57.5 to -67.7 dB
+over ten mismatch samples at typical. A 100 mVpp ripple at 217 Hz then gives about 91 uVpp (32 uVrms)
+at the output at typical, below the front end's own output noise of about 63 uVrms. Below about 100 Hz at fast_hot the rejection falls, to
+-41 dB at 10 Hz, because the filter of vb_in inside the core has its corner there. dvdd ripple is
+below -200 dB. The plot below shows the rejection against frequency.
 
 ## Calibration sequence
 
@@ -178,14 +202,20 @@ in `signoff/pending` with its reason.
 
 | Item | Figure | Limit | Reason |
 |---|---|---|---|
-| Output offset after a calibration with a 10 Pa tone present | -83.1 to +82.8 mV at typical and slow_cold | within 50 mV | The last autozero stores the instantaneous value of the tone. Three fading servos were tried and none was kept. |
-| Trim with a 10 Pa tone at 20 kHz during the search | -1.32 to +2.29 dB on the model over 72 tone phases | 0.5 dB | Three majority and averaging schemes were tried on the model and none holds 0.5 dB from 19 to 21 kHz within the time of the search. Keep loud high-frequency sound below about 0.5 Pa at power-up. |
-| SNR, stretch | 60.42 dBA at fast_hot | 64 dBA (stretch) | The follower's noise sits at its floor with a 1 pF sensor. |
+| Output offset after a calibration with a 10 Pa tone present | -83.1 to +82.8 mV at typical and slow_cold | within 50 mV | The last autozero stores the instantaneous value of the tone. Three servos and three settle modes were tried, and none is in the product (attempt records in `doc/attempts/`). |
+| Trim with a 10 Pa tone at 20 kHz during the search | -1.30 to +2.31 dB on the model | 0.5 dB | Three majority and averaging schemes were tried on the model and none holds 0.5 dB from 19 to 21 kHz. Keep loud high-frequency sound below about 0.5 Pa at power-up. |
+| Calibrated gain at slow_cold with parasitics 1.3 | no value | 0.5 dB | That calibration transient stops in ngspice during the avdd ramp. The cause was not found. |
+| Supply rejection, mismatch sample 1 at slow_cold | -49.5 dB | -54 dB | The small-signal operating point of that sample rests on rshunt, so slow_cold is left out of the mismatch row. |
+| SNR, stretch | 60.4 dBA at fast_hot | 64 dBA (stretch) | The follower's noise sits at its floor with a 1 pF sensor. |
+
+The settle mode that the architecture describes is not built. A calibration with loud sound
+therefore leaves its offset until the PGA's feedback pseudo-resistor clears it, seconds at fast_hot
+and minutes at slow_cold.
 
 The model's THD below 20 Pa is about 20 dB better than the transistors', whose second harmonic near
 -80 dB at 10 Pa the model does not carry, so use the transistor figures above for distortion.
-The crossings of the operating ranges were run on commit b58a72d with the merged core, and every
-case met its rows.
+The crossings of the operating ranges were last run on commit b58a72d, before the supply
+revision, and were not run again on the circuits above.
 
 ## Plots
 
@@ -194,10 +224,10 @@ their footer.
 
 ![Frequency response at both code extremes](plots/response.png)
 
+![Supply rejection against frequency at the three corners](plots/supply.png)
+
 ![A-weighted input-referred noise and each group's share at fast_hot](plots/noise.png)
 
 ![THD against level at code 16](plots/thd.png)
-
-![Calibrated gain error over parasitics and corners](plots/gain_error.png)
 
 ![Follower core fe_core as drawn](fe_core_layout.png)

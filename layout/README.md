@@ -17,16 +17,24 @@ The devices sit in two rows on either side of a routing channel, which holds one
 each net. Every device terminal leaves its group as a vertical drop, in Metal3 from the upper row
 and in Metal5 from the lower row, so drops of the two rows never meet.
 
-| Row | Groups, left to right |
+The cell is split into a quiet half on the left and a busy half on the right. The quiet half holds
+mm, mm_d and guard and every device that touches them. The busy half holds the bias, the injector's
+switches and every net that follows avdd, over an n-well on avdd, and its ports leave on the right.
+No track of one half passes the other's drops, because in band 0.1 fF from avdd to mm moves the
+output by about 1 mV for each volt of avdd.
+
+| Half, row | Groups, left to right |
 |---|---|
-| Upper | Switches and injector (NMOS), the followers ABBA, the pseudo-resistor pairs and the injector's inverter PMOS |
-| Lower | Injector capacitors, bias filter and dummy-node capacitors, the rppd array, the current sources and the bias replica |
+| Quiet, upper | the followers ABBA, the preset switches, the vbf filter device and its bypass |
+| Quiet, lower | dummy-node capacitors, the vbf capacitor, the pseudo-resistor pairs, the injector capacitors |
+| Busy, upper | the vb_in side of the vbf filter, the injector's switches, its inverter PMOS, the bias filter, the gate capacitors on pbias |
+| Busy, lower | the rppd array, the current sources and the bias replica, the cascodes |
 
 Each follower is split in two halves of equal fingers, and each half has its own n-well on its
 source with a dummy finger at either end. The rppd array has a dummy at each end and sits in an
 n-well on avdd, which is the bn terminal that the schematic gives every rppd. Substrate ties run
-along the outer edge of both rows. The ports are labelled on Metal2 at the left end of their
-tracks.
+along the outer edge of both rows. The ports are labelled on Metal2 at the end of their tracks, avdd, vb_in, inj_lo, inj_hi, inj_h
+and ib_fe on the right and the others on the left.
 
 ## Redrawing after a change of sizes
 

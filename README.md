@@ -98,7 +98,11 @@ Follower core as drawn (signoff/fe_core.toml):
 | Capacitance of the sensing node to ground at 1 kHz, core and 0.1 pF pad | at most 0.35 | 0.33306 | pF | slow_cold | 0.32473 | 0.33306 | met |
 | Step on the dummy output when the injector fires, against the step on sub | at least -0.5, at most 0.5 | 0.059764 | % | fast_hot | 0.04617 | 0.059764 | met |
 
-RELEASE_PLACEHOLDER
+`signoff run --release` was run on both configurations in the same clean clone of ee96f89 after
+`.ci/run`. fe_core ended in SIGNOFF PASS. The front end ended in "SIGNOFF FAIL micpreamp (not
+signed off): 2 passed; failed: spec", and it named only gain_calibrated, whose run at slow_cold
+with cpar 1.3 stopped as above. The release accepted offset_after_sound and sound_20khz, which
+carry out_of_reach records of three attempts each (`doc/attempts/`).
 
 ## Use
 

@@ -72,7 +72,7 @@ Calibration logic `mic_cal` (rtl/mic_cal.sv):
 | avdd | 3.0 | 3.3 | 3.6 | V |
 | dvdd | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | 0 | 27 | 70 | C |
-| iref | | 1 | | uA |
+| iref | | 1 | 1.09 | uA |
 | clk | | 1 | 1 | MHz |
 | Sensor parasitics C0, Cp1, Cp2 | 1.4 | 2 | 2.6 | pF each |
 | Sensor capacitance C_M | | 1 | | pF |
@@ -159,6 +159,12 @@ over ten mismatch samples at typical. A 100 mVpp ripple at 217 Hz then gives abo
 at the output at typical, below the front end's own output noise of about 63 uVrms. Below about 100 Hz at fast_hot the rejection falls, to
 -41 dB at 10 Hz, because the filter of vb_in inside the core has its corner there. dvdd ripple is
 below -200 dB. The plot below shows the rejection against frequency.
+
+The supply current follows iref. After calibration at typical it is 165.2 uA at 1 uA, 180.4 uA at
+1.1 uA and 195.6 uA at 1.2 uA (`signoff sim signoff/micpreamp.toml calibration --corner typical
+--samples 0 --at cpar=1.0 --at iref_current=1.1u,1.2u` on the circuits of ee96f89), so it stays
+within 180 uA for iref up to about 1.09 uA, 9 percent above nominal. The calibrated gain does not
+move with iref (-0.064 and -0.065 dB).
 
 ## Calibration sequence
 

@@ -462,10 +462,9 @@ def build(kit):
     # Place the quiet half of both rows, then start the busy half of both at one x
     connections = {}
     spans = {"upper": [], "lower": []}
-    ends = {}
-    for side, base, quiet in (("upper", top_base, quiet_upper), ("lower", bottom_base, quiet_lower)):
-        x = 0.0
-        for group, mirror in quiet:
+
+    def place_row(side, base, groups, x):
+        for group, mirror in groups:
             start = x
             x, pins = place(top, group, x, base, side == "lower", mirror)
             (_, y0), (_, y1) = group.bbox()
@@ -473,18 +472,13 @@ def build(kit):
             x += WELL_GAP
             for net, px in pins:
                 connections.setdefault(net, []).append((px, side))
-        ends[side] = x
+        return x
+
+    ends = {side: place_row(side, base, quiet, 0.0)
+            for side, base, quiet in (("upper", top_base, quiet_upper), ("lower", bottom_base, quiet_lower))}
     busy_x = snap(max(ends.values()) + 2 * WELL_GAP)
     for side, base, busy in (("upper", top_base, busy_upper), ("lower", bottom_base, busy_lower)):
-        x = busy_x
-        for group, mirror in busy:
-            start = x
-            x, pins = place(top, group, x, base, side == "lower", mirror)
-            (_, y0), (_, y1) = group.bbox()
-            spans[side].append((start, x, y1 - y0))
-            x += WELL_GAP
-            for net, px in pins:
-                connections.setdefault(net, []).append((px, side))
+        place_row(side, base, busy, busy_x)
 
     for side, base in (("upper", top_base), ("lower", bottom_base)):
         row = spans[side]

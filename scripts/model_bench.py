@@ -54,12 +54,6 @@ FIXED_UNITS = 18
 SWITCHED_UNITS = 31
 OTA_FIT_SWING = 2.2
 
-# Settle mode law until the circuit's own element is simulated
-# The conductance fades as t1/(t + t1) from cal_done, so the PGA's time constant grows as
-# alpha (t + t1), with alpha taken at code 20. The section on mm has a sink of 1/10 of the timer's
-# diode, and the PGA's chain of six sections a sink of 1/4 each, so mm gets 1.2 times the chain's
-# conductance. The elements switch off when the timer current has fallen to 0.09 of its start.
-
 
 class BenchError(Exception):
     """A simulation or fit cannot give a trustworthy figure."""
@@ -366,7 +360,6 @@ def fit_feedback(resistance: float, current_at_075: float) -> dict[str, float]:
         else:
             high = middle
     return {"r_feedback": resistance, "v_feedback": math.sqrt(low * high)}
-
 
 
 def fit_noise(freq: np.ndarray, density: np.ndarray, exponents=np.arange(0.5, 2.501, 0.05),

@@ -32,7 +32,8 @@ the injector parks on vss, so a ripple on avdd reaches the output at about -58 d
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
 configuration's build folder) in the `.ci/run` run on a clean clone of commit ee96f89, with an
-empty HOME, which passed in 552 s of `make test` on 8 cores. The front end ended in SIGNOFF OPEN
+empty HOME, which passed in 552 s of `make test` on 8 cores. The run on a clean clone of 957ba11,
+the last commit that changed a script or configuration, passed in 508 s and gave the same tables. The front end ended in SIGNOFF OPEN
 with four rows open (gain_calibrated, offset_after_sound, sound_20khz and the slow_cold sample of
 the supply rejection, listed in `signoff/pending`), fe_core in SIGNOFF PASS, and the four planted
 faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum,
@@ -157,7 +158,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine `make test` took 552 s in the run of ee96f89, and the run of 9a5d706 took 968 s on a
+machine `make test` took 508 s in the run of 957ba11 and 552 s in that of ee96f89, and the run of 9a5d706 took 968 s on a
 machine that was not idle.
 
 ## Benches

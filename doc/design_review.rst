@@ -56,7 +56,8 @@ Findings of the plan
        at code 0 or 31. With avdd first and dvdd absent, plain up-shifters are undefined.
      - Serious
      - The SoC holds rst_n low until avdd, dvdd and the polarisation have settled. The
-       up-shifters hold preset and az high, inj and strobe low while dvdd is absent. No
+       up-shifters hold preset and az high, inj and strobe low while dvdd is absent and avdd
+       is above the threshold of the hv devices. No
        power-good detector, because the SoC's power-on reset owns this.
      - Calibration bench (avdd, then dvdd, then rst_n). The crossings' dvdd-first case, with
        rst_n released even before avdd starts, meets gain_calibrated at typical and

@@ -41,7 +41,9 @@ typical and maximum. The follower core fe_core is simulated from its drawn and e
 every bench of the front end, with its parallel fingers merged, and the other blocks from their
 schematics with estimated wire loads. signoff prints "on the schematic" for every row of the front
 end because those blocks are schematics. The noise figures are estimates from .noise with the
-clock stopped.
+clock stopped. The SNR and noise figures are at the nominal sensor parasitics of 2 pF. The SNR
+falls as the parasitics grow, and with parasitics 30 percent above nominal it is below 60 dBA at
+fast_hot.
 
 Front end (signoff/micpreamp.toml):
 
@@ -227,8 +229,11 @@ fast corner with a 5 percent derate.
 
 The SoC must hold rst_n low until avdd, dvdd and the sensor polarisation have settled. The
 calibration starts when rst_n rises and takes 288 cycles of the 1 MHz clock, after which cal_done
-is asserted and the logic gates its own clock. From 0 V of avdd on, and until dvdd passes 0.85 to
-0.91 V, the level shifters hold the sensing nodes in preset and the PGA in autozero.
+is asserted and the logic gates its own clock. Once avdd has passed the threshold of the hv
+devices, and until dvdd passes 0.85 to 0.91 V, the level shifters hold the sensing nodes in preset
+and the PGA in autozero. If avdd drops or is switched off while dvdd stays up, hold rst_n low until
+avdd has settled again. Without that reset the front end is not preset again and stays away from
+its operating point.
 
 Sound at the microphone during the calibration moves the trim. A 10 Pa tone at 1 kHz is tolerated
 in either polarity, but a tone at 20 kHz must stay below about 0.5 Pa for the same error, and any

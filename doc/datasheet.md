@@ -143,6 +143,9 @@ The row of the calibrated gain over the parasitic sweep has no figure in this ru
 transient at slow_cold with parasitics 1.3 stopped in ngspice during the avdd ramp. Its other eight
 runs gave -0.100 to -0.032 dB (run logs of the same run).
 
+The SNR and noise figures are at the nominal sensor parasitics of 2 pF. The SNR falls as the
+parasitics grow, and with parasitics 30 percent above nominal it is below 60 dBA at fast_hot.
+
 ## Sensitivity, noise and supply rejection
 
 The calibrated sensitivity at typical is 99.3 mVp per pascal differential (-0.063 dB against the
@@ -151,7 +154,9 @@ kit's cap_cmim corner, so it is 90.9 mVp at slow_cold and 111.1 mVp at fast_hot.
 
 The equivalent input noise, A-weighted from 20 Hz to 20 kHz, is 94 dB SPL less the SNR at 1 Pa:
 32.8 dB SPL(A) at typical (SNR 61.16 dBA), 32.6 at slow_cold (61.42 dBA) and 33.6 at fast_hot
-(60.43 dBA). These are estimates from .noise with the clock stopped.
+(60.43 dBA). These are estimates from .noise with the clock stopped. The SNR and noise figures are
+at the nominal sensor parasitics of 2 pF. The SNR falls as the parasitics grow, and with
+parasitics 30 percent above nominal it is below 60 dBA at fast_hot.
 
 A ripple on avdd reaches the differential output at -60.8 dB at typical, -58.1 dB at slow_cold and
 -59.8 dB at fast_hot at 217 Hz and 1 kHz (supply bench, fixed code 16), and at -57.5 to -67.7 dB
@@ -186,8 +191,12 @@ with the kit parameter cap_cpara, as the specification defines it.
 ## Integration requirements
 
 - Power-up order: avdd first, then dvdd, then rst_n. Hold rst_n low until avdd, dvdd and the
-  sensor polarisation have settled. While dvdd is absent, the level shifters hold preset and az
-  high and inj and strobe low, so the analog part stays in its held state.
+  sensor polarisation have settled. While dvdd is absent and avdd is above the threshold of the hv
+  devices, the level shifters hold preset and az high and inj and strobe low, so the analog part
+  stays in its held state.
+- Loss of avdd: if avdd drops or is switched off while dvdd stays up, hold rst_n low until avdd
+  has settled again. Without that reset the front end is not preset again and stays away from its
+  operating point.
 - Polarisation: the backplate bias must be settled before rst_n rises. A bias that still ramps
   during the search moves the sensing node and corrupts the decisions.
 - Reset: release rst_n from a register on clk. A release that misses an edge delays the
@@ -195,8 +204,8 @@ with the kit parameter cap_cpara, as the specification defines it.
 - Clock: 1 MHz. A faster clock shortens the 2 us between injection and strobe, which the PGA needs
   to settle within 0.5 percent at slow_cold.
 - Sound at power-up: a tone present during the search is averaged only by the search itself. A
-  10 Pa, 1 kHz tone moves the calibrated gain by at most 0.29 dB, and leaves up to 83 mV of output
-  offset (below). Calibrate in a quiet moment where you can.
+  10 Pa, 1 kHz tone moves the calibrated gain by at most 0.29 dB, and leaves an output offset of the
+  tone's value at the last autozero times the gain, up to about 1 V (below). Calibrate in a quiet moment where you can.
 - Loads: outp and outn drive the modulator's sampling capacitors (2 pF a side in the testbenches).
   mic_sub and mic_guard drive only the sensor.
 - Recalibration: pulse rst_n low. The search then restarts from the preset phase.
@@ -208,7 +217,7 @@ in `signoff/pending` with its reason.
 
 | Item | Figure | Limit | Reason |
 |---|---|---|---|
-| Output offset after a calibration with a 10 Pa tone present | -83.1 to +82.8 mV at typical and slow_cold | within 50 mV | The last autozero stores the instantaneous value of the tone. Three servos and three settle modes were tried, and none is in the product (attempt records in `doc/attempts/`). |
+| Output offset after a calibration with a 10 Pa tone present | -83.1 to +82.8 mV at the testbench's phase of the tone, about 1 V at a peak | within 50 mV | The last autozero stores the instantaneous value of the tone. Three servos and three settle modes were tried, and none is in the product (attempt records in `doc/attempts/`). |
 | Trim with a 10 Pa tone at 20 kHz during the search | -1.30 to +2.31 dB on the model | 0.5 dB | Three majority and averaging schemes were tried on the model and none holds 0.5 dB from 19 to 21 kHz. Keep loud high-frequency sound below about 0.5 Pa at power-up. |
 | Calibrated gain at slow_cold with parasitics 1.3 | no value | 0.5 dB | That calibration transient stops in ngspice during the avdd ramp. The cause was not found. |
 | Supply rejection, mismatch sample 1 at slow_cold | -49.5 dB | -54 dB | The small-signal operating point of that sample rests on rshunt, so slow_cold is left out of the mismatch row. |

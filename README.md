@@ -32,9 +32,10 @@ the injector parks on vss, so a ripple on avdd reaches the output at about -58 d
 
 The tables below are the specification tables that `signoff run` wrote (spec/table.md of each
 configuration's build folder) in the `.ci/run` run on a clean clone of commit ee96f89, with an
-empty HOME, which passed in 552 s of `make test` on 8 cores. The run on a clean clone of 957ba11,
-the last commit that changed a script or configuration, passed in 508 s and gave the same tables. The front end ended in SIGNOFF OPEN
-with four rows open (gain_calibrated, offset_after_sound, sound_20khz and the slow_cold sample of
+empty HOME, which passed in 552 s of `make test` on 8 cores. The run on a clean clone of 0ad0ddd,
+the last commit that changed a script or configuration, passed in 527 s and gave the same figures,
+with the new descriptions of the rows offset_after_sound and powerup_absent that the tables below
+carry. The front end ended in SIGNOFF OPEN with four rows open (gain_calibrated, offset_after_sound, sound_20khz and the slow_cold sample of
 the supply rejection, listed in `signoff/pending`), fe_core in SIGNOFF PASS, and the four planted
 faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum,
 typical and maximum. The follower core fe_core is simulated from its drawn and extracted layout in
@@ -77,10 +78,10 @@ Front end (signoff/micpreamp.toml):
 | Current of the PGA feedback pseudo-resistor at 0.75 V, either polarity | at most 50 | 1.7473 | pA | fast_hot | 0.063829 | 1.7473 | met on the schematic |
 | Small-signal resistance of the PGA feedback pseudo-resistor | at least 300 | 517.04 | GOhm | fast_hot | 517.04 | 29083 | met on the schematic |
 | Gain error after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, measured on that tone | at least -0.5, at most 0.5 | -0.2835 | dB | slow_cold sound=-10 | -0.2835 | 0.13304 | met on the schematic |
-| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity | at least -50, at most 50 | -83.263 | mV | typical sound=-10 | -83.263 | 82.948 | missed on the schematic |
+| Differential output offset after a power-up calibration with a 10 Pa, 1 kHz tone present throughout, either polarity, with the last autozero opening 513.5 us after the tone's start, at -0.085 of its peak | at least -50, at most 50 | -83.263 | mV | typical sound=-10 | -83.263 | 82.948 | missed on the schematic |
 | Gain error after a power-up calibration with a 10 Pa, 20 kHz tone present throughout, worst of six phases in either polarity, from the Verilog-A model fitted on transistors | at least -0.5, at most 0.5 | 2.3062 | dB | typical | 2.3062 | 2.3062 | missed on the schematic |
 | Output step at the strobe, 2 us after injection, against its settled value, at codes 8 and 31 | at least -0.5, at most 0.5 | 0.25301 | % | slow_cold code=8 | 0.0028645 | 0.25301 | met on the schematic |
-| Missing-dvdd output of the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
+| Detector node absent inside the shifters as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.5 | 0.75526 |  | typical | 0.75526 | 0.77458 | met on the schematic |
 | Forced state of the up-shifter latches as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57084 |  | fast_hot | 0.57084 | 0.63127 | met on the schematic |
 | Cleared state of the comparator's SR latch as a fraction of avdd, from 0.2 V of avdd until dvdd arrives | at least 0.3 | 0.57805 |  | fast_hot | 0.57805 | 0.61938 | met on the schematic |
 | dvdd that releases the shifters, above the dvdd at which the up-shifters follow their inputs | at least 0.05 | 0.12675 | V | slow_cold | 0.12675 | 0.21095 | met on the schematic |
@@ -160,7 +161,7 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine `make test` took 508 s in the run of 957ba11 and 552 s in that of ee96f89, and the run of 9a5d706 took 968 s on a
+machine `make test` took 527 s in the run of 0ad0ddd, 508 s in that of 957ba11 and 552 s in that of ee96f89, and the run of 9a5d706 took 968 s on a
 machine that was not idle.
 
 ## Benches

@@ -207,7 +207,8 @@ with the kit parameter cap_cpara, as the specification defines it.
   to settle within 0.5 percent at slow_cold.
 - Sound at power-up: a tone present during the search is averaged only by the search itself. A
   10 Pa, 1 kHz tone moves the calibrated gain by at most 0.29 dB, and leaves an output offset of the
-  tone's value at the last autozero times the gain, up to about 1 V (below). Calibrate in a quiet moment where you can.
+  tone's value at the last autozero times the gain, up to about 1 V (below). Calibrate in a quiet
+  moment where you can.
 - Loads: outp and outn drive the modulator's sampling capacitors (2 pF a side in the testbenches).
   mic_sub and mic_guard drive only the sensor.
 - Recalibration: pulse rst_n low. The search then restarts from the preset phase.

@@ -35,16 +35,16 @@ configuration's build folder) in the `.ci/run` run on a clean clone of commit ee
 empty HOME, which passed in 552 s of `make test` on 8 cores. The run on a clean clone of 0ad0ddd,
 the last commit that changed a script or configuration, passed in 527 s and gave the same figures,
 with the new descriptions of the rows offset_after_sound and powerup_absent that the tables below
-carry. The front end ended in SIGNOFF OPEN with four rows open (gain_calibrated, offset_after_sound, sound_20khz and the slow_cold sample of
-the supply rejection, listed in `signoff/pending`), fe_core in SIGNOFF PASS, and the four planted
-faults were caught. The datasheet (doc/datasheet.md) gives the same figures with their minimum,
-typical and maximum. The follower core fe_core is simulated from its drawn and extracted layout in
-every bench of the front end, with its parallel fingers merged, and the other blocks from their
-schematics with estimated wire loads. signoff prints "on the schematic" for every row of the front
-end because those blocks are schematics. The noise figures are estimates from .noise with the
-clock stopped. The SNR and noise figures are at the nominal sensor parasitics of 2 pF. The SNR
-falls as the parasitics grow, and with parasitics 30 percent above nominal it is below 60 dBA at
-fast_hot.
+carry. The front end ended in SIGNOFF OPEN with four rows open (gain_calibrated,
+offset_after_sound, sound_20khz and the slow_cold sample of the supply rejection, listed in
+`signoff/pending`), fe_core in SIGNOFF PASS, and the four planted faults were caught. The datasheet
+(doc/datasheet.md) gives the same figures with their minimum, typical and maximum. The follower
+core fe_core is simulated from its drawn and extracted layout in every bench of the front end, with
+its parallel fingers merged, and the other blocks from their schematics with estimated wire loads.
+signoff prints "on the schematic" for every row of the front end because those blocks are
+schematics. The noise figures are estimates from .noise with the clock stopped. The SNR and noise
+figures are at the nominal sensor parasitics of 2 pF. The SNR falls as the parasitics grow, and
+with parasitics 30 percent above nominal it is below 60 dBA at fast_hot.
 
 Front end (signoff/micpreamp.toml):
 
@@ -161,8 +161,8 @@ make crossings
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. On the otherwise idle 8-core design
-machine `make test` took 527 s in the run of 0ad0ddd, 508 s in that of 957ba11 and 552 s in that of ee96f89, and the run of 9a5d706 took 968 s on a
-machine that was not idle.
+machine `make test` took 527 s in the run of 0ad0ddd, 508 s in that of 957ba11 and 552 s in that of
+ee96f89, and the run of 9a5d706 took 968 s on a machine that was not idle.
 
 ## Benches
 
